@@ -13,7 +13,8 @@ Vrange rng 0 0
 Xstrip in 0 strip cdet={cdet} leakage={leakage} sign={sign}
 Xhit in 0 hit charge=38f tauc={tauc} t0=200n sign={sign}
 
-Xcsa_core in d1 csaout pzout ibfb ibstb enib boost vdd 0 csa_core
+Xcsa_core in d1 csaout pzout mirp mirn casn vdd 0 csa_core
+Xcsa_feedback in csaout mirp mirn casn ibfb ibstb enib boost vdd 0 csa_feedback
 Xcsa_amp d1 csaout ibamp vdd 0 csa_amp
 Xbuffer pzout totin pol ibcb vdd 0 current_buffer
 Xbias en pol rng eni enib rdy rdyb boost ibamp ibfb ibstb ibcb ibota ibid ibblh ibcmp vdd 0 bias

@@ -4,7 +4,8 @@
 * core side CSAOUT), the ToT loop at TOTOUT (OTA side) against FB (pair side), and the baseline
 * holder at its output BLH (TOTIN side is TOTIN). baltot below joins them.
 .subckt baltot_core IN OUT VTH VBL POL RANGE EN CSAA CSAOUT TOTOUT FB BLH TOTIN VDD VSS
-Xcsa_core IN d1 CSAOUT pzout ibfb ibstb enib boost VDD VSS csa_core
+Xcsa_core IN d1 CSAOUT pzout mirp mirn casn VDD VSS csa_core
+Xcsa_feedback IN CSAOUT mirp mirn casn ibfb ibstb enib boost VDD VSS csa_feedback
 Xcsa_amp d1 CSAA ibamp VDD VSS csa_amp
 Xbuffer pzout TOTIN POL ibcb VDD VSS current_buffer
 Xtot TOTIN TOTOUT FB VBL RANGE ibota ibid VDD VSS tot_stage
