@@ -17,7 +17,7 @@ Xcsa_core in d1 csaout pzout mirp mirn casn vdd 0 csa_core
 Xcsa_feedback in csaout mirp mirn casn ibfb ibstb enib boost vdd 0 csa_feedback
 Xcsa_amp d1 csaout ibamp vdd 0 csa_amp
 Xbuffer pzout totin pol ibcb vdd 0 current_buffer
-Xbias en pol rng eni enib rdy rdyb boost ibamp ibfb ibstb ibcb ibota ibid ibblh ibcmp vdd 0 bias
+Xbias en pol rng eni enib rdy rdyb boost mirp mirn inr ibamp ibfb ibstb ibcb ibota ibid ibblh ibcmp vdd 0 bias
 
 * the ToT stage's input held at its level; the other bias outputs see the diodes of their blocks
 Vtotin totin 0 {totin_level}

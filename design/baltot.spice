@@ -9,9 +9,9 @@ Xcsa_feedback IN CSAOUT mirp mirn casn ibfb ibstb enib boost VDD VSS csa_feedbac
 Xcsa_amp d1 CSAA ibamp VDD VSS csa_amp
 Xbuffer pzout TOTIN POL ibcb VDD VSS current_buffer
 Xtot TOTIN TOTOUT FB VBL RANGE ibota ibid VDD VSS tot_stage
-Xholder TOTOUT VBL BLH ibblh rdyb VDD VSS baseline_holder
+Xholder TOTOUT VBL BLH ibblh rdyb inr VDD VSS baseline_holder
 Xcomparator TOTOUT VTH OUT rdy ibcmp VDD VSS comparator
-Xbias EN POL RANGE eni enib rdy rdyb boost ibamp ibfb ibstb ibcb ibota ibid ibblh ibcmp VDD VSS bias
+Xbias EN POL RANGE eni enib rdy rdyb boost mirp mirn inr ibamp ibfb ibstb ibcb ibota ibid ibblh ibcmp VDD VSS bias
 
 * estimated wire loads
 Xw_in IN VSS cparasitic c=60f

@@ -1,5 +1,10 @@
 * baseline holder
-.subckt baseline_holder TOTOUT VBL TOTIN IBBLH RDYB VDD VSS
+.subckt baseline_holder TOTOUT VBL TOTIN IBBLH RDYB INR VDD VSS
+
+* VBL decoupling
+* The gate charge of the pairs on VBL kicks it through its 10 kOhm source, and without a
+* capacitor there ngspice stalled on VBL when the ready trigger switched.
+XCVBL VBL VSS cap_cmim w=37u l=37u $ 2 pF
 
 * bias from IBBLH, degenerated so the output source is quiet
 XRD VDD SD VSS rppd w=0.5u l=385u b=0 $ 200 kOhm, 0.2 V at 1 uA
@@ -11,11 +16,11 @@ XPT TAIL IBBLH SD VDD sg13_lv_pmos w=0.3u l=90u ng=1 $ 8 nA, sets the 10 kHz cro
 
 * The nA mirror sits in deep weak inversion with VDS near 3 UT, so its
 * cascodes keep both bottom drains at the same voltage.
-XM1 VI TOTOUT TAIL VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.5 mV pair sigma, gm/ID 33
+XM1 VIP TOTOUT TAIL VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.5 mV pair sigma, gm/ID 33
 XM2 DM VBL TAIL VDD sg13_lv_pmos w=10u l=4u ng=2 $ as XM1
 XN1 X1 DM2 VSS VSS sg13_lv_nmos w=4u l=12u ng=1 $ 48 um2 for matching, gm/ID 31
 XN2 DM2 DM2 VSS VSS sg13_lv_nmos w=4u l=12u ng=1 $ as XN1
-XN1B VI DM X1 VSS sg13_lv_nmos w=1u l=20u ng=1 $ narrow so its VGS exceeds 4 UT at 4 nA
+XN1B VIP DM X1 VSS sg13_lv_nmos w=1u l=20u ng=1 $ narrow so its VGS exceeds 4 UT at 4 nA
 XN2B DM DM DM2 VSS sg13_lv_nmos w=1u l=20u ng=1 $ as XN1B
 
 * start of the slow integrator
@@ -52,7 +57,13 @@ XN1F X1F DM2F VSS VSS sg13_lv_nmos w=40u l=4u ng=8 $ weak inversion at 1 uA for 
 XN2F DM2F DM2F VSS VSS sg13_lv_nmos w=40u l=4u ng=8 $ as XN1F
 XN1FB VF DMF X1F VSS sg13_lv_nmos w=20u l=2u ng=4 $ cascode for gain, VGS about 0.2 V
 XN2FB DMF DMF DM2F VSS sg13_lv_nmos w=20u l=2u ng=4 $ as XN1FB
-XSF VF RDYB VI VSS sg13_lv_nmos w=0.15u l=5u ng=1 $ output switch, W/L 1/33 so it leaks little at 85 C when off
+XSF VF RDYB VFH VSS sg13_lv_nmos w=0.15u l=5u ng=1 $ output switch, W/L 1/33 so it leaks little at 85 C when off
+XSFH VFH INR VI VSS sg13_lv_nmos w=0.15u l=5u ng=1 $ opens while the CSA is out of range
+
+* hold while the CSA is out of range
+* An overload or the power-up leaves CSAOUT at a rail and TOTOUT clipped, which would wind
+* the integrator up, so both integrators are cut from VI until the CSA is back in range.
+XSH VIP INR VI VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ hold switch of the slow integrator
 
 * integrating capacitor
 XCI VI VSS cap_cmim w=73u l=73u $ 8 pF, a full-scale pulse moves the output by under 15 nA

@@ -1,5 +1,5 @@
 * bias
-.subckt bias EN POL RANGE ENI ENIB RDY RDYB BOOST IBAMP IBFB IBSTB IBCB IBOTA IBID IBBLH IBCMP VDD VSS
+.subckt bias EN POL RANGE ENI ENIB RDY RDYB BOOST MIRP MIRN INR IBAMP IBFB IBSTB IBCB IBOTA IBID IBBLH IBCMP VDD VSS
 
 * beta multiplier core, 1 uA a branch
 XMP1 NG PG VDD VDD sg13_lv_pmos w=2u l=4u ng=1 $ mirror unit, gm/ID 8.8 at 1 uA, long for matching
@@ -64,6 +64,11 @@ XRDC RC VSS cap_cmim w=26u l=26u $ 1 pF
 XRDE RC ENIB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ reset while EN is low
 XRDPO RC XPOL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ reset on a POL edge, empties 1 pF in a few ns
 XRDRA RC XRNG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ reset on a RANGE edge
+* While the delay runs, it restarts for as long as the CSA is out of range, so the channel
+* is released only once the CSA has settled. After ready, an overload leaves RDY alone.
+XRDOH RC DH RDX VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ restart while CSAOUT is far above its reference
+XRDOL RC DLB RDX VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ restart while CSAOUT is far below it
+XRDOG RDX RDYB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ only before ready
 
 * schmitt trigger on the timing capacitor
 XSTP1 SPM RC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long to limit crowbar current on the slow ramp
@@ -78,6 +83,28 @@ XRYN RDY SO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic
 XRYP RDY SO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ logic
 XRBN RDYB RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic
 XRBP RDYB RDY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ logic
+
+* CSA range detector
+* It compares the two sides of the CSA feedback pair, as the master currents on MIRP (side A)
+* and MIRN (side B). A ratio of 4 between the sides marks the pair as steered out of its range,
+* about 0.25 V away from its reference, which is twice the full-scale swing. As a ratio it holds
+* in boost and at every corner.
+XDHP1 DH1 MIRP VDD VDD sg13_lv_pmos w=0.6u l=5u ng=1 $ four units in series, a quarter of side A
+XDHP2 DH2 MIRP DH1 VDD sg13_lv_pmos w=0.6u l=5u ng=1 $ series unit
+XDHP3 DH3 MIRP DH2 VDD sg13_lv_pmos w=0.6u l=5u ng=1 $ series unit
+XDHP4 DH MIRP DH3 VDD sg13_lv_pmos w=0.6u l=5u ng=1 $ series unit
+XDHN DH MIRN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 $ one unit of side B, DH high once B falls below A/4
+XDLP DL MIRP VDD VDD sg13_lv_pmos w=0.6u l=5u ng=1 $ one unit of side A, DL low once A falls below B/4
+XDLN1 DL MIRN DL1 VSS sg13_lv_nmos w=0.3u l=10u ng=1 $ four units in series, a quarter of side B
+XDLN2 DL1 MIRN DL2 VSS sg13_lv_nmos w=0.3u l=10u ng=1 $ series unit
+XDLN3 DL2 MIRN DL3 VSS sg13_lv_nmos w=0.3u l=10u ng=1 $ series unit
+XDLN4 DL3 MIRN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 $ series unit
+XDLIN DLB DL VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ inverter, long against crowbar current on the slow input
+XDLIP DLB DL VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ inverter
+XIRP1 IRM DH VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor, in range when neither side is out
+XIRP2 INR DLB IRM VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor
+XIRN1 INR DH VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nor
+XIRN2 INR DLB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nor
 
 * CSA boost for the first half of the ready delay
 * The CSA's boosted feedback leaves an offset current on PZOUT, so the boost has to end while

@@ -9,6 +9,9 @@ XSTBCOPY CASN IBSTB VDD VDD sg13_lv_pmos w=2u l=4u ; 1 uA into the replica stack
 XREPLICA REPLICA REPLICA VSS VSS sg13_lv_nmos w=4.8u l=0.6u ; 1 uA, L of M1, VGS of M1
 XCASREF CASN CASN REPLICA VSS sg13_lv_nmos w=3u l=1u ; 1 uA, gate bias for XRXCAS
 XSTBSW REPLICA ENIB IN VSS sg13_lv_nmos w=0.5u l=0.5u ; switch, L 0.5 um for low leakage
+* The replica also holds IN during the boost, because at power-up IN starts at VSS and the
+* feedback alone would take tens of us to bring it up through 10 pF.
+XPRESW REPLICA BOOST IN VSS sg13_lv_nmos w=0.5u l=0.5u ; as XSTBSW
 
 * reference near half the supply
 * The upper diode is three times wider so that CSAOUT rests about 30 mV above VDD/2, which
