@@ -187,3 +187,37 @@ def test_read_value_finds_and_rejects(tmp_path):
 def test_hit_width_without_an_end_is_nan():
     t, v = square_pulses([1.05e-6], [100e-6], step=5e-9, stop=3e-6)
     assert math.isnan(measure.hit_widths(t, v, 0.6, [1e-6])[0])
+
+
+LIVE = "in_v = 0.222\nm1_ua = 487\ncsaout_v = 0.718\ntotin_v = 0.561\ntotout_v = 0.350\n"
+
+
+def test_live_levels_pass(tmp_path):
+    (tmp_path / "state.txt").write_text(LIVE)
+    measure.check_state(["state.txt"], tmp_path)
+
+
+def test_dead_csa_fails(tmp_path):
+    # the saturated CSA of an unsettled operating point: CSAOUT at the supply, IN far low
+    dead = LIVE.replace("csaout_v = 0.718", "csaout_v = 1.2").replace("in_v = 0.222", "in_v = 0.0208")
+    (tmp_path / "state.txt").write_text(dead)
+    with pytest.raises(ValueError, match="csaout_v"):
+        measure.check_state(["state.txt"], tmp_path)
+
+
+def test_dead_state_in_second_analysis_fails(tmp_path):
+    (tmp_path / "op.txt").write_text(LIVE)
+    (tmp_path / "ac.txt").write_text(LIVE.replace("totout_v = 0.350", "totout_v = 1.19"))
+    with pytest.raises(ValueError, match="ac.txt"):
+        measure.check_state(["op.txt", "ac.txt"], tmp_path)
+
+
+def test_missing_level_or_file_fails(tmp_path):
+    (tmp_path / "state.txt").write_text(LIVE.replace("totin_v = 0.561\n", ""))
+    with pytest.raises(ValueError, match="totin_v"):
+        measure.check_state(["state.txt"], tmp_path)
+    with pytest.raises(FileNotFoundError):
+        measure.check_state(["none.txt"], tmp_path)
+    (tmp_path / "garbled.txt").write_text("in_v 0.2\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        measure.check_state(["garbled.txt"], tmp_path)

@@ -224,6 +224,55 @@ def read_value(path, name):
     raise ValueError(f"{path}: no {name}")
 
 
+# DC levels of the one working state, from the operating point of the analysis that gives a figure
+LIVE_LEVELS = {
+    "in_v": (0.1, 0.5),
+    "m1_ua": (300.0, 700.0),
+    "csaout_v": (0.4, 0.85),
+    "totin_v": (0.4, 0.8),
+    "totout_v": (0.3, 0.4),
+}
+
+
+def read_levels(path):
+    """Every 'name = value' line of a file that the deck printed, as a dict."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no such file")
+    levels = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        key, sep, value = line.partition("=")
+        if not sep:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        try:
+            levels[key.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: unparsed value {line!r}") from None
+    return levels
+
+
+def dead_levels(levels):
+    """The levels that lie outside the working state's windows; a missing level counts."""
+    wrong = []
+    for name, (low, high) in LIVE_LEVELS.items():
+        value = levels.get(name)
+        if value is None or not low <= value <= high:
+            wrong.append(f"{name} = {value} (expected {low} to {high})")
+    return wrong
+
+
+def check_state(paths, folder):
+    """Print the levels of each analysis and raise if any of them shows a dead state."""
+    for path in paths:
+        levels = read_levels(folder / path)
+        print(f"levels of {path}: " + ", ".join(f"{k} = {v:.4g}" for k, v in levels.items()))
+        wrong = dead_levels(levels)
+        if wrong:
+            raise ValueError(f"{path}: not the working state: " + "; ".join(wrong))
+
+
 def _vdd():
     value = os.environ.get("SIGNOFF_VDD")
     if value is None:
@@ -246,11 +295,15 @@ def main(argv=None):
     loop = sub.add_parser("loop", help="phase margin from the two AC runs of a loop probe")
     loop.add_argument("voltage_run", help="v(x) v(y) of the voltage injection")
     loop.add_argument("current_run", help="i(probe) of the current injection")
+    loop.add_argument("--state", action="append", default=[], help="levels printed after an AC run")
     enc = sub.add_parser("enc", help="ENC from .noise and the AC peak response, with the threshold in sigmas")
     enc.add_argument("ac_file", help="v(totout) of an AC run on a uniform grid, 1 A into IN")
     enc.add_argument("noise_file", help="ngspice's integrated noise summary")
     enc.add_argument("threshold_file", help="the threshold above VBL, printed by the deck")
     enc.add_argument("--tauc", type=float, required=True)
+    enc.add_argument("--state", action="append", default=[], help="levels printed after an analysis")
+    state = sub.add_parser("state", help="check the levels that the deck printed after each analysis")
+    state.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -274,7 +327,10 @@ def main(argv=None):
             print(f"inl_pct = {inl_percent(fractions, widths):.4f}")
         else:
             print(f"width_ns = {max(widths) * 1e9:.3f}")
+    elif args.command == "state":
+        check_state(args.files, folder)
     elif args.command == "loop":
+        check_state(args.state, folder)
         freq, (v_driver, v_load) = read_ac(folder / args.voltage_run, 2)
         freq_i, (i_probe,) = read_ac(folder / args.current_run, 1)
         if len(freq_i) != len(freq) or np.any(np.abs(freq_i - freq) > 1e-6 * freq):
@@ -283,6 +339,7 @@ def main(argv=None):
         print(f"crossover_hz = {crossover:.4g}")
         print(f"pm_deg = {margin:.2f}")
     elif args.command == "enc":
+        check_state(args.state, folder)
         freq, (response,) = read_ac(folder / args.ac_file, 1)
         charge = 1e-15
         peak = linear_peak(freq, response, charge, args.tauc)
