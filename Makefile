@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep sim test check clean
+.PHONY: all gmid sweep layout sim test check clean
 
 all: check
 
@@ -15,6 +15,9 @@ gmid:
 
 sweep:
 	$(PYTHON) tools/tot_sweep.py
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa_core.py
 
 sim:
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2; }
@@ -25,7 +28,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # signoff's verdict decides; OPEN means every miss is on signoff/pending
-check: test
+check: test layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -14,26 +14,26 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 .control
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
-optran 0 0 0 20n 30u 0
+optran 0 0 0 10n 30u 0
 op
-let in_v = @n.xdut.xcore.xcsa_core.xm1.nsg13_lv_nmos[vgs]
-let m1_ua = @n.xdut.xcore.xcsa_core.xm1.nsg13_lv_nmos[ids] * 1e6
+let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = v(xdut.csaout)
 let totin_v = v(xdut.totin)
 let totout_v = v(xdut.totout)
-print in_v m1_ua csaout_v totin_v totout_v > baseline_state_0n.txt
+print in_v amp_ua csaout_v totin_v totout_v > baseline_state_0n.txt
 let level0 = v(xdut.totout)
 let shift = 0
 foreach leak 5n 10n 20n
   alterparam current = $leak
   reset
   op
-let in_v = @n.xdut.xcore.xcsa_core.xm1.nsg13_lv_nmos[vgs]
-let m1_ua = @n.xdut.xcore.xcsa_core.xm1.nsg13_lv_nmos[ids] * 1e6
+let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = v(xdut.csaout)
 let totin_v = v(xdut.totin)
 let totout_v = v(xdut.totout)
-print in_v m1_ua csaout_v totin_v totout_v > baseline_state_${leak}.txt
+print in_v amp_ua csaout_v totin_v totout_v > baseline_state_${leak}.txt
   let delta = abs(v(xdut.totout) - op1.level0) * 1e3
   echo "shift_${leak}_mv = $&delta"
   if delta > op1.shift

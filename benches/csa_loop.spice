@@ -18,25 +18,25 @@ Iprobe 0 csaa DC 0 AC {iac}
 .control
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
-optran 0 0 0 20n 30u 0
+optran 0 0 0 10n 30u 0
 ac dec 20 10 10g
-let in_v = @n.xdut.xcsa_core.xm1.nsg13_lv_nmos[vgs]
-let m1_ua = @n.xdut.xcsa_core.xm1.nsg13_lv_nmos[ids] * 1e6
+let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_feedback.xtaila.nsg13_lv_nmos[vds]
 let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
-print in_v m1_ua csaout_v totin_v totout_v > csa_loop_state1.txt
+print in_v amp_ua csaout_v totin_v totout_v > csa_loop_state1.txt
 wrdata csa_voltage.txt v(csaa) v(csaout)
 alterparam vac = 0
 alterparam iac = 1
 reset
 ac dec 20 10 10g
-let in_v = @n.xdut.xcsa_core.xm1.nsg13_lv_nmos[vgs]
-let m1_ua = @n.xdut.xcsa_core.xm1.nsg13_lv_nmos[ids] * 1e6
+let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_feedback.xtaila.nsg13_lv_nmos[vds]
 let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
-print in_v m1_ua csaout_v totin_v totout_v > csa_loop_state2.txt
+print in_v amp_ua csaout_v totin_v totout_v > csa_loop_state2.txt
 wrdata csa_current.txt i(vprobe)
 .endc
 .end

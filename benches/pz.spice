@@ -28,6 +28,9 @@ Xload_cmp ibcmp ibcmp vdd vdd sg13_lv_pmos w=4u l=1u
 
 .save i(Vtotin)
 .control
+* ngspice's Newton and stepping methods do not converge on this chain, so the operating point
+* is a 30 us transient from zero, in which the chain powers up and settles.
+optran 0 0 0 10n 30u 0
 tran 0.1n 6.2u 0 0.25n
 let current = i(Vtotin)
 meas tran standing find current at=190n

@@ -13,11 +13,8 @@ Xholder TOTOUT VBL BLH ibblh rdyb inr VDD VSS baseline_holder
 Xcomparator TOTOUT VTH OUT rdy ibcmp VDD VSS comparator
 Xbias EN POL RANGE eni enib rdy rdyb boost mirp mirn inr ibamp ibfb ibstb ibcb ibota ibid ibblh ibcmp VDD VSS bias
 
-* estimated wire loads
-Xw_in IN VSS cparasitic c=60f
-Xw_d1 d1 VSS cparasitic c=15f
+* estimated wire loads, outside the drawn CSA core
 Xw_csa CSAA VSS cparasitic c=20f
-Xw_pz pzout VSS cparasitic c=30f
 Xw_totin TOTIN VSS cparasitic c=30f
 Xw_totout TOTOUT VSS cparasitic c=25f
 Xw_out OUT VSS cparasitic c=10f

@@ -23,14 +23,23 @@ XTN NREF ENI NSW VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pass gate, no DC current
 XTP NREF ENIB NSW VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pass gate
 XTD NSW ENIB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds the sinks off in standby
 
+* sink gate filter
+* The sinks copy the 2 uA reference five times over, and the core's noise on NREF came out as a
+* fifth of the noise power at TOTOUT. The RC below ends it at 530 kHz. A 1 us filter here delays
+* every block at once and left the channel unsettled at the end of ngspice's 10 us transient
+* operating point.
+XRSINK NSW NSINK VSS rppd w=0.5u l=118u b=0 $ 60 kOhm, tau 0.3 us
+XCSINK NSINK VSS cap_cmim w=57.7u l=57.7u $ 5 pF
+XTDS NSINK ENIB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties the filter in standby
+
 * constant-gm sinks, one 0.4u/4u finger per uA
 XOSTB IBSTB NREF VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 $ 1 uA, gm/ID 7.8, stays on in standby
-XOAMP IBAMP NSW VSS VSS sg13_lv_nmos w=4u l=4u ng=10 $ 10 uA
-XOFB IBFB NSW VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 $ 1 uA
-XOCB IBCB NSW VSS VSS sg13_lv_nmos w=2u l=4u ng=5 $ 5 uA
-XOOTA IBOTA NSW VSS VSS sg13_lv_nmos w=4u l=4u ng=10 $ 10 uA
-XOBLH IBBLH NSW VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 $ 1 uA
-XOCMP IBCMP NSW VSS VSS sg13_lv_nmos w=2u l=4u ng=5 $ 5 uA
+XOAMP IBAMP NSINK VSS VSS sg13_lv_nmos w=4u l=4u ng=10 $ 10 uA
+XOFB IBFB NSINK VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 $ 1 uA
+XOCB IBCB NSINK VSS VSS sg13_lv_nmos w=2u l=4u ng=5 $ 5 uA
+XOOTA IBOTA NSINK VSS VSS sg13_lv_nmos w=4u l=4u ng=10 $ 10 uA
+XOBLH IBBLH NSINK VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 $ 1 uA
+XOCMP IBCMP NSINK VSS VSS sg13_lv_nmos w=2u l=4u ng=5 $ 5 uA
 
 * I_d reference, PTAT part
 XSWID PS ENIB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ standby switch, 1 mV drop
@@ -70,13 +79,11 @@ XRDOH RC DH RDX VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ restart while CSAOUT is far
 XRDOL RC DLB RDX VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ restart while CSAOUT is far below it
 XRDOG RDX RDYB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ only before ready
 
-* schmitt trigger on the timing capacitor
-XSTP1 SPM RC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long to limit crowbar current on the slow ramp
-XSTP2 SO RC SPM VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ as XSTP1
-XSTN2 SO RC SNM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as XSTP1
-XSTN1 SNM RC VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as XSTP1
-XSTFP SPM SO VSS VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hysteresis feedback
-XSTFN SNM SO VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ hysteresis feedback
+* ready threshold on the timing capacitor
+* A plain inverter, because the ramp only rises until a reset. The Schmitt trigger that stood
+* here switched regeneratively on the slow ramp, and ngspice stopped there with a step of 1e-20 s.
+XSTP SO RC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long to limit crowbar current on the slow ramp
+XSTN SO RC VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as XSTP
 
 * ready outputs
 XRYN RDY SO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic

@@ -2,27 +2,35 @@
 .subckt csa_amp D1 CSAOUT IBAMP VDD VSS
 
 * reference
-XPREF IBAMP IBAMP VDD VDD sg13_lv_pmos w=7u l=4u ; 10 uA, gm/ID 5 as the bleeder, L 4 um for low flicker
+XRREF VDD SREF VSS rppd w=1u l=38.6u b=0 ; 10 kOhm, 0.1 V at 10 uA, the bleeder's drop
+XPREF IBAMP IBAMP SREF VDD sg13_lv_pmos w=7u l=4u ; 10 uA, gm/ID 5 as the bleeder, L 4 um for low flicker
 
 * bleeder gate filter
-* The bleeder copies the reference 47 times, so the reference noise is filtered at about 200 kHz
-* by an nMOS in triode (about 70 kOhm) and the bleeder's own 11 pF of gate capacitance.
-* A MOS capacitor here would add its own induced gate noise, so none is used.
-XRFILT IBAMP VDD BLEEDG VSS sg13_lv_nmos w=0.15u l=2u ; triode, 70 kOhm at Vov 0.4 V
+* The bleeder and the bias branches copy the reference, so its noise is filtered at about 90 kHz
+* by an rppd resistor and the bleeder's own 11 pF of gate capacitance. A MOS capacitor here would
+* add its own induced gate noise, so none is used.
+XRFILT IBAMP BLEEDG VSS rppd w=0.5u l=295u b=0 ; 150 kOhm, tau 1.7 us
 
 * bleeder
-XBLEED D1 BLEEDG VDD VDD sg13_lv_pmos w=329u l=4u ng=47 ; 470 uA, gm/ID 5 for low noise, 47 fingers of the reference
+* The 0.1 V across XRBLEED cuts the bleeder's drain noise power by a third against a plain source
+* at the same current. XRREF carries the same drop at 1/47 of the current, so the copy ratio
+* stays 47.
+XRBLEED VDD SBLEED VSS rppd w=47.5u l=38.6u b=0 ; 211 Ohm, 47 effective widths of XRREF
+XBLEED D1 BLEEDG SBLEED VDD sg13_lv_pmos w=329u l=4u ng=47 ; 470 uA, gm/ID 5 for low noise, 47 fingers of the reference
 
-* bias branches
-XPCN1 VBN1 IBAMP VDD VDD sg13_lv_pmos w=7u l=4u ; 10 uA into the cascode regulator
-XPCN2 VBN2 IBAMP VDD VDD sg13_lv_pmos w=1.75u l=4u ; 2.5 uA into the upper cascode bias
-XPCN0 BN0 IBAMP VDD VDD sg13_lv_pmos w=3.5u l=4u ng=2 ; 5 uA into the nMOS bias diode
+* bias branches, degenerated as the reference
+XRCN1 VDD SCN1 VSS rppd w=2u l=38.6u b=0 ; 5 kOhm, 0.1 V at 20 uA
+XPCN1 VBN1 BLEEDG SCN1 VDD sg13_lv_pmos w=14u l=4u ng=2 ; 20 uA into the cascode regulator
+XRCN2 VDD SCN2 VSS rppd w=0.5u l=78.5u b=0 ; 40 kOhm, 0.1 V at 2.5 uA
+XPCN2 VBN2 BLEEDG SCN2 VDD sg13_lv_pmos w=1.75u l=4u ; 2.5 uA into the upper cascode bias
+XRCN0 VDD SCN0 VSS rppd w=0.5u l=39.1u b=0 ; 20 kOhm, 0.1 V at 5 uA
+XPCN0 BN0 BLEEDG SCN0 VDD sg13_lv_pmos w=3.5u l=4u ng=2 ; 5 uA into the nMOS bias diode
 
 * lower cascode regulator
 * XREG holds D1 at its own VGS and drives the gate of XMC1, so that XMC1 takes M1's signal
 * current although M1's gm/gds is only 19 at VDS = 0.15 V. Without it the loop crossover
-* halves. Its noise reaches the output through M1's gds, hence the 10 uA.
-XREG VBN1 D1 VSS VSS sg13_lv_nmos w=256u l=1u ng=32 ; 10 uA, gm/ID 30, VGS 0.14 V sets D1
+* halves. Its voltage noise reaches the output through M1's gds, hence the 20 uA.
+XREG VBN1 D1 VSS VSS sg13_lv_nmos w=512u l=1u ng=64 ; 20 uA, gm/ID 30, VGS 0.14 V sets D1
 
 * upper cascode bias
 XDREP DREP DREP VSS VSS sg13_lv_nmos w=64u l=1u ng=8 ; 2.5 uA, density of XREG, sits at the D1 level

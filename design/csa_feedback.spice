@@ -12,6 +12,10 @@ XSTBSW REPLICA ENIB IN VSS sg13_lv_nmos w=0.5u l=0.5u ; switch, L 0.5 um for low
 * The replica also holds IN during the boost, because at power-up IN starts at VSS and the
 * feedback alone would take tens of us to bring it up through 10 pF.
 XPRESW REPLICA BOOST IN VSS sg13_lv_nmos w=0.5u l=0.5u ; as XSTBSW
+* In standby the amplifier is off and CSAOUT would float to either rail, so it is parked at
+* VSS. The replica sits a few mV above M1's VGS, so after enable CSAOUT leaves the low rail
+* upwards, which pushes PZOUT up through Cpz rather than below VSS.
+XSTBCS CSAOUT ENIB VSS VSS sg13_lv_nmos w=0.3u l=1u ; park switch, weak against the amplifier
 
 * reference near half the supply
 * The upper diode is three times wider so that CSAOUT rests about 30 mV above VDD/2, which

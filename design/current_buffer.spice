@@ -11,10 +11,12 @@ XNB NB NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ nMOS unit, gm/ID 8, also casco
 
 * PZOUT reference
 * The stack tracks VDD/2 minus about 0.05 V, which keeps both input devices in range at
-* ss_cold; its noise lands directly on PZOUT, so it is filtered to below 1 MHz.
-XPR VREF VREF VDD VDD sg13_lv_pmos w=1.5u l=4u ng=1 $ gm/ID 6, 1.5 uA
-XNR VREF VREF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 $ gm/ID 6
-XCR VREF VSS cap_cmim w=25.8u l=25.8u $ 1 pF
+* ss_cold. Its noise lands directly on PZOUT and through Cpz reaches TOTIN as signal, so it
+* is filtered to about 250 kHz.
+XPR VSTACK VSTACK VDD VDD sg13_lv_pmos w=1.5u l=4u ng=1 $ gm/ID 6, 1.5 uA
+XNR VSTACK VSTACK VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 $ gm/ID 6
+XRR VSTACK VREF VSS rppd w=0.5u l=480u b=0 $ 250 kOhm, no DC current
+XCR VREF VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * error amplifier
 XA1 GN PZOUT TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/ID 22 at 4.9 uA, sets Rin with k

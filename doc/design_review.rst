@@ -94,3 +94,75 @@ eases a limit.
      - Each expected hit takes at most one edge in its window; every further edge adds 10.
      - ``tests/test_measure.py`` (a lost plus a doubled hit counts 12), used by ``function``,
        ``startup`` and ``mode_change``
+   * - First channel, R1: at power-up CSAOUT sat at VDD until 17 us while the ready delay ended at
+       16 us. The holder's integrator wound up meanwhile and sank more current from TOTIN than the
+       fine pair returns, so TOTOUT stayed at the rail.
+     - high
+     - The standby replica also holds IN during the CSA boost, so IN is up within a few us. A range
+       detector in the bias cell compares the two sides of the CSA feedback pair and restarts the
+       ready delay for as long as the CSA is out of range. The holder's slow and fast integrators
+       are both cut from VI while the CSA is out of range, and the fast one runs through every
+       ready delay.
+     - ``startup`` and ``rail_overshoot_startup``, every corner
+   * - R2: the AC and noise runs of the POL 1 noise deck read a dead CSA after a live ``op``.
+     - high
+     - The state was an operating point that ngspice's 10 us transient fallback had left
+       unsettled, with IN still climbing. Every small-signal bench now takes its operating point
+       from a 30 us transient from zero (``optran``), prints IN, M1's current, CSAOUT, TOTIN and
+       TOTOUT from the operating point of each analysis that gives a figure, and the post refuses
+       the run when one of them lies outside its window.
+     - ``enc``, ``enc_25pf``, ``threshold_sigma``, ``csa_stability``, ``blh_stability``,
+       ``baseline_shift``; ``tests/test_measure.py`` (dead levels fail)
+   * - R3: ENC 898 to 1005 e with the input device at 16 to 19% of the noise power.
+     - high
+     - Noise budget by block in ``doc/noise.rst``.
+     - ``enc``, ``threshold_sigma``
+   * - R4: coarse full-scale width 377 to 380 ns at tt and 459 ns at ss_hot, fine INL 3.25%.
+     - high
+     - See ``doc/tot_stage.rst``.
+     - ``width_fs``, ``tot_inl``
+   * - R5: 5 mV of 1 MHz ripple on VDD fired the fine range at every cycle.
+     - high
+     - An AC run from VDD showed the path: the input references of the ToT OTA and the current
+       buffer are diode stacks from VDD, so TOTIN and PZOUT follow VDD and their capacitors draw
+       the ripple through Cf,tot. See ``doc/failures.rst`` for the state of the fix.
+     - ``ripple`` (own row, fine range, both polarities, tt); ``psrr`` bench
+   * - R6: PZOUT swung to -0.45 V at the enable edge, and runs stopped there.
+     - medium
+     - With IN held by the replica through the boost, no node of the signal path leaves the rails.
+       The function and startup benches print the lowest and highest IN, CSAOUT, PZOUT, TOTIN and
+       TOTOUT.
+     - ``rail_overshoot`` and ``rail_overshoot_startup`` (own rows, 200 mV at most)
+   * - R7: 'Nodeset on non-existent node' for NG, PG, SO, BOOST, X, XB, TIMB and TIMD.
+     - medium
+     - Every one of those nodes is touched by MOS devices only. The warning appears when a deck is
+       run without the kit's OSDI models loaded, because ngspice then drops those devices and
+       their nodes. The run logs of ``signoff sim`` and ``signoff run`` carry no such warning.
+       The hints do not make the DC operating point converge, so ``doc/failures.rst`` no longer
+       credits them.
+     - the run logs (no row)
+   * - R8: the ToT loop probe read a return ratio near +160 deg and was refused.
+     - medium
+     - See ``doc/tot_stage.rst``.
+     - ``tot_stability``, both ranges, every corner
+   * - R9: runs stopped with 'timestep too small', most at node vbl.
+     - medium
+     - VBL is decoupled by 2 pF at the holder, and every node has 1 TOhm to ground (``rshunt``).
+       The transient operating point takes 10 ns steps, since 100 ns steps stalled at vbl.
+     - every row; each run must complete
+   * - Second reading of the revised plan, V1: a holder held while TOTOUT is clipped never recovers
+       after a POL flip in fine.
+     - high
+     - The holder is held only while the CSA is out of range, never on a TOTOUT clip, and the ready
+       delay restarts on POL and RANGE edges with the fast integrator running through it.
+     - ``mode_change``, every corner
+   * - V4: one Cpz unit moves the tail by 2.5%.
+     - medium
+     - Cf and Cpz are built of a 7 um MIM unit (75 fF), Cf of 4 units and Cpz of 78, so one unit
+       is 1.3% of the ratio. The layout fault leaves one such unit out.
+     - ``pz_tail``; the layout fault, caught by ``lvs`` of ``signoff/csa_core.toml``
+   * - V5: an optran of 100 us on every analysis would push CI past its aim.
+     - medium
+     - The optran is 30 us, so CI stays near its aim; ``doc/benches.rst`` gives the times of the
+       final run.
+     - CI's wall time

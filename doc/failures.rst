@@ -8,22 +8,57 @@ its cause and the fix that went in. Failures inside one block are noted in that 
 Operating point of the whole channel
 ------------------------------------
 
-ngspice's DC operating point of the enabled channel failed in most benches: gmin stepping and
-source stepping both gave up, and ngspice fell back to a pseudo-transient operating point. That
-fallback stopped while the baseline holder's integrator (8 nA into 8 pF) was still drifting, so
-TOTOUT started 20 to 100 mV away from VBL and the function bench lost hits or saw OUT stuck high.
-Two things fixed it. The cells with states that Newton's method cannot pick carry ``.nodeset``
-hints: the bias core and the ready trigger, the comparator's decision latch, and the holder's
-integrator and start timer. With those, the DC operating point converges by source stepping.
-The transient operating point still failed on the enabled channel, and also after a DC operating
-point in the same run, so every transient bench now starts with EN low and enables the channel
-at 0.5 us (``benches/settle.spice``). The standby channel converges, and the channel's own ready
-sequence settles it before the first hit at 20 us. The linearity and full-scale hits were folded
-into one transient each, 4 us apart, to keep the run time in bounds.
+ngspice's DC operating point of the enabled channel fails: gmin stepping and source stepping both
+give up, and ngspice falls back to a transient operating point of 10 us. That fallback stopped while
+IN was still climbing through the CSA feedback, and the POL 1 noise deck read a CSA with a
+transimpedance of 24 Ohm (CSAOUT at VDD, IN at 0.21 V). The ``.nodeset`` hints in the bias cell, the
+comparator and the holder do not make the DC solution converge either. They are kept only as
+starting values. The 'Nodeset on non-existent node' warnings seen on some runs come from decks run
+without the kit's OSDI models, which drops the MOS devices and with them every node that only MOS
+devices touch. The run logs of ``signoff sim`` carry no such warning.
 
-A .noise bench that ran a transient for the peak response first and the DC operating point after
-it landed in a wrong state. The noise bench now takes the peak from an AC run on a uniform grid,
-which ``tools/measure.py`` turns into the small-signal response to a 5 ns pulse.
+Every small-signal bench now sets ``optran 0 0 0 10n 30u 0``, so each operating point is a 30 us
+transient from zero in which the channel powers up through its own ready sequence. Each bench then
+prints IN, the current of M1, CSAOUT, TOTIN and TOTOUT from the operating point of the very analysis
+that gives its figure, and ``tools/measure.py`` refuses the run if one of them lies outside the
+working window. With 100 ns steps that transient stalled on some corners. The transient benches still
+start with EN low and enable the channel at 0.5 us (``benches/settle.spice``).
+
+Power-up and the baseline holder
+--------------------------------
+
+With EN tied to the supply, IN started at VSS and crept up through the CSA feedback at about
+20 mV/us, so CSAOUT sat at VDD until 17 to 23 us. The fixed ready delay ended at 15 us, and the
+holder's fast integrator had meanwhile wound VI up while TOTOUT was clipped. Three changes fixed it.
+The standby replica also holds IN while BOOST is high, so IN is at M1's gate level within a few us.
+A range detector in the bias cell compares the two sides of the CSA feedback pair and restarts the
+ready delay while the CSA is out of range. Both holder integrators are cut from VI while the CSA is
+out of range.
+
+Standby level of CSAOUT
+-----------------------
+
+In standby the CSA amplifier is off, and CSAOUT settled at either rail depending on how the
+operating point was found. When EN rose from the high state, CSAOUT fell by 0.6 V and pulled PZOUT
+0.4 V below VSS through Cpz. CSAOUT is now parked on the feedback reference while EN is low.
+
+ngspice stalls at VBL
+---------------------
+
+Several transients stopped with 'timestep too small' at node vbl, one of them when the ready trigger
+switched at 19 us in the startup bench. VBL reaches the chip only through 10 kOhm and carries the
+gates of six pMOS pairs. A 2 pF MIM capacitor on VBL in the holder removed that stall, and every node
+now has 1 TOhm to VSS (``rshunt`` in the sign-off options), which leaves the nA nodes' currents
+unchanged to 1 pA.
+
+Supply ripple
+-------------
+
+With 10 mV at 1 MHz on VDD, TOTOUT moved by 60 to 73 mV and the fine range fired at every cycle
+(``ripple`` bench, tt, POL 0). An AC run from VDD gave 3.5 V/V at TOTOUT, 0.34 V/V at TOTIN and
+0.47 V/V at PZOUT. The input references of the ToT OTA and of the current buffer are diode stacks
+from VDD, so the virtual grounds follow VDD, and their capacitors to VSS draw the ripple current
+through Cf,tot and Cpz.
 
 ngspice's per-device noise totals
 ---------------------------------

@@ -189,7 +189,7 @@ def test_hit_width_without_an_end_is_nan():
     assert math.isnan(measure.hit_widths(t, v, 0.6, [1e-6])[0])
 
 
-LIVE = "in_v = 0.222\nm1_ua = 487\ncsaout_v = 0.718\ntotin_v = 0.561\ntotout_v = 0.350\n"
+LIVE = "in_v = 0.222\namp_ua = 33\ncsaout_v = 0.718\ntotin_v = 0.561\ntotout_v = 0.350\n"
 
 
 def test_live_levels_pass(tmp_path):
@@ -221,3 +221,21 @@ def test_missing_level_or_file_fails(tmp_path):
     (tmp_path / "garbled.txt").write_text("in_v 0.2\n")
     with pytest.raises(ValueError, match="unparsed"):
         measure.check_state(["garbled.txt"], tmp_path)
+
+
+def test_noise_blocks_add_devices_in_power():
+    text = "\n".join([
+        "onoise_total = 5e-4",
+        "onoise_total_n.xdut.xcore.xcsa_core.xm1.nsg13_lv_nmos = 9",
+        "onoise_total_n.xdut.xcore.xcsa_core.xm1.nsg13_lv_nmos_idid = 3e-4",
+        "onoise_total_n.xdut.xcore.xbuffer.xa1.nsg13_lv_nmos = 9",
+        "onoise_total_n.xdut.xcore.xbuffer.xa1.nsg13_lv_nmos_idid = 2e-4",
+        "onoise_total_n.xdut.xcore.xbuffer.xa2.nsg13_lv_nmos = 9",
+        "onoise_total_n.xdut.xcore.xbuffer.xa2.nsg13_lv_nmos_idid = 2e-4",
+        "onoise_total_r.xstrip.rshot = 1e-4", "onoise_total_r.xstrip.rshot_thermal = 1e-4",
+    ])
+    blocks = dict(measure.noise_blocks(text))
+    assert blocks["xcsa_core"] == pytest.approx(0.36)
+    assert blocks["xbuffer"] == pytest.approx(0.32)
+    assert blocks["bench"] == pytest.approx(0.04)
+    assert [name for name, _ in measure.noise_blocks(text)] == ["xcsa_core", "xbuffer", "bench"]

@@ -178,8 +178,8 @@ def linear_peak(freq, response, charge, tauc):
     return float(np.max(np.abs(wave)))
 
 
-def noise_contributors(text, count=6):
-    """The largest device totals in ngspice's integrated noise summary, with their power shares."""
+def device_noise(text):
+    """Total output noise and each device's rms total from ngspice's integrated noise summary."""
     values = {}
     for line in text.splitlines():
         if "=" not in line:
@@ -202,11 +202,32 @@ def noise_contributors(text, count=6):
     for name in names:
         parts = [m for m in names if m.startswith(name + "_")]
         if parts:
-            devices[name] = math.sqrt(sum(values[m] ** 2 for m in parts))
+            devices[name[len("onoise_total_"):]] = math.sqrt(sum(values[m] ** 2 for m in parts))
     if not devices:
         raise ValueError("no per-device noise in the summary")
+    return total, devices
+
+
+def noise_contributors(text, count=6):
+    """The largest device totals in ngspice's integrated noise summary, with their power shares."""
+    total, devices = device_noise(text)
     ranked = sorted(devices.items(), key=lambda item: -item[1])[:count]
-    return total, [(n[len("onoise_total_"):], v, (v / total) ** 2) for n, v in ranked]
+    return total, [(n, v, (v / total) ** 2) for n, v in ranked]
+
+
+def noise_blocks(text, top="xdut.xcore."):
+    """Share of the output noise power of each cell instance under top, largest first.
+
+    Devices outside top (the strip, the pins) go under "bench". Devices without their own
+    mechanism entries are left out, so the shares can add up to a little under one.
+    """
+    total, devices = device_noise(text)
+    blocks = {}
+    for name, value in devices.items():
+        path = name.split(".", 1)[1] if "." in name else name
+        block = path[len(top):].split(".")[0] if path.startswith(top) else "bench"
+        blocks[block] = blocks.get(block, 0.0) + (value / total) ** 2
+    return sorted(blocks.items(), key=lambda item: -item[1])
 
 
 def read_value(path, name):
@@ -227,7 +248,7 @@ def read_value(path, name):
 # DC levels of the one working state, from the operating point of the analysis that gives a figure
 LIVE_LEVELS = {
     "in_v": (0.1, 0.5),
-    "m1_ua": (300.0, 700.0),
+    "amp_ua": (15.0, 70.0),
     "csaout_v": (0.4, 0.85),
     "totin_v": (0.4, 0.8),
     "totout_v": (0.3, 0.4),
@@ -355,6 +376,9 @@ def main(argv=None):
         print(f"noise at TOTOUT: {total * 1e6:.1f} uV rms, top contributors by power:")
         for name, value, share in ranked:
             print(f"  {name}: {value * 1e6:.1f} uV rms, {100 * share:.1f}%")
+        print("by block:")
+        for block, share in noise_blocks(noise_path.read_text()):
+            print(f"  {block}: {100 * share:.1f}%")
     return 0
 
 
