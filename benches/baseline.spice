@@ -24,21 +24,50 @@ let totout_v = v(xdut.totout)
 print in_v amp_ua csaout_v totin_v totout_v > baseline_state_0n.txt
 let level0 = v(xdut.totout)
 let shift = 0
-foreach leak 5n 10n 20n
-  alterparam current = $leak
-  reset
-  op
+* one block a leakage, because ngspice does not expand a loop variable in a file name
+alterparam current = 5n
+reset
+op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = v(xdut.csaout)
 let totin_v = v(xdut.totin)
 let totout_v = v(xdut.totout)
-print in_v amp_ua csaout_v totin_v totout_v > baseline_state_${leak}.txt
-  let delta = abs(v(xdut.totout) - op1.level0) * 1e3
-  echo "shift_${leak}_mv = $&delta"
-  if delta > op1.shift
-    let op1.shift = delta
-  end
+print in_v amp_ua csaout_v totin_v totout_v > baseline_state_5n.txt
+let delta = abs(v(xdut.totout) - op1.level0) * 1e3
+echo "shift_5n_mv = $&delta"
+if delta > op1.shift
+  let op1.shift = delta
+end
+
+alterparam current = 10n
+reset
+op
+let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
+let csaout_v = v(xdut.csaout)
+let totin_v = v(xdut.totin)
+let totout_v = v(xdut.totout)
+print in_v amp_ua csaout_v totin_v totout_v > baseline_state_10n.txt
+let delta = abs(v(xdut.totout) - op1.level0) * 1e3
+echo "shift_10n_mv = $&delta"
+if delta > op1.shift
+  let op1.shift = delta
+end
+
+alterparam current = 20n
+reset
+op
+let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
+let csaout_v = v(xdut.csaout)
+let totin_v = v(xdut.totin)
+let totout_v = v(xdut.totout)
+print in_v amp_ua csaout_v totin_v totout_v > baseline_state_20n.txt
+let delta = abs(v(xdut.totout) - op1.level0) * 1e3
+echo "shift_20n_mv = $&delta"
+if delta > op1.shift
+  let op1.shift = delta
 end
 let shift = op1.shift
 echo "shift_mv = $&shift"

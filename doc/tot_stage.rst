@@ -70,3 +70,27 @@ Design failures met on the way
 * A plain Miller stage left the output pole near 180 Mrad/s because the N1 node was
   larger than Cc, and the loop had 55° at tt. A larger first-stage current, a larger Cc,
   shorter output devices and the class-AB sink brought it above 60°.
+
+Rework in progress
+------------------
+
+A first rework of the stage was made in block and channel runs at tt on a separate branch and is
+not yet part of the channel here. It found that the pair's knee is 105 mV (gm/ID 19) instead of
+the planned 72 mV, which makes tau_K about 32 ns and puts some 80 ns of constant width on top of
+G·Q/I_d. It raised I_d from 2.29 to 2.72 uA and moved the ToT loop break to the OTA's input gate,
+where Cf,tot, the pairs and the holder all lie in the loop. Its schematic figures at tt were:
+
+===================================  ===========================================
+Figure                               Rework at tt (schematic, channel runs)
+===================================  ===========================================
+full-scale width, coarse / fine      330 to 332 ns / 313 to 314 ns
+width at ss_hot / ss_cold, coarse    392 ns / 360 ns
+INL at 5 ns, coarse / fine POL 0     2.08% / 1.49%
+INL at 25 ns, coarse / fine POL 0    2.75% / 4.74%
+ToT loop margin, coarse              62.2 deg at 17.6 MHz
+===================================  ===========================================
+
+The fine INL at 25 ns stays above 3% because a shorter fine tau_K (130 fF units, 0.69 to 2.10%)
+left the fine loop with only 50 deg, and the OTA's second pole sets that limit. The old probe
+between TOTOUT and FB read +160 deg because that break opened the OTA's own Cf loop and left two
+integrations in the return ratio.

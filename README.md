@@ -12,7 +12,7 @@ picks a coarse (38 fC) or fine (9.5 fC) full scale, and EN powers the channel do
  strip --> IN --[csa_core]-- PZOUT -->[current_buffer]-- TOTIN -->[tot_stage]-- TOTOUT -->[comparator]--> OUT
                 |  CSAOUT                   POL           ^                  |               EN
              [csa_amp]                                    +--[baseline_holder]<--+
-           [bias: reference, start-up, standby, ready delay, EN power-down] --> every block
+           [bias: reference, start-up, standby, ready delay, CSA range detector, EN power-down] --> every block
 ```
 
 The charge-sensitive amplifier (csa_core, csa_amp) integrates the strip current on a 300 fF
@@ -28,7 +28,7 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 | Pin | Type | Function |
 |---|---|---|
-| IN | analog | strip input, charge of either sign, about 0.45 V |
+| IN | analog | strip input, charge of either sign, at M1's gate level (0.22 V at tt) |
 | OUT | digital out | high while TOTOUT is above VTH |
 | VTH | analog in | comparator threshold, VBL plus 7 mV (coarse) or 28 mV (fine) |
 | VBL | analog in | baseline of TOTOUT, 0.35 V |
@@ -87,13 +87,18 @@ python3 -m pip install -r requirements.txt && make check
 ```
 
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
-first-order ToT sweep, and `make sim BENCH=<bench> CORNER=<corner>` runs one bench at one corner.
+first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
+the kit's PCells), and `make sim BENCH=<bench> CORNER=<corner>` runs one bench at one corner. The
+crossings beyond the four sign-off corners run with `signoff sim crossings/baltot.toml function
+--corner <crossing>` (see doc/crossings.rst).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per cell, and the top level baltot.spice |
+| layout/ | the KLayout script that draws the CSA core |
+| crossings/ | the configuration of the crossing corners, outside CI |
 | benches/ | ngspice testbenches, the strip model and the pin drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tools/ | gm/ID tables, the ToT sweep, and the measurements that the benches call |
