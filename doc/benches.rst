@@ -2,31 +2,28 @@ Bench run times
 ===============
 
 Every run is one ngspice process on one thread. The times below are the wall time of each run in
-the first whole ``signoff run`` of ``.ci/run`` (8 cores, the runs of all benches sharing them),
-taken from the times at which signoff wrote each run's deck and its log. That run took 1713 s for
-the spec check, against the 30-minute aim for the whole of CI, so the aim is met only just.
+the whole ``make check`` on commit e0217b7 (8 cores, the runs of all benches sharing them, and for
+the first minutes two more ngspice runs of a design helper beside them), taken from the times at
+which signoff wrote each run's deck and its log. The spec check of ``signoff/baltot.toml`` took
+2370 s there, and the whole ``make check`` with the CSA core's configuration took about 43 minutes,
+above the 40-minute aim. Every small-signal operating point is now a 30 us transient, which is most of the
+time of the noise, loop and baseline runs.
 
-=========  ====  ===============  ==============  ==================
+=========  ====  ================  ===============  ==================
 bench      runs  mean per run (s)  longest run (s)  all runs (CPU min)
-=========  ====  ===============  ==============  ==================
-function     16   56.5              69.4            15.1
-linearity    32   78.5              88.8            41.9
-fullscale    16   39.6              44.2            10.5
-noise        36   70.2             182.0            42.1
-baseline     16  112.9             184.7            30.1
-matching     60   33.2              46.3            33.2
-power         4   17.8              19.5             1.2
-csa_loop      8   59.1             140.1             7.9
-tot_loop      8   32.5              40.5             4.3
-blh_loop      8   30.6              40.0             4.1
-startup      16   38.0              46.6            10.1
-modes        16   51.4              61.1            13.7
-pz            8   57.8              60.4             7.7
-=========  ====  ===============  ==============  ==================
-
-The function, startup and linearity benches were timed in that run as the first of their kind.
-Each transient bench spends its first 20 us in the channel's own enable and ready sequence
-(``benches/settle.spice``), which is about a third of the function bench's 67 us and a third of the
-linearity bench's 57 us. The baseline and noise benches are slow because the DC operating point
-often needs source stepping, and a run whose stepping fails spends minutes in ngspice's transient
-fallback.
+=========  ====  ================  ===============  ==================
+baseline     16             165.4            224.3                44.1
+blh_loop      8              71.8             90.4                 9.6
+csa_loop      8              88.0            136.2                11.7
+fullscale    16              53.9             62.7                14.4
+function     16              76.4             89.0                20.4
+linearity    32              96.7            111.7                51.6
+matching     60              53.1             72.1                53.1
+modes        16              70.7             88.3                18.9
+noise        20             103.5            256.9                34.5
+power         4              25.2             27.9                 1.7
+pz            8             100.2            104.8                13.4
+ripple        2              42.5             44.7                 1.4
+startup      16              61.8             82.6                16.5
+tot_loop      8             113.7            248.5                15.2
+=========  ====  ================  ===============  ==================

@@ -58,7 +58,11 @@ With 10 mV at 1 MHz on VDD, TOTOUT moved by 60 to 73 mV and the fine range fired
 (``ripple`` bench, tt, POL 0). An AC run from VDD gave 3.5 V/V at TOTOUT, 0.34 V/V at TOTIN and
 0.47 V/V at PZOUT. The input references of the ToT OTA and of the current buffer are diode stacks
 from VDD, so the virtual grounds follow VDD, and their capacitors to VSS draw the ripple current
-through Cf,tot and Cpz.
+through Cf,tot and Cpz. The current buffer's reference now reaches PZOUT through 250 kOhm and
+2 pF, and with that the ``ripple`` row gives exactly 2 pulses in both polarities (fine range, tt,
+extracted core, ``make check`` on commit e0217b7). The ToT OTA's reference is still the plain
+stack, so the rejection at TOTOUT is not yet what a TDC beside the channel needs, and the PSRR
+plot of the datasheet waits for it.
 
 ngspice's per-device noise totals
 ---------------------------------

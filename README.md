@@ -15,7 +15,7 @@ picks a coarse (38 fC) or fine (9.5 fC) full scale, and EN powers the channel do
            [bias: reference, start-up, standby, ready delay, CSA range detector, EN power-down] --> every block
 ```
 
-The charge-sensitive amplifier (csa_core, csa_amp) integrates the strip current on a 300 fF
+The charge-sensitive amplifier (csa_core, csa_feedback, csa_amp) integrates the strip current on a 300 fF
 capacitor, and a current-mirror pole-zero network hands G = 20 times the strip current to a
 class-AB common-gate current buffer. POL picks the buffer's direct or mirrored output, so the ToT
 stage always sees the same sign. The ToT stage is a second integrator whose Krummenacher-style
@@ -39,33 +39,47 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 ## Results
 
-All figures are from the schematic (every cell as transistors, estimated wire loads), from the
-whole `signoff run` that `.ci/run` made on the committed design and benches, on 8 cores. The figures of the block pages in
-doc/ come from block testbenches of the first cut that are not kept in the repository. Rows that
-miss stand in `signoff/pending` with their reasons.
+The figures below come from one whole `make check` (both sign-off configurations) on commit
+e0217b7, on 8 cores. Every channel row ran with the CSA core extracted from its layout and every
+other cell as a schematic with estimated wire loads. The csa_core row ran on the extracted core with
+its neighbours as schematics. `signoff run` ended SIGNOFF FAIL there only because
+`signoff/pending` did not yet list these misses; the list has been brought up to date since. Rows
+that miss stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Result | Status |
+| Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
-| function_tt: pulses for the hit sequence, tt | 3 | 3 in all four POL and RANGE settings | met |
-| function: the same, every corner | 3 | 3 in 14 of 16 runs, 2 runs stop in ngspice | open |
-| tot_inl | at most 3% | 0.45 to 6.1% (30 of 32 runs) | open |
-| width_fs | at most 400 ns | 331 to 459 ns | open |
-| enc | at most 1000 e | 880 e and up; several operating points fail | open |
-| baseline_shift | at most 5 mV | 0.04 to 4.7 mV where the operating point converged | open |
-| tot_sigma | at most 5% | 2.8% (POL 0), 3.2% (POL 1, 29 of 30 samples) | open |
-| power | at most 900 uW | 823 uW (3 of 4 runs) | open |
-| csa_stability | at least 60 deg | 69 to 109 deg (6 of 8 runs) | open |
-| tot_stability | at least 60 deg | probe reading not understood | open |
-| blh_stability | at least 60 deg | 67 to 89 deg | met |
-| startup | 2 | POL 0 chatters, POL 1 RANGE 1 loses both hits | open |
-| mode_change (own row) | 2 | 2 in 15 of 16 runs | open |
-| pz_tail (own row) | at most 1% | 0.07 to 1.17% (58% from one unsettled start) | open |
-| threshold_sigma (own row) | at least 5 | 2.9 to 6.7 | open |
+| function_tt | 3 pulses | 3 in all four POL and RANGE settings | met |
+| function | 3 pulses | 3 in 15 of 16 runs, one stops in ngspice | open |
+| startup | 2 pulses | 2 in 14 of 16 runs, two stop in ngspice | open |
+| mode_change (own row) | 2 pulses | 2 in 14 of 16 runs, two stop in ngspice | open |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 68 mV and 43 mV where the runs completed | open |
+| ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
+| tot_inl | at most 3% | 0.69 to 8.0% (26 of 32 runs) | open |
+| width_fs | at most 400 ns | 317 to 459 ns | open |
+| enc | at most 1000 e | 675 to 969 e (15 of 20 runs), an estimate from .noise | open |
+| threshold_sigma (own row) | at least 5 | 3.5 to 5.6 | open |
+| baseline_shift | at most 5 mV | not measured (bench fault, since mended) | open |
+| tot_sigma | at most 5% | 57 of 60 samples ran | open |
+| power | at most 900 uW | 817 uW | met |
+| csa_stability | at least 60 deg | 68 to 109 deg (7 of 8 runs) | open |
+| tot_stability | at least 60 deg | no margin measured | open |
+| blh_stability | at least 60 deg | 86 to 91 deg | met |
+| pz_tail (own row) | at most 1% | 0.005 to 3.6% | open |
+| pz_tail_core (csa_core) | at most 1% | 0.005 to 3.6% | open |
+| csa_core drc, lvs, pex | zero errors, match | zero errors, match, 499 fF of wiring | met |
+| fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units | met |
 | model_agreement | at most 5% | model not built yet | open |
 
-The first run's bench times are in doc/benches.rst. The design notes are in doc/: one page per
-cell, the review table (doc/design_review.rst), the channel-level failures (doc/failures.rst) and
-the first-order ToT sweep (doc/tot_sweep.rst).
+The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/csa_core.py`
+(153 um by 136 um, doc/csa_core_layout.rst):
+
+![CSA core layout](doc/csa_core_layout.png)
+
+Most of the open rows share one cause: ngspice stops some transients with 'timestep too small'
+(doc/failures.rst). The bench run times are in doc/benches.rst. The design notes are in doc/: one
+page per cell, the review table (doc/design_review.rst), the channel-level failures
+(doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst) and the
+first-order ToT sweep (doc/tot_sweep.rst).
 
 ## Getting started
 
