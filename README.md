@@ -58,7 +58,7 @@ that miss stand in `signoff/pending` with their reasons.
 | width_fs | at most 400 ns | 317 to 459 ns | open |
 | enc | at most 1000 e | 675 to 969 e (15 of 20 runs), an estimate from .noise | open |
 | threshold_sigma (own row) | at least 5 | 3.5 to 5.6 | open |
-| baseline_shift | at most 5 mV | not measured (bench fault, since mended) | open |
+| baseline_shift | at most 5 mV | 0.10 to 4.23 mV in 14 of 16 runs, two refused as dead states (fresh-clone CI on 0e83116) | open |
 | tot_sigma | at most 5% | 57 of 60 samples ran | open |
 | power | at most 900 uW | 817 uW | met |
 | csa_stability | at least 60 deg | 68 to 109 deg (7 of 8 runs) | open |
