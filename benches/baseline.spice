@@ -26,7 +26,9 @@ let level0 = v(xdut.totout)
 let shift = 0
 * one block a leakage, because ngspice does not expand a loop variable in a file name
 alterparam current = 5n
+* reset also clears the optran setting, so it is given again
 reset
+optran 0 0 0 10n 30u 0
 op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
@@ -42,6 +44,7 @@ end
 
 alterparam current = 10n
 reset
+optran 0 0 0 10n 30u 0
 op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
@@ -57,6 +60,7 @@ end
 
 alterparam current = 20n
 reset
+optran 0 0 0 10n 30u 0
 op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

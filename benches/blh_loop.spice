@@ -29,7 +29,9 @@ print in_v amp_ua csaout_v totin_v totout_v > blh_loop_state1.txt
 wrdata blh_voltage.txt v(blh) v(totin)
 alterparam vac = 0
 alterparam iac = 1
+* reset also clears the optran setting, so it is given again
 reset
+optran 0 0 0 10n 30u 0
 ac dec 20 0.01 1g
 let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

@@ -148,7 +148,10 @@ eases a limit.
    * - R9: runs stopped with 'timestep too small', most at node vbl.
      - medium
      - VBL is decoupled by 2 pF at the holder, and every node has 1 TOhm to ground (``rshunt``).
-       The transient operating point takes 10 ns steps, since 100 ns steps stalled at vbl.
+       The transient operating point takes 10 ns steps, since 100 ns steps stalled at vbl. The
+       later stops were a NaN in a Newton iterate at logic edges, not a fault at VBL, and the
+       sign-off options use trapezoidal integration with ``vntol=1e-5`` against them
+       (``doc/failures.rst``).
      - every row; each run must complete
    * - Second reading of the revised plan, V1: a holder held while TOTOUT is clipped never recovers
        after a POL flip in fine.

@@ -51,6 +51,45 @@ gates of six pMOS pairs. A 2 pF MIM capacitor on VBL in the holder removed that 
 now has 1 TOhm to VSS (``rshunt`` in the sign-off options), which leaves the nA nodes' currents
 unchanged to 1 pA.
 
+That did not end the stalls. The full sign-off run on commit e0217b7 still lost 19 runs this way,
+and five of them (startup tt POL 0 fine, startup ss_cold POL 1 coarse, function ss_cold POL 0
+fine, modes ff_cold fine in both polarities) stop at the same time on every rerun. With
+``set ngdebug`` the startup run at tt prints 'non-convergence, node vbl is nan' at 16.1 us: a
+Newton iterate turns to NaN, and from then on every shorter step fails. Node vbl is only the first
+node in the list, not the cause. In the two stops that we traced, the NaN comes on a logic edge
+driven by a slow node. In the startup run it is the comparator's decision while TOTOUT crawls
+through VTH, and in the modes run at ff_cold it is the boost inverter on the ready RC. The function
+run at ss_cold stops at the end of a fine pulse, with OUT still high. The comparator and the boost
+chain alone, on the same slow ramps, run through.
+
+The stops are chaotic. Widening the 2 pF on VBL by 0.3% moved one of them and cleared four, so a
+change is judged on many runs. We reran the five decks up to 2 us past each stop with the VBL
+capacitor at up to seven widths from 36.8 to 37.4 um:
+
+================================  ==============
+Options                           runs stopped
+================================  ==============
+gear, reltol 1e-4 (as before)     7 of 29
+trap, reltol 1e-4                 1 of 29
+gear, trtol 1                     1 of 20
+gear, reltol 1e-4, vntol 1e-5     0 of 29
+================================  ==============
+
+In full runs, vntol alone still stopped 2 of 16 (startup ss_cold and modes ff_cold, at other
+times than before). The trace of one of them showed the same picture at the comparator. With
+trapezoidal integration and vntol 1e-5, the seven stopped decks then ran through, and of 16 full
+runs of startup (tt and ss_cold), modes (ff_cold) and function (ss_cold) one stopped, at the range
+detector's edge in the bias cell 2 us after the supply ramp. Backward Euler (gear of order 1) ran
+all seven decks through but took 1.5 to 3 times the steps, which CI cannot afford.
+
+The sign-off options are now ``method=trap reltol=1e-4 vntol=1e-5``. With reltol at 1e-4 the
+Newton test on a node at 0.5 V is already 50 uV, so the looser vntol only acts on nodes within
+0.1 V of VSS. The NaN most likely comes from a Newton iterate of kilovolts at a node that a MOS transistor
+turns on within one 10 to 20 ns step. A small deck of one nMOS, one pMOS and one rppd returned NaN
+with a terminal at -1e9 V and finite currents at 1e6 V. The ``vmax`` warnings that the poly
+resistors print at each stop fit that picture, but we did not find which node runs away, nor
+whether the compiled MOS model limits its Newton steps. Whether a run still stops is read from the full sign-off run.
+
 Supply ripple
 -------------
 
