@@ -29,8 +29,11 @@ Xload_cmp ibcmp ibcmp vdd vdd sg13_lv_pmos w=4u l=1u
 .save i(Vtotin)
 .control
 * ngspice's Newton and stepping methods do not converge on this chain, so the operating point
-* is a 30 us transient from zero, in which the chain powers up and settles.
-optran 0 0 0 10n 30u 0
+* is a transient from zero, in which the chain powers up and settles. It runs 60 us, because
+* at ss_cold the bias lines still move by 0.1 mV after 30 us while the ready capacitor charges.
+* CSAOUT then drifts by 0.6 mV in the window, which adds 2% of the hit's charge to POL 1 and
+* takes it from POL 0.
+optran 0 0 0 10n 60u 0
 tran 0.1n 6.2u 0 0.25n
 let current = i(Vtotin)
 meas tran standing find current at=190n

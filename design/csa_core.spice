@@ -10,10 +10,10 @@ XCF2 CSAOUT IN cap_cmim w=7u l=7u ; unit
 XCF3 CSAOUT IN cap_cmim w=7u l=7u ; unit
 XCF4 CSAOUT IN cap_cmim w=7u l=7u ; unit
 
-* pole-zero capacitor, 78 units instead of 2G x 2 = 80
-* The CSA's finite rise (24 ns against Rf Cf = 0.8 us) leaves about -2% of the pulse in the
-* PZOUT tail with the full 80 units. Two units less bring it within 0.5%, and the half-size
-* unit sets the ratio in steps of 1.3%.
+* pole-zero capacitor, 78 units and a trim of 0.77 unit against the mirror's 20
+* The CSA still carries charge on IN when the tail window opens, 200 ns after the hit, and
+* Cpz/Cf must sit 1 to 2% under the mirror ratio to take it up. That share is 2.1% at ff_cold
+* and 0.8% at ss_hot, so the trim sets the ratio between the corners (extracted core).
 XCPZ1 CSAOUT PZOUT cap_cmim w=7u l=7u ; unit
 XCPZ2 CSAOUT PZOUT cap_cmim w=7u l=7u ; unit
 XCPZ3 CSAOUT PZOUT cap_cmim w=7u l=7u ; unit
@@ -92,6 +92,7 @@ XCPZ75 CSAOUT PZOUT cap_cmim w=7u l=7u ; unit
 XCPZ76 CSAOUT PZOUT cap_cmim w=7u l=7u ; unit
 XCPZ77 CSAOUT PZOUT cap_cmim w=7u l=7u ; unit
 XCPZ78 CSAOUT PZOUT cap_cmim w=7u l=7u ; unit
+XCPZT CSAOUT PZOUT cap_cmim w=7u l=5.4u ; trim, 57.7 fF
 
 * PZOUT shunt
 * Above about 20 MHz Cpz makes the CSAOUT load the current buffer's input resistance. The shunt

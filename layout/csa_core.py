@@ -8,6 +8,9 @@ CF_UNITS = 4
 CPZ_UNITS = 78
 RX_UNITS = 20
 
+# the Cpz trim, 7 by 5.4 um
+TRIM_LENGTH = 5.4
+
 OUT = "build/gds/csa_core.gds"
 
 MIM_PITCH = 9.0
@@ -98,7 +101,7 @@ def tap_row(x1, y1, x2, y2, well):
 # MIM array: Cf in the middle, Cpz around it, a ring of dummies outside
 
 def mim_plan(cf_units, cpz_units):
-    units = cf_units + cpz_units
+    units = cf_units + cpz_units + 1
     columns = math.ceil(math.sqrt(units))
     rows = math.ceil(units / columns)
     centre = ((rows - 1) / 2, (columns - 1) / 2)
@@ -115,7 +118,7 @@ def mim_plan(cf_units, cpz_units):
             order.append(mirror)
     plan = {}
     for index, (r, c) in enumerate(order):
-        kind = "cf" if index < cf_units else "cpz" if index < units else "dummy"
+        kind = "cf" if index < cf_units else "cpz" if index < units - 1 else "trim" if index < units else "dummy"
         plan[(r + 1, c + 1)] = kind
     for r in range(rows + 2):
         for c in range(columns + 2):
@@ -126,14 +129,18 @@ def mim_plan(cf_units, cpz_units):
 plan, mim_rows, mim_columns = mim_plan(CF_UNITS, CPZ_UNITS)
 P = MIM_PITCH
 for (r, c) in plan:
-    place("cmim", {"w": "7u", "l": "7u"}, c * P, r * P)
+    length = TRIM_LENGTH if plan[(r, c)] == "trim" else 7.0
+    place("cmim", {"w": "7u", "l": "%gu" % length}, c * P, r * P)
 
-bottom_net = {"cf": "IN", "cpz": "PZOUT", "dummy": "VSS"}
-top_net = {"cf": "CSAOUT", "cpz": "CSAOUT", "dummy": "VSS"}
+bottom_net = {"cf": "IN", "cpz": "PZOUT", "trim": "PZOUT", "dummy": "VSS"}
+top_net = {"cf": "CSAOUT", "cpz": "CSAOUT", "trim": "CSAOUT", "dummy": "VSS"}
 for (r, c), kind in plan.items():
     for (r2, c2) in ((r, c + 1), (r + 1, c)):
         other = plan.get((r2, c2))
         if other is None:
+            continue
+        # the trim's plates stop short of the bridge to the unit above it
+        if kind == "trim" and r2 != r:
             continue
         if r2 == r:
             top_box = (c * P + 6.0, r * P + 2.0, c2 * P + 1.0, r * P + 5.0)
