@@ -6,11 +6,9 @@ two output copies, the pole-zero capacitor Cpz and the standby replica. Together
 single-stage CSA whose output CSAOUT rests near the internal reference VREF.
 
 M1 is 1200 um wide at L = 0.6 um, which gives gm/ID 25 (12.4 mS) at 500 uA and 2.1 pF of gate
-capacitance. Cf is two 150 fF MIM units (303 fF) and Cpz is 39 units, one less than 2G = 40 with G = 20.
-With Cpz on CSAOUT and 10 pF at IN the closed-loop rise time constant is about 24 ns, and this
-finite rise leaves about tau_r/tau_f (24 ns over 0.8 us, 3%) of the pulse uncancelled in the PZOUT
-tail. With 40 units the tail was -2.3% in the block testbench at tt, and the 39th unit brings it to
-+0.05%. The count must be revisited if Cf, Rf or the rise time change.
+capacitance. Cf is four 75 fF MIM units (300 fF). Cpz is 78 of the same units and one trim unit of
+7 by 5.4 um (0.77 unit), so Cpz/Cf is 19.7 against the mirror's G = 20. The section on pole-zero
+cancellation below explains why the ratio sits under G.
 
 The feedback transconductor is an nMOS pair (CSAOUT against VREF) with a 1.2 MOhm rppd resistor
 (XDEGEN, 40 segments) between its two 0.25 uA tails. Its drain currents go into pMOS masters of three units each. The CSAOUT side
@@ -49,6 +47,75 @@ BOOST     high: feedback boosted (four times the tail, degeneration shorted); th
 VDD, VSS  supply
 ========  ===========================================================================
 
+Pole-zero cancellation
+----------------------
+
+At PZOUT, Cpz passes the fast part of the pulse and the Rx copy the slow part. After the hit, the Cf
+current is the Rf current turned around. With IN held perfectly still, the two parts would cancel in
+the tail when Cpz/Cf equals the ratio that the Rx and Rf currents really have. The pz bench reads
+the charge into TOTIN later than 200 ns after the hit, and the row allows 1% of the hit's charge in
+either polarity.
+
+To find where the tail came from, we ran copies of the pz deck on the schematic core with ammeters
+on the Rf and Rx copies and on Cf and Cpz, with 78 Cpz units and a settled start. Over the window
+these are the parts, as charge ratios.
+
+* The Rx copy carries 19.78 to 19.90 times the Rf current. The pMOS sources give 19.88 to 19.91 at
+  every corner. They are low by 0.5% because the Rf source sees VDD - IN and the Rx sources see
+  VDD - PZOUT, 0.25 to 0.37 V less. The nMOS sinks give 19.63 to 19.89, lowest at ss_hot POL 0.
+  There IN sits at 0.22 V, the sinks run with little margin above saturation, and RXSINKD sits 5 to
+  10 mV under IN and follows the signal current through the VGS of XRXCAS.
+* Cpz takes 19.43 to 19.51 times the Cf current. It falls short of 19.5 at the slow corners because
+  PZOUT is still recovering in the current buffer when the window opens.
+* The rest is charge on IN. In the tail csa_amp must drive the Cpz current, which needs IN to sit
+  (C_L / gm1) dVcsa/dt away from its rest level. At the window start that is 22 to 52 uV, and with
+  about 13 pF on IN it leaves 0.8% (ss_hot) to 2.1% (ff_cold) of the window's Rf charge to come
+  later through Rf and not through Cpz. ff_cold carries the most, because CSAOUT decays fastest there
+  (with 0.31 to 0.44 us late in the tail, against 0.63 to 0.85 us at ss) and is well past its peak
+  at 400 ns.
+* The CSA's DC gain (77 to 90 dB, lowest at ss_hot POL 1, where CSAOUT swings up towards the pMOS
+  load) works against the IN charge by (1 + Cin/Cf) / A, 0.13 to 0.55%.
+* The current buffer adds 0.02 to 0.17 points between PZOUT and TOTIN, most at ss_hot.
+
+The extraction adds another 0.2 to 0.3 points, because the fringe of the units grows Cf by 1.5% and
+Cpz by 1.3%. Altogether the Cpz/Cf ratio that gives no tail moves by about 1.7% between ff_cold and
+ss_hot POL 1, while one unit is 1.3%. With 78 units the ratio suited ff_cold and tt and left the slow
+corners at 1.4 to 1.8%. A trim unit of 7 by 5.4 um (0.77 unit) now puts Cpz/Cf at 19.7, in the middle
+of that spread, and the two ends come out at -0.93 and +0.93%.
+
+Most of the 3.6% at ss_cold POL 1 in the last full run did not come from the core. The bench's
+transient operating point ran for 30 us, and at ss_cold the bias lines were still moving by 0.1 mV
+then while the ready capacitor charged. CSAOUT drifted by 0.6 mV through the 6 us window, and that
+drift alone was 2% of the hit's charge, with the sign of the signal for POL 1 and against it for POL
+0. The bench now settles for 60 us, after which no drift is left (under 0.01 fC without a hit).
+
+The table gives the tail in % of the hit's charge, positive when the tail has the sign of the pulse.
+The row judges the magnitude. The first column is from ``signoff sim signoff/baltot.toml pz`` on
+commit 1effe42 (extracted core, 30 us start, 78 units). The second is from copies of the signoff
+decks with the 60 us start and 78 units, extracted. The last two are from commit 2bcf0cf, extracted
+(``signoff run signoff/csa_core.toml -j 2``) and schematic (``signoff sim signoff/csa_core.toml pz
+--schematic``).
+
+=========  ===  =========  ===========  ============  ============
+Corner     POL  1effe42    60 us start  2bcf0cf ext.  2bcf0cf sch.
+=========  ===  =========  ===========  ============  ============
+tt         0    +0.75      +0.56        -0.354        -0.576
+tt         1    +0.47      +0.65        -0.229        -0.440
+ss_hot     0    +1.85      +1.44        +0.564        +0.235
+ss_hot     1    +1.39      +1.79        +0.926        +0.616
+ss_cold    0    -0.76      +1.46        +0.562        +0.295
+ss_cold    1    +3.64      +1.54        +0.677        +0.421
+ff_cold    0    -0.005     -0.02        -0.925        -1.120
+ff_cold    1    +0.069     +0.08        -0.792        -0.974
+=========  ===  =========  ===========  ============  ============
+
+The margin is under 0.1 point at ff_cold POL 0 and at ss_hot POL 1 on the extracted core, which
+is what the rows judge. The schematic core lacks the fringe, reads 0.2 to 0.3 points lower and
+misses at ff_cold POL 0 (-1.12%). The margin grows only if the spread shrinks, and the count cannot
+do that. The larger parts of the spread lie outside the core. They are csa_amp's gm and DC gain at
+the slow corners, the current buffer's recovery at PZOUT, and the corner spread of the feedback
+transconductance (listed under Open issues).
+
 Standby and boost
 -----------------
 
@@ -78,17 +145,22 @@ nMOS units   0.3 / 10         83 nA      13     sink master and Rf and Rx sinks,
 XRXCAS       4 / 1            1.7 uA     -      holds the Rx sinks at the IN level
 XREPLICA     4.8 / 0.6        1 uA       27     VGS of M1 within 8 mV at every corner
 XREFTOP/BOT  0.45, 0.15 / 4   0.22 uA    9      VREF about 30 mV above VDD/2
+XCF*         MIM 7 / 7        -          -      Cf, 4 units of 75 fF
+XCPZ*        MIM 7 / 7        -          -      Cpz, 78 units of 75 fF
+XCPZT        MIM 7 / 5.4      -          -      Cpz trim, 0.77 unit, centres the tail over the corners
 XCPZS        MIM 36 / 36      -          -      2 pF PZOUT shunt, loop phase with 1 pF at IN
 ===========  ===============  =========  =====  ===================================================
 
 Results
 -------
 
-All figures are from the schematic. The block testbench of the first cut (not kept in the repository) has 10 pF at IN with a DC leakage source and
-an exponential current pulse (10 ns, 0.2 ns rise), PZOUT through 1 kOhm to 0.55 V, ideal current
-sinks on the bias ports and csa_amp on D1. The pulse runs use a 0.1 ns maximum step, because a 1 ns
-step loses about 3% of the injected charge in the rising edge. The channel figures come from the
-project benches pz and csa_loop (csa_core, csa_amp, current_buffer and bias, or the whole channel).
+All figures are from the schematic of the first cut (Cf of two 150 fF units, Cpz of 39). The pz
+figures of the present core are in the section on pole-zero cancellation. The block testbench of the
+first cut (not kept in the repository) has 10 pF at IN with a DC leakage source and an exponential
+current pulse (10 ns, 0.2 ns rise), PZOUT through 1 kOhm to 0.55 V, ideal current sinks on the bias
+ports and csa_amp on D1. The pulse runs use a 0.1 ns maximum step, because a 1 ns step loses about
+3% of the injected charge in the rising edge. The channel figures come from the project benches pz
+and csa_loop (csa_core, csa_amp, current_buffer and bias, or the whole channel).
 
 ===========================================  ===============================================  =========
 Figure                                       Value                                            Corner
@@ -99,10 +171,6 @@ PZOUT tail after 200 ns, +-38 fC, 20 nA      +0.05 / -0.08%                     
 PZOUT tail after 200 ns, +-38 fC, 20 nA      +0.15 / +0.21%                                   ss_hot
 PZOUT tail after 200 ns, +-38 fC, 20 nA      +0.26 / +0.27%                                   ss_cold
 PZOUT tail after 200 ns, +-38 fC, 20 nA      -0.37 / -0.47%                                   ff_cold
-pz bench tail, POL 0 / 1                     0.07 / 0.20%                                     tt
-pz bench tail, POL 0 / 1                     0.41 / 0.28%                                     ff_cold
-pz bench tail, POL 0 / 1                     0.74 / 1.17%                                     ss_hot
-pz bench tail, POL 1 (POL 0: no valid op)    1.04%                                            ss_cold
 Gm at IN                                     0.383 / 0.335 / 0.362 / 0.432 uS                 tt, ss_hot, ss_cold, ff_cold
 feedback range at IN, CSAOUT 0.2 to 1.1 V    -139 / +141 nA                                   tt
 feedback range at IN, CSAOUT 0.2 to 1.1 V    -111 / +126 nA                                   ss_hot
@@ -126,10 +194,15 @@ Open issues
   always settled. The block alone converges by direct iteration and by gmin stepping at all four
   corners. Source stepping alone fails for the block at ss_cold, because below VDD = 0.3 V IN is set
   only by the off currents of the feedback copies and the CSA has two solutions there.
-* In the pz bench the tail at ss_hot is 0.74 / 1.17% (POL 0 / 1) and 1.04% at ss_cold (POL 1),
-  against 0.15 to 0.27% for the CSA alone in the block testbench, so the extra part comes with the
-  current buffer at the slow corners. At ss_cold with POL 0 the bench starts from an unsettled
-  transient operating point and reads 58%, which is the operating-point problem above.
+* The pole-zero tail meets 1% at every corner with less than 0.1 point to spare at ff_cold POL 0 and
+  ss_hot POL 1. The spread over the corners comes from the charge the CSA leaves on IN when the
+  window opens, which follows csa_amp's effective gm (about 9 to 10 mS at ss against 11 to 13 at tt
+  and ff_cold) and the speed of the feedback's decay, whose transconductance spreads by about 1.5
+  times between ff_cold and ss. csa_amp's DC gain at the top of the swing (77.5 dB at ss_hot POL 1)
+  and the current buffer's slow recovery at PZOUT (up to 0.45 point at ss_hot) add to it. The Rx
+  sinks lose up to 2% of their ratio at ss_hot POL 0 with the 0.22 V at IN. By the gain figures, a
+  VREF low enough to give both polarities the same gain would take about 0.2 point off both ends.
+  It moves CSAOUT for every row of the channel, so it was not tried.
 * The boosted transconductor has a systematic offset, so PZOUT carries up to 0.6 uA more than G times
   the leakage while BOOST is high. When BOOST falls, CSAOUT takes 0.4 to 3 us to settle.
 * At enable the bleeder ramps up over a few microseconds, so IN first follows M1's falling VGS and

@@ -8,6 +8,22 @@ SG13_dev) and draws the wiring between them. ``make layout`` runs it and writes
 .. image:: csa_core_layout.png
    :width: 600
 
+The picture is KLayout's view of the GDS with the kit's layer properties, saved at 900 by 820
+pixels. After a change to the script we make it again with ``klayout -zz -r`` on this macro:
+
+.. code-block:: python
+
+   import os
+   import pya
+   view = pya.LayoutView()
+   view.load_layout("build/gds/csa_core.gds", True)
+   view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+   view.max_hier()
+   view.set_config("background-color", "#ffffff")
+   view.set_config("grid-visible", "false")
+   view.zoom_fit()
+   view.save_image("doc/csa_core_layout.png", 900, 820)
+
 Floorplan
 ---------
 
@@ -38,12 +54,16 @@ Matching
 
 Cf and Cpz are built from one 7 um by 7 um cap_cmim unit on a 9 um pitch. ``CF_UNITS`` and
 ``CPZ_UNITS`` at the top of the script set the counts, so the ratio Cpz/Cf is a count and a change of
-count is one edit. The script sizes the inner array from the sum (10 by 9 for 82 units) and fills it
+count is one edit. Cpz also has one trim unit, 7 um wide and ``TRIM_LENGTH`` (5.4 um) high, which is
+0.77 of a unit. The script sizes the inner array from the sum (10 by 9 for 83 spots) and fills it
 in order of distance from the centre, taking each spot together with its mirror through the centre.
 The four Cf units therefore sit in the middle with their centroid on the array's centre, and the 78
-Cpz units and the spare spots keep the same centroid. The spare spots land on the edge of the inner
-array. A ring of dummy units surrounds it. The top plates of Cf and Cpz (CSAOUT) are joined on
-TopMetal1, and the bottom plates on Metal5 within each net. The dummies have both plates on VSS,
+Cpz units keep the same centroid. The trim takes the next spot, on the lower left edge of the inner
+array, and its mirror stays a dummy, which moves the centroid of Cpz by about 0.5 um. The other
+spare spots land on the edge of the inner array. A ring of dummy units surrounds it. The trim joins
+its right-hand neighbour only, because its plates end short of the bridge to the unit above. The top
+plates of Cf and Cpz (CSAOUT) are joined on TopMetal1, and the bottom plates on Metal5 within each
+net. The dummies have both plates on VSS,
 shorted by TopVia1 in the gaps between them, so that LVS drops them.
 
 M1 is one PCell of 60 fingers (20 um each, L = 0.6 um) with its sources and drains interdigitated.
@@ -64,17 +84,18 @@ Every nMOS diffusion is within 15 um of a VSS tap, against the 20 um of LU.b.
 Sign-off
 --------
 
-The run below is ``signoff run signoff/csa_core.toml -j 2`` on the tree at commit 9c90dbd with this
-layout. Its folder is ``build/signoff/csa_core/``.
+The run below is ``signoff run signoff/csa_core.toml -j 2`` on the tree at commit 2bcf0cf with this
+layout. Its folder is ``build/signoff/csa_core/``. It ends with SIGNOFF PASS. DRC took 117 s on a
+fresh run and the eight pz runs about 460 s on two cores.
 
 ==============  =========================================================================
 Check           Result
 ==============  =========================================================================
 drc             no violation in the kit's KLayout deck (density and antenna rules not run)
-lvs             127 devices and 9 ports match
-pex             499 fF of wiring capacitance, no resistance (parasitics "c")
-faults          cpz_unit caught by lvs (Cpz area 3822 um² in the schematic, 3773 um² drawn)
-spec            pz_tail_core fails at ss_hot and ss_cold, see below
+lvs             128 devices and 9 ports match
+pex             500 fF of wiring capacitance, no resistance (parasitics "c")
+faults          cpz_unit caught by lvs (Cpz area 3860 um² in the schematic, 3811 um² drawn)
+spec            pz_tail_core met, worst 0.926% at ss_hot POL 1, see below
 ==============  =========================================================================
 
 The largest wiring capacitances of the extraction are these.
@@ -84,9 +105,9 @@ Nets                C (fF)    Likely source
 ==================  ========  ===========================================================
 IN to VSS           127       gate bar, Metal4 drop and the Metal3 run to the Rf drains
 PZOUT to VSS        87        Cpz bottom plates, in parallel with the 2 pF shunt
-CSAOUT to PZOUT     77        fringe of the Cpz units, 1.3% of Cpz
+CSAOUT to PZOUT     78        fringe of the Cpz units, 1.3% of Cpz
 D1 to VSS           71        M1 drain strips beside the source strips
-CSAOUT to VSS       29        TopMetal2 strap and the bridges over the dummy ring
+CSAOUT to VSS       30        TopMetal2 strap and the bridges over the dummy ring
 D1 to IN            28        M1 drain strips beside the poly fingers
 IN to PZOUT         8.2       Cf bottom plates beside the Cpz plates, and the IN drop
 CSAOUT to IN        4.4       fringe of the Cf units, 1.5% of Cf
@@ -97,29 +118,26 @@ Pole-zero tail on the extracted core
 
 The row ``pz_tail_core`` runs ``benches/pz.spice`` with the extracted core and the other cells from
 their schematics (``[spice] include``). Its limit is the project's 1%. The schematic column is the
-same configuration with ``signoff sim ... --schematic``. Both use the tree at commit 9c90dbd.
+same configuration with ``signoff sim signoff/csa_core.toml pz --schematic``. Both use the tree at
+commit 2bcf0cf. The sign is positive when the tail has the sign of the pulse, and the row judges the
+magnitude.
 
 =========  ========  ==============  ==============
 Corner     POL       Extracted (%)   Schematic (%)
 =========  ========  ==============  ==============
-tt         0         0.435           3.30 (a)
-tt         1         0.588           0.386
-ss_hot     0         11.6 (a)        0.883
-ss_hot     1         1.62            1.33
-ss_cold    0         19.0 (a)        19.5 (a)
-ss_cold    1         1.43            95.4 (a)
-ff_cold    0         0.017           not run
-ff_cold    1         0.079           not run
+tt         0         -0.354          -0.576
+tt         1         -0.229          -0.440
+ss_hot     0         +0.564          +0.235
+ss_hot     1         +0.926          +0.616
+ss_cold    0         +0.562          +0.295
+ss_cold    1         +0.677          +0.421
+ff_cold    0         -0.925          -1.120
+ff_cold    1         -0.792          -0.974
 =========  ========  ==============  ==============
 
-(a) ngspice's DC operating point failed and fell back to its transient operating point, so the figure
-is not trusted.
-
-Where both operating points converged, the extraction raises the tail by about 0.2 points at tt
-(0.386% to 0.588%) and 0.3 points at ss_hot (1.33% to 1.62%). The Cf and Cpz fringes grow both
-capacitors by nearly the same fraction, so the shift is more likely from the extra load at IN and the
-D1 to IN coupling, which slow the CSA's rise. That was not separated by simulation. The slow corners
-miss the limit on the schematic already, so the row stands open until the channel meets it there.
+The extraction raises the tail by 0.2 to 0.3 points at every corner. The fringe of the units grows
+Cf by 1.5% (4.4 fF) and Cpz by 1.3% (78 fF), which lowers Cpz/Cf by 0.2%, and the Cpz trim is set on
+the extracted core. The csa_core page explains the trim (section Pole-zero cancellation).
 
 Channel on the extracted core
 -----------------------------

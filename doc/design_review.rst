@@ -158,8 +158,8 @@ eases a limit.
      - ``mode_change``, every corner
    * - V4: one Cpz unit moves the tail by 2.5%.
      - medium
-     - Cf and Cpz are built of a 7 um MIM unit (75 fF), Cf of 4 units and Cpz of 78, so one unit
-       is 1.3% of the ratio. The layout fault leaves one such unit out.
+     - Cf and Cpz are built of a 7 um MIM unit (75 fF), Cf of 4 units and Cpz of 78 and a trim of
+       0.77 unit, so one unit is 1.3% of the ratio. The layout fault leaves one whole unit out.
      - ``pz_tail``; the layout fault, caught by ``lvs`` of ``signoff/csa_core.toml``
    * - V5: an optran of 100 us on every analysis would push CI past its aim.
      - medium

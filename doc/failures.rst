@@ -85,3 +85,23 @@ Loop-probe phase margin
 The ToT loop's gain falls below unity at low frequencies, because the baseline holder closes around
 it. The first phase-margin code looked for the first unity crossing and refused such a loop. It now
 takes the last downward crossing and follows the phase from the peak of the loop gain.
+
+Pole-zero tail at the slow corners
+----------------------------------
+
+The full sign-off run on commit 1effe42 gave 3.6% at ss_cold POL 1 against 0.76% at POL 0, and 1.9
+and 1.4% at ss_hot (extracted core, 78 Cpz units). The first attempt lengthened the pz bench's
+transient operating point from 30 to 60 us. At 30 us the bias lines were still moving at ss_cold,
+CSAOUT drifted by 0.6 mV during the measurement, and that drift put 2% of the hit's charge into one
+polarity and took it from the other. With the settled start both polarities agree, but the row still
+missed: ss_cold 1.46 / 1.54% and ss_hot 1.44 / 1.79% (POL 0 / 1), tt 0.56 / 0.65% and ff_cold
+-0.02 / +0.08%, all extracted, in copies of the signoff decks with the longer operating point.
+
+The tail has the sign of the signal at the slow corners and is near zero at ff_cold, so no whole
+count of Cpz units serves. By the slope of 1.1 to 1.2% a unit, 79 units would have left ff_cold near
+-1.2% and 78 leaves ss_hot at 1.8%. A trim unit of 7 by 5.25 um (0.75 unit), added to the extracted
+netlist, gave -0.89% at ff_cold POL 0 and +0.95% at ss_hot POL 1. The drawn trim is 7 by 5.4 um
+(0.77 unit), which centres the two ends at -0.93 and +0.93% on the extracted core. The schematic
+core reads 0.2 to 0.3 points lower and misses at ff_cold POL 0 (-1.12%), because the trim is set
+for the extracted core that the rows run on. The cause and the figures of every corner are in the
+csa_core page (section Pole-zero cancellation).

@@ -64,10 +64,10 @@ that miss stand in `signoff/pending` with their reasons.
 | csa_stability | at least 60 deg | 68 to 109 deg (7 of 8 runs) | open |
 | tot_stability | at least 60 deg | no margin measured | open |
 | blh_stability | at least 60 deg | 86 to 91 deg | met |
-| pz_tail (own row) | at most 1% | 0.005 to 3.6% | open |
-| pz_tail_core (csa_core) | at most 1% | 0.005 to 3.6% | open |
-| csa_core drc, lvs, pex | zero errors, match | zero errors, match, 499 fF of wiring | met |
-| fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units | met |
+| pz_tail (own row) | at most 1% | 0.23 to 0.93% (commit 2bcf0cf) | met |
+| pz_tail_core (csa_core) | at most 1% | 0.23 to 0.93% (commit 2bcf0cf) | met |
+| csa_core drc, lvs, pex | zero errors, match | zero errors, match, 500 fF of wiring | met |
+| fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units (and the trim) | met |
 | model_agreement | at most 5% | model not built yet | open |
 
 The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/csa_core.py`
