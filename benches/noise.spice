@@ -22,6 +22,8 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 optran 0 0 0 10n 30u 0
 * No op runs ahead of the noise run, and reset clears the state before the AC run, because an
 * operating point started from the state of an earlier one stalled where a fresh one did not.
+* The optran setting is given again after the reset, because without it the AC run's operating
+* point came from ngspice's default stepping and landed with TOTOUT at VSS (tt, POL 1, fine).
 let threshold = @vvth[dc] - @vvbl[dc]
 print threshold > noise_threshold.txt
 noise v(xdut.totout) Iprobe dec 20 100 10g 1
@@ -35,6 +37,7 @@ print in_v amp_ua csaout_v totin_v totout_v supply_ua > noise_state.txt
 setplot noise2
 print all > noise_parts.txt
 reset
+optran 0 0 0 10n 30u 0
 ac lin 4000 250k 1g
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

@@ -19,8 +19,8 @@ XRBLEED VDD SBLEED VSS rppd w=47.5u l=38.6u b=0 ; 211 Ohm, 47 effective widths o
 XBLEED D1 BLEEDG SBLEED VDD sg13_lv_pmos w=329u l=4u ng=47 ; 470 uA, gm/ID 5 for low noise, 47 fingers of the reference
 
 * bias branches, degenerated as the reference
-XRCN1 VDD SCN1 VSS rppd w=2u l=38.6u b=0 ; 5 kOhm, 0.1 V at 20 uA
-XPCN1 VBN1 BLEEDG SCN1 VDD sg13_lv_pmos w=14u l=4u ng=2 ; 20 uA into the cascode regulator
+XRCN1 VDD SCN1 VSS rppd w=4u l=38.6u b=0 ; 2.5 kOhm, 0.1 V at 40 uA
+XPCN1 VBN1 BLEEDG SCN1 VDD sg13_lv_pmos w=28u l=4u ng=4 ; 40 uA into the cascode regulator
 XRCN2 VDD SCN2 VSS rppd w=0.5u l=78.5u b=0 ; 40 kOhm, 0.1 V at 2.5 uA
 XPCN2 VBN2 BLEEDG SCN2 VDD sg13_lv_pmos w=1.75u l=4u ; 2.5 uA into the upper cascode bias
 XRCN0 VDD SCN0 VSS rppd w=0.5u l=39.1u b=0 ; 20 kOhm, 0.1 V at 5 uA
@@ -29,11 +29,12 @@ XPCN0 BN0 BLEEDG SCN0 VDD sg13_lv_pmos w=3.5u l=4u ng=2 ; 5 uA into the nMOS bia
 * lower cascode regulator
 * XREG holds D1 at its own VGS and drives the gate of XMC1, so that XMC1 takes M1's signal
 * current although M1's gm/gds is only 19 at VDS = 0.15 V. Without it the loop crossover
-* halves. Its voltage noise reaches the output through M1's gds, hence the 20 uA.
-XREG VBN1 D1 VSS VSS sg13_lv_nmos w=512u l=1u ng=64 ; 20 uA, gm/ID 30, VGS 0.14 V sets D1
+* halves. Its voltage noise reaches the output through M1's gds and the D1 capacitance, so
+* it runs at 40 uA, which halves its noise power against 20 uA.
+XREG VBN1 D1 VSS VSS sg13_lv_nmos w=512u l=1u ng=64 ; 40 uA, gm/ID 27, VGS 0.16 V sets D1
 
 * upper cascode bias
-XDREP DREP DREP VSS VSS sg13_lv_nmos w=64u l=1u ng=8 ; 2.5 uA, density of XREG, sits at the D1 level
+XDREP DREP DREP VSS VSS sg13_lv_nmos w=32u l=1u ng=4 ; 2.5 uA, density of XREG, sits at the D1 level
 XNB2 VBN2 VBN2 DREP VSS sg13_lv_nmos w=0.3u l=0.4u ; 2.5 uA, gm/ID 11, puts X1 about 0.13 V above D1
 
 * pMOS load bias

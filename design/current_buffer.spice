@@ -6,8 +6,14 @@ XPB1 IBCB IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ 1.25 uA unit, gm/ID 11
 XPB2 IBCB IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XPB3 IBCB IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XPB4 IBCB IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
-XPB5 NB IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
-XNB NB NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ nMOS unit, gm/ID 8, also cascode gate
+XPB5 NBD IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XNB NBD NBD VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ nMOS unit, gm/ID 8
+
+* NB filter
+* The tails, the follower sinks and the cascodes copy XNB, and its noise and that of XPB5
+* reached TOTIN through the error amplifier's tail. The line is filtered to about 230 kHz.
+XRNB NBD NB VSS rppd w=0.5u l=480u b=0 $ 250 kOhm
+XCNB NB VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * PZOUT reference
 * The stack tracks VDD/2 minus about 0.05 V, which keeps both input devices in range at
@@ -19,8 +25,8 @@ XRR VSTACK VREF VSS rppd w=0.5u l=480u b=0 $ 250 kOhm, no DC current
 XCR VREF VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * error amplifier
-XA1 GN PZOUT TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/ID 22 at 4.9 uA, sets Rin with k
-XA2 GQ VREF TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ matched to XA1
+XA1 GN PZOUT TAIL VSS sg13_lv_nmos w=20u l=1u ng=4 $ gm/ID 22 at 10 uA, twice the gm for half the PZOUT noise power
+XA2 GQ VREF TAIL VSS sg13_lv_nmos w=20u l=1u ng=4 $ matched to XA1
 XT1 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ tail unit, gm/ID 8
 XT2 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
 XT3 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
@@ -29,6 +35,14 @@ XT5 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
 XT6 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
 XT7 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
 XT8 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT9 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT10 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT11 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT12 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT13 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT14 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT15 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
+XT16 TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ unit
 
 * GN floor
 * On a large push GN would collapse onto TAIL and XA2 would keep pulling GQ, which caps
@@ -38,16 +52,24 @@ XNC1 VCL VCL VCM VSS sg13_lv_nmos w=4u l=1u ng=1 $ gm/ID 24, small step above VC
 XNC2 VCM VCM VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ same as XNB
 XCL VDD VCL GN VSS sg13_lv_nmos w=1u l=1u ng=1 $ off in normal operation
 
-* gate loads, half the tail plus about 0.5 uA of replica current each
+* gate loads, half the tail plus about 0.4 uA of replica current each
 XLN1 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLN2 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLN4 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLN5 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLN6 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLN7 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLN8 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLN9 GN IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLN3 GN IBCB VDD VDD sg13_lv_pmos w=0.8u l=2u ng=1 $ sets the standing current
 XLQ1 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLQ2 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLQ4 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLQ5 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLQ6 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLQ7 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLQ8 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
+XLQ9 GQ IBCB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1 $ unit
 XLQ3 GQ IBCB VDD VDD sg13_lv_pmos w=0.8u l=2u ng=1 $ sets the standing current
 
 * class-AB input, each device ten times its replica
