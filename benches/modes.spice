@@ -9,7 +9,7 @@ baltot modes: POL and then RANGE set to their values from the opposite ones, a h
 .param range_final = {range}
 .param sign = {1 - 2*pol_final}
 .param fullscale = {range_final == 0 ? 38f : 9.5f}
-.param threshold = {range_final == 0 ? 7m : 28m}
+.param threshold = {range_final == 0 ? 11m : 28m}
 .param vbl_level = 0.35
 
 VDD vdd 0 {vdd}
@@ -18,7 +18,7 @@ Ren en_src en 1k
 Vvbl vbl_src 0 {vbl_level}
 Rvbl vbl_src vbl 10k
 * the threshold follows RANGE, as the chip's DAC would
-Vvth vth_src 0 PWL(0 {vbl_level + (range_final == 0 ? 28m : 7m)} 40u {vbl_level + (range_final == 0 ? 28m : 7m)} 40.0005u {vbl_level + threshold})
+Vvth vth_src 0 PWL(0 {vbl_level + (range_final == 0 ? 28m : 11m)} 40u {vbl_level + (range_final == 0 ? 28m : 11m)} 40.0005u {vbl_level + threshold})
 Rvth vth_src vth 10k
 
 * POL starts opposite to the strip's charge and is set right at 20 us; RANGE likewise at 40 us

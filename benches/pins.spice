@@ -2,7 +2,7 @@
 
 .param sign = {1 - 2*polarity}
 .param fullscale = {range == 0 ? 38f : 9.5f}
-.param threshold = {range == 0 ? 7m : 28m}
+.param threshold = {range == 0 ? 11m : 28m}
 .param vbl_level = 0.35
 
 Vvbl vbl_src 0 {vbl_level}
