@@ -19,9 +19,9 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 .control
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
-* Its step is 20 ns because with 10 ns the ss_cold POL 1 fine run stopped at its first steps,
-* where 5 and 20 ns both settled to the same levels.
-optran 0 0 0 20n 30u 0
+* Its step is 5 ns, because with 10 ns the ss_cold POL 1 fine run stopped in that transient, and
+* with 20 ns two of the tt runs did, one of them where TOTOUT rises through VTH at 7.3 us.
+optran 0 0 0 5n 30u 0
 * No op runs ahead of the noise run, and reset clears the state before the AC run, because an
 * operating point started from the state of an earlier one stalled where a fresh one did not.
 * The optran setting is given again after the reset, because without it the AC run's operating
@@ -39,7 +39,7 @@ print in_v amp_ua csaout_v totin_v totout_v supply_ua > noise_state.txt
 setplot noise2
 print all > noise_parts.txt
 reset
-optran 0 0 0 20n 30u 0
+optran 0 0 0 5n 30u 0
 ac lin 4000 250k 1g
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

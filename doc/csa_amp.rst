@@ -10,8 +10,8 @@ capacitance filters the reference noise above about 200 kHz.
 
 The lower cascode XMC1 is regulated. At D1 = 0.15 V the input device has gm/gds of only 19, so a plain
 cascode at 33 uA takes little more than half of M1's signal current and the loop crossover halves.
-XREG, a 10 uA weak-inversion nMOS, senses D1 and drives the gate of XMC1, which sets D1 to its own VGS
-(0.14 V at tt, 0.21 V at ss_cold). The upper cascode gate comes from a replica of XREG (XDREP, which
+XREG, a 40 uA weak-inversion nMOS, senses D1 and drives the gate of XMC1, which sets D1 to its own VGS
+(0.16 V at tt). The upper cascode gate comes from a replica of XREG (XDREP, which
 sits at the D1 level) stacked under a diode XNB2, so that X1 tracks D1 plus about 0.13 V over the
 corners.
 
@@ -39,13 +39,13 @@ Device   W / L (um)                Current   gm/ID  Reason
 XBLEED   329 / 4, 47 fingers       471 uA    5.1    low gm for low noise, 47 fingers of XPREF
 XPREF    7 / 4                     10 uA     5.1    reference, density of the bleeder
 XRFILT   0.15 / 2                  0         -      triode filter resistor, about 70 kOhm
-XREG     256 / 1, 32 fingers       10 uA     30     sets D1, gm 0.30 mS for low noise
+XREG     512 / 1, 64 fingers       40 uA     27     sets D1, gm about 1 mS for low noise
 XMC1     24 / 0.3, 4 fingers       33 uA     21     lower cascode, vdsat 0.13 V
 XMC2     24 / 0.3, 4 fingers       33 uA     21     upper cascode, vdsat 0.12 V
 XP1      144 / 2, 12 fingers       33 uA     15     load source, vdsat 0.14 V
 XP2      56 / 0.5, 4 fingers       33 uA     17     load cascode, vdsat 0.13 V
 XRLOAD   0.15 / 2.5                0         -      triode filter on the XP1 gate, about 0.5 MOhm
-XDREP    64 / 1, 8 fingers         2.7 uA    30     D1 replica for the upper cascode bias
+XDREP    32 / 1, 4 fingers         2.7 uA    27     D1 replica for the upper cascode bias
 XNB2     0.3 / 0.4                 2.7 uA    11     level shift of X1 above D1
 =======  ========================  ========  =====  ============================================
 
@@ -85,4 +85,10 @@ Notes from the design
   filter uses the bleeder's gate capacitance alone.
 * Running XREG at 15 uA with the bias mirror gates on the filtered bleeder line cut the block ENC
   estimate from 826 to 804 e at tt, but in the channel it lowered the loop phase margin with 1 pF at
-  IN to 47 deg at ss_cold, so the cell was left as it is.
+  IN to 47 deg at ss_cold, so the cell was left as it is. That was before the channel's PZOUT shunt
+  and the degenerated bias copies. XREG later went to 20 uA and then to 40 uA, which took its share
+  of the fine-range noise at TOTOUT from 5.4% to 3.3%. XDREP was halved with it to keep the density
+  of XREG, so that X1 still tracks D1.
+* A larger drop on the bleeder would cut its noise further (about a fifth of its power for 0.2 V),
+  but IBAMP, which sits one drop and one VSG below VDD, is only 0.15 V above the saturation voltage of
+  the IBAMP sink in the bias cell at tt (0.378 V against 0.230 V), and less at ss_cold.

@@ -61,6 +61,19 @@ DC capability at ss_cold                   +40 uA / -40 uA with PZOUT +137 / -15
 supply current (IBCB included)             55 uA               55 to 56 uA
 =========================================  ==================  =====================
 
+Noise
+-----
+
+The buffer's noise reaches TOTIN in two ways. The mirrors add their drain noise straight to the
+output current, and the error amplifier's input noise moves PZOUT, which Cpz and the 2 pF PZOUT
+shunt turn into a current. For the second path we run the error amplifier at twice its first
+current (XA1 and XA2 at 20 um, 16 tail units, 8 gate-load units a side), which halves the PZOUT
+noise power of the pair and the gate loads, and we filter the NB line (250 kOhm and 2 pF after the
+XNB diode), because the tail copied the noise of XNB and XPB5. The standing current is still the
+gate loads minus half the tail, now 10.4 uA against 10 uA, so it is twice as sensitive to a
+mismatch between those two as before. The results table above is from the first cut, before these
+changes.
+
 Design failures met on the way
 ------------------------------
 
@@ -72,3 +85,6 @@ Design failures met on the way
 * Mirror copies at a different drain voltage from their inputs gave 20 % errors and a
   1 uA offset; low-voltage cascodes on the nMOS mirrors and a cascode level set from DN
   on the pMOS copies fixed it.
+* A 250 kOhm and 2 pF filter on the IBCB line, between the XPB diodes and the gate loads, made
+  the channel's transient operating point stop with 'timestep too small' in both POL 0 noise runs
+  at tt, while the same filter on NB alone settled. It is not used.

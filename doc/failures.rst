@@ -85,3 +85,39 @@ Loop-probe phase margin
 The ToT loop's gain falls below unity at low frequencies, because the baseline holder closes around
 it. The first phase-margin code looked for the first unity crossing and refused such a loop. It now
 takes the last downward crossing and follows the phase from the peak of the loop gain.
+
+Noise bench operating points
+----------------------------
+
+The POL 1 fine noise run at tt read a live channel in its noise analysis and a dead one in its AC
+analysis (TOTIN 0.86 V, TOTOUT at VSS), and the post refused it. The bench now gives ``optran``
+again after the ``reset`` between the two analyses, and both land in the same state, so the reset
+appears to drop that setting and leave the AC run to gmin and source stepping.
+
+The transient operating point itself still stops with 'timestep too small' in some runs, and which
+runs do changes with the step and with small edits anywhere in the channel. With 10 ns steps the
+ss_cold POL 1 fine run stopped. With 20 ns two tt runs stopped (POL 0 coarse, POL 1 fine) that
+converged with 10 ns. We ran the failing tt POL 1 fine case as a plain transient, and it stopped at
+7.28 us, where TOTOUT rises through VTH and the comparator flips during power-up. With VTH moved to
+0.65 V the same transient ran to 30 us. The bench now steps by 5 ns, which settled every noise run
+at tt, ss_hot and ss_cold, but the ff_cold POL 0 coarse run stopped, and at tt the power bench
+(POL 1 coarse, 3.4 us) and the function bench (POL 0 coarse at 5.7 us, POL 1 fine at 50.7 us)
+stopped too, where they had run in the last full run.
+
+A MOS load of about 10 fF on the comparator's push-pull node C (an nMOS gate of 1 by 1 um) made
+four stalled cases run through: the tt POL 1 fine operating point with 20 ns steps, the ss_cold
+POL 1 fine one with 10 ns steps, and both stalled function runs at tt, which then gave 3 pulses
+each (decks run directly in ngspice, diagnostic). The stalled power run at tt only moved from 3.4
+to 9.6 us with it, so the comparator is not the only place. It slows the rising decision from 10.2 to
+18.5 ns at 5 mV overdrive and the falling one by 1.9 ns (comparator alone, tt), and loads of 2 to
+4 fF did not help, so it is not in the design. A push-pull stage with more current into C could
+carry the load without the delay.
+
+Noise cuts that were not kept
+-----------------------------
+
+* A 250 kOhm and 2 pF filter on the buffer's IBCB line made the transient operating point of both
+  POL 0 noise runs stop at tt. The same filter on the NB line alone converges and is kept.
+* Halving the buffer's replica current (XLN3 and XLQ3 at 0.4 um) cut the fine-range noise at TOTOUT
+  from 6160 to 6035 uV (tt, POL 0), but the standing current would then be ten times a 0.2 uA
+  difference between 10 uA of gate loads and half the tail, which mismatch alone can cancel.

@@ -25,5 +25,6 @@ at 25 ns collection time while the coarse full-scale width comes close to 400 ns
 about 40 ns of constant width on top of G Q / I_d, so the full-scale width at 2.3 uA is nearer 370
 ns than the 330 ns that G Q / I_d alone gives. The transistor benches decide the final I_d.
 
-The thresholds used in the benches are 7 mV in the coarse range and 28 mV in the fine range above
-VBL. The noise bench checks them against 5 sigma of the simulated noise (row ``threshold_sigma``).
+The thresholds used in the benches are 11 mV in the coarse range and 28 mV in the fine range above
+VBL. The noise bench checks them against 5 sigma of the simulated noise (row ``threshold_sigma``),
+and the noise budget page gives their margins to the 10% points.

@@ -30,7 +30,7 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 |---|---|---|
 | IN | analog | strip input, charge of either sign, at M1's gate level (0.22 V at tt) |
 | OUT | digital out | high while TOTOUT is above VTH |
-| VTH | analog in | comparator threshold, VBL plus 7 mV (coarse) or 28 mV (fine) |
+| VTH | analog in | comparator threshold, VBL plus 11 mV (coarse) or 28 mV (fine) |
 | VBL | analog in | baseline of TOTOUT, 0.35 V |
 | POL | digital in | 0: positive charge (p-side), 1: negative charge (n-side) |
 | RANGE | digital in | 0: coarse, 38 fC full scale; 1: fine, 9.5 fC |
