@@ -105,9 +105,9 @@ at tt, ss_hot and ss_cold, but the ff_cold POL 0 coarse run stopped, and at tt t
 stopped too, where they had run in the last full run.
 
 A MOS load of about 10 fF on the comparator's push-pull node C (an nMOS gate of 1 by 1 um) made
-four stalled cases run through: the tt POL 1 fine operating point with 20 ns steps, the ss_cold
-POL 1 fine one with 10 ns steps, and both stalled function runs at tt, which then gave 3 pulses
-each (decks run directly in ngspice, diagnostic). The stalled power run at tt only moved from 3.4
+five stalled cases run through: the tt POL 1 fine operating point with 20 ns steps, the ss_cold
+POL 1 fine one with 10 ns steps, the ff_cold POL 0 coarse one with 5 ns steps, and both stalled
+function runs at tt, which then gave 3 pulses each (decks run directly in ngspice, diagnostic). The stalled power run at tt only moved from 3.4
 to 9.6 us with it, so the comparator is not the only place. It slows the rising decision from 10.2 to
 18.5 ns at 5 mV overdrive and the falling one by 1.9 ns (comparator alone, tt), and loads of 2 to
 4 fF did not help, so it is not in the design. A push-pull stage with more current into C could

@@ -157,7 +157,8 @@ ff_cold POL 0 the worst because its gain, and with it the noise in volts, is the
 aims are not met either. At tt the ENC is 658 to 808 e against 600 e, and at the worst corner
 (ss_hot) 727 to 901 e against 750 e. M1 carries 27 to 38% of the noise power at tt, against the aim
 of half. The ff_cold POL 0 coarse run stopped with 'timestep too small' in its transient operating
-point, so it has no figure.
+point, so it has no figure. The same deck with a 10 fF load on the comparator's node C, run directly
+in ngspice as a diagnostic, converged and gave 1960 uV, 15.87 mV/fC, 771 e and 5.61 sigma.
 
 The same design gave these figures from the other benches at tt, and the CSA loop also at ss_cold.
 
