@@ -108,6 +108,10 @@ XDLN3 DL2 MIRN DL3 VSS sg13_lv_nmos w=0.3u l=10u ng=1 $ series unit
 XDLN4 DL3 MIRN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 $ series unit
 XDLIN DLB DL VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ inverter, long against crowbar current on the slow input
 XDLIP DLB DL VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ inverter
+* DH, DL and BK move on nA to uA and flip slowly. Each carries a gate load, because
+* ngspice stopped on a NaN when such a node flipped inside a long time step.
+XLDH VSS DH VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ about 10 fF
+XLDL VSS DL VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ about 10 fF
 XIRP1 IRM DH VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor, in range when neither side is out
 XIRP2 INR DLB IRM VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor
 XIRN1 INR DH VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nor
@@ -119,6 +123,7 @@ XIRN2 INR DLB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nor
 * 0.35 V, about halfway up the ramp.
 XBK1N BK RC VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ strong side, threshold near 0.35 V
 XBK1P BK RC VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 $ weak side, limits crowbar current on the slow ramp
+XLBK VSS BK VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ gate load, as on DH
 XBK2N BKB BK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
 XBK2P BKB BK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
 XBK3N BOOST BKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic

@@ -39,6 +39,9 @@ XR5 S5 VSS VSS rppd w=0.5u l=48u b=0 $ as XR3
 XR6 S6 VSS VSS rppd w=0.5u l=48u b=0 $ as XR3
 XP7 D7 D7 VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ gm/ID 8 at 5 uA
 XP8 C D7 VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ copy of XP7
+* ngspice stopped on a NaN when C flipped inside a long time step, so C carries a
+* gate load that bounds its swing within one step
+XLC VSS C VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ about 10 fF
 
 * decision and its complement
 XI1N X C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic

@@ -88,7 +88,18 @@ Newton test on a node at 0.5 V is already 50 uV, so the looser vntol only acts o
 turns on within one 10 to 20 ns step. A small deck of one nMOS, one pMOS and one rppd returned NaN
 with a terminal at -1e9 V and finite currents at 1e6 V. The ``vmax`` warnings that the poly
 resistors print at each stop fit that picture, but we did not find which node runs away, nor
-whether the compiled MOS model limits its Newton steps. Whether a run still stops is read from the full sign-off run.
+whether the compiled MOS model limits its Newton steps.
+
+Later stops showed the same picture at other slow decision nodes: the range detector's DH and DL
+(bias cell, 2 us after the supply ramp at ss_cold, and in the power bench at tt), and the boost
+edge 3.3 us after a POL edge at ff_cold, where the poly resistors of the CSA feedback warned. As a
+third attempt, the comparator's node C, DH, DL and the boost inverter's input BK each got an nMOS
+gate of 1 by 1 um (about 10 fF), which bounds the swing of such a node within one time step. The
+noise work had found that load on C to clear five stalled runs. With it the stalled power run at
+tt and all four startup runs at ss_cold ran through, the function runs at ss_cold completed, and
+three of the four modes runs at ff_cold stopped (two of them on the boost edge, where they stopped
+before). Every run of the sign-off is still not shown to complete, and the stops stay listed with
+the rows that lose runs.
 
 Supply ripple
 -------------
