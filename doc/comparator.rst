@@ -81,3 +81,7 @@ Design notes
 - The hysteresis switches were first driven with the wrong polarity, which gave no hysteresis
   and a 1.6 mV offset in the slow triangle test.
 - Larger second-stage devices lower the offset to 0.9 mV but slow the comparator to 17 ns.
+- Node C carries a gate load of about 10 fF (XLC), because ngspice stopped on a NaN when C
+  flipped inside a long time step of the channel benches. The noise work measured it on the
+  comparator alone at tt: the rising decision at 5 mV overdrive goes from 10.2 to 18.5 ns and the
+  falling one by 1.9 ns, and the results table above is from before the load.
