@@ -9,7 +9,7 @@ baltot blh_loop: baseline holder loop gain at its output
 VDD vdd 0 {vdd}
 Ven en 0 {vdd}
 Xstrip in 0 strip cdet={cdet} leakage={leakage} sign={sign}
-Xdut in out vth vbl pol rng en csaout csaout totout totout blh totin vdd 0 baltot_core
+Xdut in out vth vbl pol rng en csaout csaout totout totin blh totin vdd 0 baltot_core
 
 * probe: driver side blh, load side totin
 Vprobe totin blh DC 0 AC {vac}

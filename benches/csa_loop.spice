@@ -9,7 +9,7 @@ baltot csa_loop: CSA loop gain at the CSAOUT break
 VDD vdd 0 {vdd}
 Ven en 0 {vdd}
 Xstrip in 0 strip cdet={cdet} leakage={leakage} sign={sign}
-Xdut in out vth vbl pol rng en csaa csaout totout totout totin totin vdd 0 baltot_core
+Xdut in out vth vbl pol rng en csaa csaout totout totin totin totin vdd 0 baltot_core
 
 * probe: driver side csaa, load side csaout
 Vprobe csaout csaa DC 0 AC {vac}

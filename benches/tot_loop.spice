@@ -1,4 +1,4 @@
-baltot tot_loop: ToT loop gain at the TOTOUT break
+baltot tot_loop: ToT loop gain at the OTA's input gate
 .param polarity=0 range=0 cdet=10p leakage=20n
 .param vac=1 iac=0
 .include benches/strip.spice
@@ -9,19 +9,36 @@ baltot tot_loop: ToT loop gain at the TOTOUT break
 VDD vdd 0 {vdd}
 Ven en 0 {vdd}
 Xstrip in 0 strip cdet={cdet} leakage={leakage} sign={sign}
-Xdut in out vth vbl pol rng en csaout csaout totout fb totin totin vdd 0 baltot_core
+Xdut in out vth vbl pol rng en csaout csaout totout sense totin totin vdd 0 baltot_core
 
-* probe: driver side totout, load side fb
-Vprobe fb totout DC 0 AC {vac}
-Iprobe 0 totout DC 0 AC {iac}
+* probe: driver side totin, load side sense
+* The break sits at a gate, so the loop keeps Cf,tot, the pairs and the holder. A break at
+* TOTOUT opens the OTA's own Cf loop as well and leaves two integrations in the return ratio.
+Vprobe sense totin DC 0 AC {vac}
+Iprobe 0 totin DC 0 AC {iac}
 
 .control
+* ngspice's Newton and stepping methods do not converge on the enabled channel, so every
+* operating point is a 30 us transient from zero, in which the channel powers up and settles.
+optran 0 0 0 10n 30u 0
 ac dec 20 10 10g
-wrdata tot_voltage.txt v(totout) v(fb)
+let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
+let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_feedback.xtaila.nsg13_lv_nmos[vds]
+let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
+let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
+print in_v amp_ua csaout_v totin_v totout_v > tot_loop_state1.txt
+wrdata tot_voltage.txt v(totin) v(sense)
 alterparam vac = 0
 alterparam iac = 1
 reset
 ac dec 20 10 10g
+let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
+let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
+let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_feedback.xtaila.nsg13_lv_nmos[vds]
+let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
+let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
+print in_v amp_ua csaout_v totin_v totout_v > tot_loop_state2.txt
 wrdata tot_current.txt i(vprobe)
 .endc
 .end

@@ -1,5 +1,5 @@
 * tot_stage
-.subckt tot_stage TOTIN TOTOUT FB VBL RANGE IBOTA IBID VDD VSS
+.subckt tot_stage TOTIN SENSE TOTOUT FB VBL RANGE IBOTA IBID VDD VSS
 
 * range control
 XRP RANGEB RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter
@@ -25,7 +25,7 @@ XT1 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
 XT2 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
 XT3 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
 XT4 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
-XM1 N0 TOTIN TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/ID 22 at 5 uA, sets the crossover with XCC
+XM1 N0 SENSE TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/ID 22 at 5 uA, sets the crossover with XCC
 XM2 N1 VREF TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ matched to XM1
 XL1 N0 N0 VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ gm/ID 11, mirror load
 XL2 N1 N0 VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ matched to XL1
@@ -41,21 +41,15 @@ XCB N1 NB2 cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * Miller compensation
 XCC TOTOUT NZ cap_cmim w=7u l=7u $ 75 fF
-XRZ NZ N1 VSS rppd w=1u l=7.7u b=0 $ 2 kOhm, moves the zero into the left half plane
+XRZ NZ N1 VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, puts the zero near the output pole for 9 deg more margin
 
 * I_d, units of I_d/4 at gm/ID 8
 XPD1 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
 XPD2 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
 XPD3 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
 XPD4 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
-XPS1 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
-XPS2 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
-XPS3 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
-XPS4 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
+XPS1 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 for the sink mirror
 XND1 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
-XND2 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
-XND3 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
-XND4 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
 
 * Each pair body sits at VDD. Tied to TK, the FB gate capacitance drew its charge out of
 * the tail and slowed the discharge. In fine the idle pairs keep their tails and run into
