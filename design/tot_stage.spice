@@ -14,10 +14,10 @@ XPOA NBO IBOTA VDD VDD sg13_lv_pmos w=1.12u l=2u ng=1 $ feeds the nMOS bias diod
 XNBO NBO NBO VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ half unit, 1.25 uA, gm/ID 8
 
 * input reference
-* Filtered to about 2 MHz because its noise adds to the OTA input; the Krummenacher
-* loop removes what is left below 1 MHz.
-XRFP VREF VREF VDD VDD sg13_lv_pmos w=0.75u l=4u ng=1 $ gm/ID 6, puts VREF near VDD/2 minus 0.05 V
-XRFN VREF VREF VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ gm/ID 5, 0.8 uA
+* An nMOS diode fed from a current source, so VREF is VSS-referred. The diode stack from VDD
+* that stood here moved TOTIN with the supply, and C_in turned that into 3.5 V/V at TOTOUT.
+XRFP VREF IBOTA VDD VDD sg13_lv_pmos w=1.44u l=2u ng=1 $ 1.6 uA, charges XCRF within 1 us at power-up
+XRFN VREF VREF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 $ gm/ID 5 at 1.6 uA, VREF 0.58 V at tt
 XCRF VREF VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * first stage
