@@ -43,12 +43,12 @@ XOCMP IBCMP NSINK VSS VSS sg13_lv_nmos w=2u l=4u ng=5 $ 5 uA
 
 * I_d reference, PTAT part
 XSWID PS ENIB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ standby switch, 1 mV drop
-XMPID NID PG PS VDD sg13_lv_pmos w=3u l=4u ng=1 $ 1.5 uA PTAT, I_d rises 12% from 0 to 85 C against the longer hot widths
+XMPID NID PG PS VDD sg13_lv_pmos w=3u l=4u ng=1 $ 1.4 uA PTAT, I_d rises 8% from 0 to 85 C against the longer hot widths
 
 * I_d reference, CTAT part
-* The VSG of XCA across XRCT gives about 1.4 uA falling with temperature. The PTAT part is
-* the larger share on purpose, because the pair's knee widens when hot and lengthens every
-* pulse. Both parts scale with the same rppd.
+* The VSG of XCA across XRCT gives about 1.5 uA falling with temperature. The PTAT part is
+* larger than a flat I_d would need, because the full-scale ToT width grows when hot. Both
+* parts scale with the same rppd.
 XRCT VDD CA VSS rppd w=0.5u l=500u b=0 $ 260 kOhm, sets I_d = 2.94 uA at tt
 XCA CB CA VDD VDD sg13_lv_pmos w=5u l=2u ng=1 $ weak inversion at 0.5 uA, gm/ID 20
 XCS CB NSW VSS VSS sg13_lv_nmos w=0.2u l=4u ng=1 $ half a sink unit, off in standby
@@ -56,7 +56,7 @@ XCB NID CB CA CA sg13_lv_pmos w=10u l=1u ng=1 $ follower, gm/ID 21, low VSG for 
 XCC VDD CB VDD VDD sg13_lv_pmos w=5u l=5u ng=1 $ 0.2 pF compensation of the VGS/R loop
 
 * I_d sink
-XMNID NID NID VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 2.9 uA, gm/ID 7.7
+XMNID NID NID VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 2.9 uA, gm/ID 7.3
 XTNI NID ENI NIDS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pass gate
 XTPI NID ENIB NIDS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pass gate
 XTDI NIDS ENIB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off in standby

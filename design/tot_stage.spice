@@ -41,7 +41,7 @@ XCB N1 NB2 cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * Miller compensation
 XCC TOTOUT NZ cap_cmim w=7u l=7u $ 75 fF
-XRZ NZ N1 VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, puts the zero near the output pole for 9 deg more margin
+XRZ NZ N1 VSS rppd w=0.5u l=154u b=0 $ 80 kOhm, puts the zero near the output pole for margin with 130 fF Cf units
 
 * I_d, units of I_d/4 at gm/ID 8
 XPD1 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
@@ -63,7 +63,7 @@ XKB0 D0 VBL TK0 VDD sg13_lv_pmos w=10u l=4u ng=2 $ matched to XKF0
 XDN0 D0 VDD TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output onto TOTIN
 XDP0 D0 VSS TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XKS0 TOTIN NBD VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF0 FB A0 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF0 FB A0 cap_cmim w=9.3u l=9.3u $ 130 fF, shorter fine tau_K so small slow hits saturate the pair
 XCI0 B0 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN0 A0 VDD TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP0 A0 VSS TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch
@@ -82,7 +82,7 @@ XDN1 D1 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output
 XDP1 D1 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XDG1 D1 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ idle pair keeps running into VSS
 XKS1 TOTIN SG1 VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF1 FB A1 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF1 FB A1 cap_cmim w=10.8u l=10.8u $ 175 fF, 130 fF here raised the coarse INL at 25 ns to 3.9%
 XCI1 B1 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN1 A1 RANGEB TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP1 A1 RANGE TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch
@@ -104,7 +104,7 @@ XDN2 D2 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output
 XDP2 D2 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XDG2 D2 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ idle pair keeps running into VSS
 XKS2 TOTIN SG2 VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF2 FB A2 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF2 FB A2 cap_cmim w=10.8u l=10.8u $ 175 fF, 130 fF here raised the coarse INL at 25 ns to 3.9%
 XCI2 B2 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN2 A2 RANGEB TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP2 A2 RANGE TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch
@@ -126,7 +126,7 @@ XDN3 D3 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output
 XDP3 D3 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XDG3 D3 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ idle pair keeps running into VSS
 XKS3 TOTIN SG3 VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF3 FB A3 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF3 FB A3 cap_cmim w=10.8u l=10.8u $ 175 fF, 130 fF here raised the coarse INL at 25 ns to 3.9%
 XCI3 B3 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN3 A3 RANGEB TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP3 A3 RANGE TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch

@@ -9,12 +9,12 @@ one finger a microampere. The sinks see their gate through a pass gate that EN o
 is low the gate line is held at VSS, and only IBSTB, which hangs on the reference itself, stays
 on.
 
-I_d comes from its own reference. XMPID copies 0.62 uA of the PTAT core current into XMNID,
-and a VGS/R loop (XCA, XCB, XRCT) adds about 1.6 uA set by the source-gate voltage of a
+I_d comes from its own reference. XMPID copies 1.4 uA of the PTAT core current into XMNID,
+and a VGS/R loop (XCA, XCB, XRCT) adds about 1.5 uA set by the source-gate voltage of a
 weak-inversion pMOS across a second rppd. The first part rises and the second falls with
-temperature in the ratio that keeps their sum flat, and both scale with 1/R, so the rppd
-corner is the only thing that moves IBID. The widths of XMPID and the length of XRCT were
-trimmed in a temperature sweep at tt.
+temperature, and both scale with 1/R. The PTAT part is larger than a flat IBID would need,
+so IBID rises by about 8% from 0 to 85 C. That offsets the full-scale ToT width, which grows
+when hot (ToT stage page, section Design).
 
 The start-up device XSK pulls the mirror gate down whenever XSN sees no current in the core.
 It costs about 0.1 uA through the long pull-up XSP.
@@ -53,11 +53,11 @@ XMN2     32/2, 8 fingers 0.96    30     core, 8 units
 XRC      rppd 0.5/161   0.96            84 kOhm
 XMNREF   0.8/4, 2 fingers 1.92   7.9    sink reference
 sinks    0.4/4 a finger 0.99 a finger 7.8 VDS 0.63 to 0.65 V
-XMPID    1.25/4         0.62     8.9    PTAT part of I_d
+XMPID    3/4            1.38     8.9    PTAT part of I_d
 XCA      5/2            0.52     20     VSG reference
-XCB      10/1           1.61     21     CTAT follower
-XRCT     rppd 0.5/469   1.61            244 kOhm
-XMNID    1/4            2.24     8.2    I_d reference
+XCB      10/1           1.51     21     CTAT follower
+XRCT     rppd 0.5/500   1.51            260 kOhm
+XMNID    1/4            2.94     7.3    I_d reference
 ======== ============== ======== ====== ============================
 
 Results
@@ -72,14 +72,18 @@ Figure                 tt      ss_hot  ss_cold ff_cold
 IBAMP, IBOTA (uA)      9.86    9.94    7.57    10.72
 IBCB, IBCMP (uA)       4.93    4.98    3.79    5.36
 IBFB, IBSTB, IBBLH     0.99    1.00    0.76    1.08
-IBID (uA)              2.31    2.14    2.14    2.49
-IBID 0 to 85 C (uA)    2.306 to 2.312, ss 2.135 to 2.140, ff 2.493 to 2.511
+IBID (uA), first cut   2.31    2.14    2.14    2.49
 own current, on (uA)   6.7     6.6     5.5     7.2
 standby with IBSTB (uA) 5.8    5.7     4.9     6.2
 ready after EN (us)    9.9     10.5    14.0    8.2
 ready after POL (us)   9.9     10.6    14.0    8.2
 ready after ramp end   5.2     6.0     9.9     3.0
 ====================== ======= ======= ======= =======
+
+With the present XMPID and XRCT, a testbench of the bias cell alone (not kept, IBID into a
+diode of four XPD units, transient operating point) gives IBID = 2.94 uA at tt, 2.60 uA at ss
+and 0 C, 2.80 uA at ss and 85 C, 3.16 uA at ff and 0 C, and 2.87 to 3.10 uA at tt from 0 to
+85 C. The other rows of the table are the first cut's.
 
 The constant-gm currents follow T/R, so they are 24% low at ss_cold, as intended for
 constant transconductance. The core has started on every 10 us supply ramp by the end of the

@@ -85,3 +85,64 @@ Loop-probe phase margin
 The ToT loop's gain falls below unity at low frequencies, because the baseline holder closes around
 it. The first phase-margin code looked for the first unity crossing and refused such a loop. It now
 takes the last downward crossing and follows the phase from the peak of the loop gain.
+
+ToT stage rework
+----------------
+
+The rework moved the ToT loop break to the OTA's input gate (port SENSE of tot_stage), raised
+I_d and took VREF off the supply. The entries below are in the order we met them. Runs named
+"scratch" are copies of a ``signoff sim`` run's deck with one device changed, run by hand at the
+same corner.
+
+Loop margin at the new break
+    With the break at SENSE the ``tot_loop`` row read 57.4 deg coarse and 59.9 deg fine at tt
+    (``signoff sim``, I_d 2.72 uA). The loop holds two integrations below a few MHz (the OTA and
+    the pair charging Cf,tot), and the Cf path brings the phase back through a zero at
+    1/(2 pi tau_K), near 5 MHz. The crossover near 18 MHz was already close to the best place
+    between that zero and the OTA's output pole, so only a higher output pole could help. We
+    raised the Miller zero resistor XRZ in scratch runs at tt: 5 kOhm gave 58.2/60.8 deg
+    (coarse/fine), 12 kOhm 60.3/62.9, 25 kOhm 64.2/67.1, 40 kOhm 69.0/72.3 and 80 kOhm
+    78.6/84.0. At 80 kOhm the loop gain is flat within 2 dB from 18 to 32 MHz, so its crossover
+    would wander over the corners, and we took 40 kOhm.
+
+Full-scale width hot and cold
+    With I_d 2.72 uA and flat in temperature, the full-scale width at ss came out 388.7 ns
+    coarse at 85 C and 283.5 ns at 0 C (POL 0, ``signoff sim``). The pairs carried exactly I_d/2
+    and I_d/4 at both temperatures, and the hit brought the same 768 fC into TOTIN, but TOTOUT
+    fell at 2.55 mV/ns hot against 3.26 mV/ns cold. We did not find where the missing current
+    goes. The I_d reference now has a larger PTAT share (XMPID 3/4 um, XRCT 500 um), which gives
+    2.94 uA at tt rising 7.6% from 0 to 85 C at ss, and the widths became 349.7 ns at ss_hot and
+    272.2 ns at ss_cold (coarse, POL 0).
+
+Baseline of TOTOUT at ss_cold
+    At ss_cold POL 1 coarse the full-scale width is 390.6 ns against 272.2 ns for POL 0. Before
+    the hit TOTOUT rests 5.4 mV above VBL, 1.6 mV under the 7 mV threshold, so the pair's
+    exponential tail takes a long time to cross it. In an earlier run at ss_cold POL 0 it rested
+    19 mV below VBL, with the holder sourcing 0.85 uA and the pairs absorbing 0.5 uA. The baseline
+    is the holder's, and it is not mended here.
+
+Supply gain of the OTA reference
+    The VDD-to-VSS diode stack put VREF near VDD/2, and TOTOUT moved 3.5 V/V with VDD at 1 MHz.
+    VREF is now a current-fed nMOS diode, and the ``psrr`` bench gives -2.2 dB at tt, -7.9 dB at
+    ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold (commit eafd778). What is left comes
+    through the pMOS current sources on TOTIN (pair tails, holder, buffer), whose gate lines
+    carry their own capacitance and do not follow VDD at 1 MHz. TOTIN itself moves by 6 mV/V.
+
+Power-up stall with a slow VREF
+    With VREF fed by 0.8 uA, the ``tot_loop`` operating point at ff_cold fine stopped with
+    'timestep too small' at node vbl. A transient from zero showed the stall at 2.8 us, with
+    TOTOUT at VDD and TOTIN at 47 mV while the 2 pF on VREF was still charging. The old diode
+    stack and a 1.6 uA feed both run through. VREF is now fed with 1.6 uA and a diode twice as
+    wide, at the same level.
+
+INL at tauc 25 ns
+    With 175 fF Cf units and I_d 2.94 uA the ``linearity`` row at tt gave 2.50/2.82% coarse
+    POL 0 (tauc 5/25 ns), 2.40/3.00% coarse POL 1, 2.03/4.28% fine POL 0 and 2.28/7.87% fine
+    POL 1 (commit eafd778). The fine misses come from the 10% hit, which peaks under I_d at
+    25 ns, so the pair never saturates and the width grows with the linear response above the
+    28 mV threshold (67.8 ns at 10%, then 110.5 ns at 20%). Cf units of 130 fF in every slice
+    shorten tau_K by a quarter and needed XRZ at 80 kOhm to keep the margin (69.4/70.0 deg at
+    tt, 63.6/63.7 deg at ff_cold in scratch runs). The fine figures at 25 ns fell to 2.92% POL 0
+    and 4.39% POL 1, but the coarse ones rose to 3.14/3.94% POL 0 and 2.47/3.82% POL 1, because
+    the widths between 40 and 60% of full scale fell up to 11 ns under the line. Slice 0 now
+    keeps 130 fF and slices 1 to 3 went back to 175 fF.

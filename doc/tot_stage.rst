@@ -7,10 +7,20 @@ current I_d, so the time TOTOUT spends above the threshold is G·Q/I_d plus a co
 Design
 ------
 
-A two-stage Miller OTA holds TOTIN at VREF (0.53 to 0.59 V over the corners, from a
-pMOS/nMOS diode stack filtered by 2 pF). The output stage is class AB: XMO is driven by
-the first stage, and the sink XMON follows N1 through a 0.5 pF capacitor above about
-4 MHz while a replica sets its standing current of 28 uA.
+A two-stage Miller OTA holds TOTIN at VREF. Its inverting input is the gate of XM1, which
+has its own port SENSE. In the channel SENSE and TOTIN are one net, and the ToT loop bench
+breaks the loop there (see Results). The output stage is class AB: XMO is driven by the
+first stage, and the sink XMON follows N1 through a 0.5 pF capacitor above about 4 MHz while
+a replica sets its standing current of 28 uA. The Miller zero resistor XRZ is 40 kOhm. That
+puts the zero near the output pole, and the loop gains about 11 degrees over the 2 kOhm that
+only moved the zero into the left half plane.
+
+VREF is an nMOS diode (XRFN, 0.3/4 um) fed with 1.6 uA from a copy of an IBOTA unit and
+filtered by 2 pF. It is 0.58 V at tt and does not follow VDD. The earlier pMOS/nMOS diode stack
+put VREF near VDD/2, and every millivolt of supply on TOTIN came out at TOTOUT multiplied by
+the ratio of C_in to Cf. The 1.6 uA is more than the noise filter needs, because with 0.8 uA
+the 2 pF charged so slowly at power-up that TOTIN sat near VSS for microseconds (see the
+failures below).
 
 The feedback is four identical slices. Each has a 175 fF Cf unit from FB to TOTIN, a
 750 fF C_in unit from TOTIN to VSS, a Krummenacher pMOS pair (10 um by 4 um per device,
@@ -18,7 +28,14 @@ gates at FB and VBL, tail of two I_d/4 units) and an I_d/4 sink at TOTIN. The dr
 the VBL-gated device feeds TOTIN, so the pair pushes up to I_d/4 net into TOTIN per slice
 once FB is well above VBL. RANGE = 1 disconnects the Cf and C_in units of slices 1 to 3,
 shorts their Cf and empties their C_in, turns their sinks off and steers their pairs into
-VSS. Both ranges then have the same time constant and the same feedback factor.
+VSS. Both ranges then have the same time constant and the same feedback factor. The four
+sinks share one mirror diode (XPS1 into XND1).
+
+I_d is 2.94 uA at tt. The bias cell gives it a larger PTAT share than a flat reference would
+need (2.60 uA at ss and 0 C, 2.80 uA at ss and 85 C, 3.16 uA at ff and 0 C), because the
+full-scale width at ss came out 105 ns longer hot than cold with a flat I_d. The pair knee is
+105 mV (gm/ID 19), not the 72 mV of the plan. That makes tau_K about 32 ns and adds a constant
+width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 
 The pair bodies are tied to VDD. With the body at the tail node, the FB-side gate
 capacitance took its charge from the tail and made the discharge 30 % slower than I_d.
@@ -32,35 +49,23 @@ Ports
 =====  ====================================================
 Port   Use
 =====  ====================================================
-TOTIN  OTA input and virtual ground, VREF (0.56 V at tt)
+TOTIN  node of Cf, C_in and the pairs, VREF at rest
+SENSE  OTA inverting input (gate of XM1), joined to TOTIN
 TOTOUT OTA output, VBL at rest, clips near VDD
 FB     pair gates and Cf top plates, joined to TOTOUT
 VBL    baseline reference, 0.35 V
 RANGE  0 coarse (four slices), 1 fine (one slice)
 IBOTA  10 uA sunk by bias
-IBID   I_d = 2.3 uA sunk by bias
+IBID   I_d = 2.94 uA at tt, sunk by bias
 =====  ====================================================
 
 Results
 -------
 
-Schematic, ngspice, from the block testbenches of the first cut (not kept in the repository). Hits are ideal currents drawn out
-of TOTIN (charge 20·Q, 10 % to 100 % of full scale), TOTOUT's baseline is trimmed with an
-ideal DC current into TOTIN, and TOTOUT carries two 40 um² pMOS gates and 20 fF.
+Every figure below is from ``signoff sim signoff/baltot.toml`` on the schematic channel with the
+extracted CSA core, on commit @COMMIT@ unless noted.
 
-=============================  ===========  ===========  ===========  ===========
-Figure                         tt           ss_cold      ss_hot       ff_cold
-=============================  ===========  ===========  ===========  ===========
-loop phase margin, coarse      63.2°        68.0°        64.5°        62.1°
-loop phase margin, fine        65.6°        69.1°        66.7°        64.3°
-INL coarse, tauc 5 / 25 ns     1.5 / 1.8 %  1.2 / 1.9 %  1.1 / 1.4 %  1.7 / 2.0 %
-INL fine, tauc 5 / 25 ns       1.7 / 1.0 %  1.7 / 1.2 %  1.8 / 1.2 %  1.7 / 0.7 %
-full-scale width coarse        373 ns       380 ns       394 ns       364 ns
-full-scale width fine          351 ns       354 ns       363 ns       343 ns
-supply current                 60.6 uA      57.4 uA      58.4 uA      63.9 uA
-=============================  ===========  ===========  ===========  ===========
-
-At 1.2 times coarse full scale and tauc = 5 ns TOTIN dips by 137 mV at ff_cold (bcs caps).
+@RESULTS@
 
 Design failures met on the way
 ------------------------------
@@ -70,27 +75,8 @@ Design failures met on the way
 * A plain Miller stage left the output pole near 180 Mrad/s because the N1 node was
   larger than Cc, and the loop had 55° at tt. A larger first-stage current, a larger Cc,
   shorter output devices and the class-AB sink brought it above 60°.
-
-Rework in progress
-------------------
-
-A first rework of the stage was made in block and channel runs at tt on a separate branch and is
-not yet part of the channel here. It found that the pair's knee is 105 mV (gm/ID 19) instead of
-the planned 72 mV, which makes tau_K about 32 ns and puts some 80 ns of constant width on top of
-G·Q/I_d. It raised I_d from 2.29 to 2.72 uA and moved the ToT loop break to the OTA's input gate,
-where Cf,tot, the pairs and the holder all lie in the loop. Its schematic figures at tt were:
-
-===================================  ===========================================
-Figure                               Rework at tt (schematic, channel runs)
-===================================  ===========================================
-full-scale width, coarse / fine      330 to 332 ns / 313 to 314 ns
-width at ss_hot / ss_cold, coarse    392 ns / 360 ns
-INL at 5 ns, coarse / fine POL 0     2.08% / 1.49%
-INL at 25 ns, coarse / fine POL 0    2.75% / 4.74%
-ToT loop margin, coarse              62.2 deg at 17.6 MHz
-===================================  ===========================================
-
-The fine INL at 25 ns stays above 3% because a shorter fine tau_K (130 fF units, 0.69 to 2.10%)
-left the fine loop with only 50 deg, and the OTA's second pole sets that limit. The old probe
-between TOTOUT and FB read +160 deg because that break opened the OTA's own Cf loop and left two
-integrations in the return ratio.
+* The first loop probe sat between TOTOUT and FB. That break opens the OTA's own Cf loop as well,
+  and the return ratio held two integrations (+150 to +160 deg, not a margin). The probe now sits
+  at SENSE, where Cf,tot, the pairs and the holder all stay in the loop.
+* More failures of the rework, with the figure of each attempt, are listed under "ToT stage
+  rework" in Design failures at channel level.
