@@ -20,7 +20,8 @@ Iprobe 0 totin DC 0 AC {iac}
 .control
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
-optran 0 0 0 10n 30u 0
+* With 10 ns steps the ff_cold fine run stalled at VBL in that transient, so this one takes 5 ns.
+optran 0 0 0 5n 30u 0
 ac dec 20 10 10g
 let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

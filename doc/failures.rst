@@ -103,7 +103,8 @@ Loop margin at the new break
     raised the Miller zero resistor XRZ in scratch runs at tt: 5 kOhm gave 58.2/60.8 deg
     (coarse/fine), 12 kOhm 60.3/62.9, 25 kOhm 64.2/67.1, 40 kOhm 69.0/72.3 and 80 kOhm
     78.6/84.0. At 80 kOhm the loop gain is flat within 2 dB from 18 to 32 MHz, so its crossover
-    would wander over the corners, and we took 40 kOhm.
+    would wander over the corners, and we took 40 kOhm. With the 130 fF Cf unit described under
+    "INL at tauc 25 ns" it went to 80 kOhm after all.
 
 Full-scale width hot and cold
     With I_d 2.72 uA and flat in temperature, the full-scale width at ss came out 388.7 ns
@@ -112,7 +113,8 @@ Full-scale width hot and cold
     fell at 2.55 mV/ns hot against 3.26 mV/ns cold. We did not find where the missing current
     goes. The I_d reference now has a larger PTAT share (XMPID 3/4 um, XRCT 500 um), which gives
     2.94 uA at tt rising 7.6% from 0 to 85 C at ss, and the widths became 349.7 ns at ss_hot and
-    272.2 ns at ss_cold (coarse, POL 0).
+    272.2 ns at ss_cold (coarse, POL 0, with VREF still fed by 0.8 uA just before commit
+    eafd778).
 
 Baseline of TOTOUT at ss_cold
     At ss_cold POL 1 coarse the full-scale width is 390.6 ns against 272.2 ns for POL 0. Before
@@ -133,7 +135,12 @@ Power-up stall with a slow VREF
     'timestep too small' at node vbl. A transient from zero showed the stall at 2.8 us, with
     TOTOUT at VDD and TOTIN at 47 mV while the 2 pF on VREF was still charging. The old diode
     stack and a 1.6 uA feed both run through. VREF is now fed with 1.6 uA and a diode twice as
-    wide, at the same level.
+    wide, at the same level, and all eight ``tot_loop`` runs then completed (64.3 to 76.7 deg,
+    commit eafd778). After the Cf and XRZ change of commit e75cdf8 the ff_cold fine run stops
+    again in the same way. A plain transient of the same deck from zero (``tran`` with ``uic``)
+    runs through the 30 us, so the stall belongs to ngspice's transient operating point at VBL,
+    which the channel's other benches have met as well. The ``tot_loop`` bench now takes that
+    operating point in 5 ns steps, and all eight runs complete (63.7 to 86.4 deg).
 
 INL at tauc 25 ns
     With 175 fF Cf units and I_d 2.94 uA the ``linearity`` row at tt gave 2.50/2.82% coarse
@@ -146,3 +153,7 @@ INL at tauc 25 ns
     and 4.39% POL 1, but the coarse ones rose to 3.14/3.94% POL 0 and 2.47/3.82% POL 1, because
     the widths between 40 and 60% of full scale fell up to 11 ns under the line. Slice 0 now
     keeps 130 fF and slices 1 to 3 went back to 175 fF.
+
+    With slice 0 at 130 fF and slices 1 to 3 at 175 fF the row gave 2.73/3.16% coarse POL 0,
+    2.37/3.15% coarse POL 1, 1.71/2.91% fine POL 0 and 1.69/4.39% fine POL 1 (commit e75cdf8).
+    Three settings still miss, all at 25 ns.

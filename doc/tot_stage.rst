@@ -11,9 +11,9 @@ A two-stage Miller OTA holds TOTIN at VREF. Its inverting input is the gate of X
 has its own port SENSE. In the channel SENSE and TOTIN are one net, and the ToT loop bench
 breaks the loop there (see Results). The output stage is class AB: XMO is driven by the
 first stage, and the sink XMON follows N1 through a 0.5 pF capacitor above about 4 MHz while
-a replica sets its standing current of 28 uA. The Miller zero resistor XRZ is 40 kOhm. That
-puts the zero near the output pole, and the loop gains about 11 degrees over the 2 kOhm that
-only moved the zero into the left half plane.
+a replica sets its standing current of 28 uA. The Miller zero resistor XRZ is 80 kOhm. That
+puts the zero near the output pole, and with 175 fF in every slice the loop gained 21 degrees
+at tt over the 2 kOhm that only moved the zero into the left half plane.
 
 VREF is an nMOS diode (XRFN, 0.3/4 um) fed with 1.6 uA from a copy of an IBOTA unit and
 filtered by 2 pF. It is 0.58 V at tt and does not follow VDD. The earlier pMOS/nMOS diode stack
@@ -22,19 +22,26 @@ the ratio of C_in to Cf. The 1.6 uA is more than the noise filter needs, because
 the 2 pF charged so slowly at power-up that TOTIN sat near VSS for microseconds (see the
 failures below).
 
-The feedback is four identical slices. Each has a 175 fF Cf unit from FB to TOTIN, a
-750 fF C_in unit from TOTIN to VSS, a Krummenacher pMOS pair (10 um by 4 um per device,
-gates at FB and VBL, tail of two I_d/4 units) and an I_d/4 sink at TOTIN. The drain of
+The feedback is four slices. Each has a Cf unit from FB to TOTIN (130 fF in slice 0,
+175 fF in slices 1 to 3), a 750 fF C_in unit from TOTIN to VSS, a Krummenacher pMOS pair
+(10 um by 4 um per device, gates at FB and VBL, tail of two I_d/4 units) and an I_d/4 sink
+at TOTIN. The drain of
 the VBL-gated device feeds TOTIN, so the pair pushes up to I_d/4 net into TOTIN per slice
 once FB is well above VBL. RANGE = 1 disconnects the Cf and C_in units of slices 1 to 3,
 shorts their Cf and empties their C_in, turns their sinks off and steers their pairs into
-VSS. Both ranges then have the same time constant and the same feedback factor. The four
-sinks share one mirror diode (XPS1 into XND1).
+VSS. The four sinks share one mirror diode (XPS1 into XND1).
+
+The smaller Cf unit of slice 0 gives the fine range a tau_K about a quarter shorter than the
+coarse range's, so that a 10% hit with tauc = 25 ns saturates the pair sooner and its width
+comes closer to the line. With 130 fF in every slice the coarse INL at 25 ns rose to 3.9%,
+which is why slices 1 to 3 keep 175 fF. The two ranges therefore no longer share exactly the
+same time constant and feedback factor (coarse Cf,tot is 655 fF).
 
 I_d is 2.94 uA at tt. The bias cell gives it a larger PTAT share than a flat reference would
-need (2.60 uA at ss and 0 C, 2.80 uA at ss and 85 C, 3.16 uA at ff and 0 C), because the
+need (2.60 uA at ss and 0 C, 2.80 uA at ss and 85 C and 3.16 uA at ff and 0 C in a testbench of
+the bias cell alone), because the
 full-scale width at ss came out 105 ns longer hot than cold with a flat I_d. The pair knee is
-105 mV (gm/ID 19), not the 72 mV of the plan. That makes tau_K about 32 ns and adds a constant
+105 mV (gm/ID 19), not the 72 mV of the plan. That makes tau_K about 32 ns with 175 fF and adds a constant
 width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 
 The pair bodies are tied to VDD. With the body at the tail node, the FB-side gate
@@ -63,9 +70,41 @@ Results
 -------
 
 Every figure below is from ``signoff sim signoff/baltot.toml`` on the schematic channel with the
-extracted CSA core, on commit @COMMIT@ unless noted.
+extracted CSA core, with the design of commit e75cdf8. The loop margin is read at SENSE, with
+TOTIN as the driver side, from an operating point that is a 30 us transient from zero in 5 ns
+steps, and the run is refused when the levels it prints show a dead channel.
 
-@RESULTS@
+=====================================  ===========  ===========  ===========  ===========
+Figure                                 tt           ss_hot       ss_cold      ff_cold
+=====================================  ===========  ===========  ===========  ===========
+loop phase margin, coarse              77.1°        83.0°        86.4°        72.2°
+loop phase margin, fine                70.0°        77.1°        80.7°        63.7°
+crossover, coarse / fine (MHz)         22.0 / 15.6  18.0 / 12.9  22.9 / 15.8  25.8 / 18.1
+full-scale width coarse, POL 0 / 1     306 / 305    343 / 334    272 / 381    283 / 274
+full-scale width fine, POL 0 / 1       307 / 284    325 / 308    299 / 330    284 / 263
+VDD to TOTOUT at 1 MHz, fine, POL 0    -2.1 dB      -7.9 dB      -2.5 dB      -2.3 dB
+=====================================  ===========  ===========  ===========  ===========
+
+Widths are in ns, the longer of the hits at tauc = 5 and 25 ns. The 381 ns at ss_cold POL 1
+coarse comes from the baseline. In a scratch rerun of that setting before the Cf change, TOTOUT
+rested 5.4 mV above VBL, 1.6 mV under the 7 mV threshold, and the pair's exponential tail took
+long to cross it. Before the rework the supply gain was +10.9 dB (3.5 V/V) at tt.
+
+The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale):
+
+==============  ==============  ===============
+Range, POL      tauc = 5 ns     tauc = 25 ns
+==============  ==============  ===============
+coarse, 0       2.73%           3.16%
+coarse, 1       2.37%           3.15%
+fine, 0         1.71%           2.91%
+fine, 1         1.69%           4.39%
+==============  ==============  ===============
+
+Three settings miss the 3% limit, all at 25 ns. In fine POL 1 the 10% hit gives 48 ns against
+93 ns at 20%, because it peaks under I_d and only just crosses the 28 mV threshold. In coarse
+the widths at 50 to 70% of full scale lie up to 9 ns under the line, and those at 20% and 100%
+up to 9.5 ns above it.
 
 Design failures met on the way
 ------------------------------
