@@ -53,18 +53,18 @@ without it TOTOUT rests at VBL plus the pair offset (a few mV).
 Ports
 -----
 
-=====  ====================================================
-Port   Use
-=====  ====================================================
-TOTIN  node of Cf, C_in and the pairs, VREF at rest
-SENSE  OTA inverting input (gate of XM1), joined to TOTIN
-TOTOUT OTA output, VBL at rest, clips near VDD
-FB     pair gates and Cf top plates, joined to TOTOUT
-VBL    baseline reference, 0.35 V
-RANGE  0 coarse (four slices), 1 fine (one slice)
-IBOTA  10 uA sunk by bias
-IBID   I_d = 2.94 uA at tt, sunk by bias
-=====  ====================================================
+======  ====================================================
+Port    Use
+======  ====================================================
+TOTIN   node of Cf, C_in and the pairs, VREF at rest
+SENSE   OTA inverting input (gate of XM1), joined to TOTIN
+TOTOUT  OTA output, VBL at rest, clips near VDD
+FB      pair gates and Cf top plates, joined to TOTOUT
+VBL     baseline reference, 0.35 V
+RANGE   0 coarse (four slices), 1 fine (one slice)
+IBOTA   10 uA sunk by bias
+IBID    I_d = 2.94 uA at tt, sunk by bias
+======  ====================================================
 
 Results
 -------
