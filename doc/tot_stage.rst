@@ -106,6 +106,12 @@ Three settings miss the 3% limit, all at 25 ns. In fine POL 1 the 10% hit gives 
 the widths at 50 to 70% of full scale lie up to 9 ns under the line, and those at 20% and 100%
 up to 9.5 ns above it.
 
+The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
+POL 1 and 760 e in fine POL 1. In coarse the ToT stage makes about 34% of the output noise power,
+most of it in the OTA's first stage (XL2, XM1, XM2 and XL1 at 6 to 8% each), and VREF is not among
+the top contributors. The fine POL 0 run stops in its transient operating point with 'timestep too
+small' at node vbl and gives no figure.
+
 Design failures met on the way
 ------------------------------
 
