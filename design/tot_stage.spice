@@ -1,5 +1,5 @@
 * tot_stage
-.subckt tot_stage TOTIN TOTOUT FB VBL RANGE IBOTA IBID VDD VSS
+.subckt tot_stage TOTIN SENSE TOTOUT FB VBL RANGE IBOTA IBID VDD VSS
 
 * range control
 XRP RANGEB RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter
@@ -14,10 +14,10 @@ XPOA NBO IBOTA VDD VDD sg13_lv_pmos w=1.12u l=2u ng=1 $ feeds the nMOS bias diod
 XNBO NBO NBO VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ half unit, 1.25 uA, gm/ID 8
 
 * input reference
-* Filtered to about 2 MHz because its noise adds to the OTA input; the Krummenacher
-* loop removes what is left below 1 MHz.
-XRFP VREF VREF VDD VDD sg13_lv_pmos w=0.75u l=4u ng=1 $ gm/ID 6, puts VREF near VDD/2 minus 0.05 V
-XRFN VREF VREF VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ gm/ID 5, 0.8 uA
+* An nMOS diode fed from a current source, so VREF is VSS-referred. The diode stack from VDD
+* that stood here moved TOTIN with the supply, and C_in turned that into 3.5 V/V at TOTOUT.
+XRFP VREF IBOTA VDD VDD sg13_lv_pmos w=1.44u l=2u ng=1 $ 1.6 uA, charges XCRF within 1 us at power-up
+XRFN VREF VREF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 $ gm/ID 5 at 1.6 uA, VREF 0.58 V at tt
 XCRF VREF VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * first stage
@@ -25,7 +25,7 @@ XT1 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
 XT2 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
 XT3 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
 XT4 TAIL NBO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ tail unit, 2.5 uA, gm/ID 8
-XM1 N0 TOTIN TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/ID 22 at 5 uA, sets the crossover with XCC
+XM1 N0 SENSE TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ gm/ID 22 at 5 uA, sets the crossover with XCC
 XM2 N1 VREF TAIL VSS sg13_lv_nmos w=10u l=1u ng=2 $ matched to XM1
 XL1 N0 N0 VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ gm/ID 11, mirror load
 XL2 N1 N0 VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ matched to XL1
@@ -41,21 +41,15 @@ XCB N1 NB2 cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * Miller compensation
 XCC TOTOUT NZ cap_cmim w=7u l=7u $ 75 fF
-XRZ NZ N1 VSS rppd w=1u l=7.7u b=0 $ 2 kOhm, moves the zero into the left half plane
+XRZ NZ N1 VSS rppd w=0.5u l=154u b=0 $ 80 kOhm, puts the zero near the output pole for margin with 130 fF Cf units
 
 * I_d, units of I_d/4 at gm/ID 8
 XPD1 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
 XPD2 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
 XPD3 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
 XPD4 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching
-XPS1 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
-XPS2 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
-XPS3 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
-XPS4 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ copy of I_d for the sinks
+XPS1 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 for the sink mirror
 XND1 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
-XND2 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
-XND3 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
-XND4 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
 
 * Each pair body sits at VDD. Tied to TK, the FB gate capacitance drew its charge out of
 * the tail and slowed the discharge. In fine the idle pairs keep their tails and run into
@@ -69,7 +63,7 @@ XKB0 D0 VBL TK0 VDD sg13_lv_pmos w=10u l=4u ng=2 $ matched to XKF0
 XDN0 D0 VDD TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output onto TOTIN
 XDP0 D0 VSS TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XKS0 TOTIN NBD VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF0 FB A0 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF0 FB A0 cap_cmim w=9.3u l=9.3u $ 130 fF, shorter fine tau_K so small slow hits saturate the pair
 XCI0 B0 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN0 A0 VDD TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP0 A0 VSS TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch
@@ -88,7 +82,7 @@ XDN1 D1 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output
 XDP1 D1 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XDG1 D1 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ idle pair keeps running into VSS
 XKS1 TOTIN SG1 VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF1 FB A1 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF1 FB A1 cap_cmim w=10.8u l=10.8u $ 175 fF, 130 fF here raised the coarse INL at 25 ns to 3.9%
 XCI1 B1 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN1 A1 RANGEB TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP1 A1 RANGE TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch
@@ -110,7 +104,7 @@ XDN2 D2 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output
 XDP2 D2 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XDG2 D2 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ idle pair keeps running into VSS
 XKS2 TOTIN SG2 VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF2 FB A2 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF2 FB A2 cap_cmim w=10.8u l=10.8u $ 175 fF, 130 fF here raised the coarse INL at 25 ns to 3.9%
 XCI2 B2 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN2 A2 RANGEB TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP2 A2 RANGE TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch
@@ -132,7 +126,7 @@ XDN3 D3 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output
 XDP3 D3 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
 XDG3 D3 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ idle pair keeps running into VSS
 XKS3 TOTIN SG3 VSS VSS sg13_lv_nmos w=0.68u l=12u ng=1 $ sink of I_d/4
-XCF3 FB A3 cap_cmim w=10.8u l=10.8u $ 175 fF
+XCF3 FB A3 cap_cmim w=10.8u l=10.8u $ 175 fF, 130 fF here raised the coarse INL at 25 ns to 3.9%
 XCI3 B3 VSS cap_cmim w=22.36u l=22.36u $ 750 fF
 XAN3 A3 RANGEB TOTIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm in series with Cf
 XAP3 A3 RANGE TOTIN VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ pMOS half of the Cf switch
