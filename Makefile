@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep layout sim test check clean
+.PHONY: all gmid sweep layout sim psrr-plot test check clean
 
 all: check
 
@@ -23,6 +23,12 @@ sim:
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# supply rejection of both ranges at tt, plotted into doc/psrr.png
+psrr-plot:
+	signoff sim $(CONFIG) psrr --corner tt --at range=0,1 --out build/psrr
+	$(PYTHON) tools/plot_psrr.py --out doc/psrr.png --title "VDD to TOTOUT, tt, POL 0 (schematic channel, extracted CSA core)" \
+	  coarse=build/psrr/spec/psrr/tt_range_0.0 fine=build/psrr/spec/psrr/tt_range_1.0
 
 test:
 	$(PYTHON) -m pytest -q tests

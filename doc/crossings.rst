@@ -19,6 +19,23 @@ tt, bcs       tt       1.2 V   27 C    res and cap bcs
 
     signoff sim crossings/baltot.toml function --corner sf
 
-Status: the configuration is written and validated, but the crossing runs were not made on the
-channel as it now stands. Until they are, the corners are not closed, and the item stands in
-``signoff/pending``.
+Results
+-------
+
+The function bench ran once at each crossing on commit 8fd6812 (``signoff sim crossings/baltot.toml
+function --corner <crossing>``, schematic channel with the extracted CSA core):
+
+===============  =================================================================
+Crossing         Result
+===============  =================================================================
+ff_hot_low       3 pulses in all four POL and RANGE settings
+sf               3 pulses in both fine runs; both coarse runs stop in ngspice
+                 (timestep too small at 42.8 and 65.2 us)
+fs               3 pulses in three runs; POL 0 fine stops in ngspice at 10.5 us
+tt, wcs          3 pulses in all four settings
+tt, bcs          3 pulses in all four settings
+===============  =================================================================
+
+No block stopped working or missed the row at a crossing where its run completed. The three runs
+that stop in ngspice are the NaN stops described in the failure notes, so the crossings stay listed
+in ``signoff/pending`` until they complete.

@@ -20,8 +20,9 @@ capacitor, and a current-mirror pole-zero network hands G = 20 times the strip c
 class-AB common-gate current buffer. POL picks the buffer's direct or mirrored output, so the ToT
 stage always sees the same sign. The ToT stage is a second integrator whose Krummenacher-style
 feedback is linear for small signals and removes the charge at a constant current I_d once it
-saturates, so the time over threshold is linear in charge. It is built of four identical slices,
-four in coarse and one in fine, which keeps the same time constant in both ranges. A slow baseline
+saturates, so the time over threshold is linear in charge. It is built of four slices, four in
+coarse and one in fine. The slice that stays on in fine has a smaller feedback capacitor (130 fF
+against 175 fF), which shortens the fine range's time constant. A slow baseline
 holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 ## Pins
