@@ -11,7 +11,7 @@ holder source and buffer), whose currents move with VDD.
 The plot shows the gain from a small signal on VDD to TOTOUT at tt, POL 0, from the ``psrr`` bench
 (AC analysis after a 30 us transient operating point), on the schematic channel with the extracted
 CSA core, commit 8fd6812. At 1 MHz it is -16.1 dB in coarse and -3.9 dB in fine. The fine range
-peaks at about +8 dB near 8 MHz, where the ToT loop gain has fallen.
+peaks at about +8 dB near 8 MHz.
 
 The ``ripple`` row holds the case that matters for the threshold: 10 mV peak at 1 MHz on VDD in the
 fine range gives exactly the two expected pulses in both polarities at tt. The plot is a generated

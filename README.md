@@ -40,44 +40,49 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 ## Results
 
-The figures below come from one whole `make check` (both sign-off configurations) on commit
-e0217b7, on 8 cores. Every channel row ran with the CSA core extracted from its layout and every
-other cell as a schematic with estimated wire loads. The csa_core row ran on the extracted core with
-its neighbours as schematics. `signoff run` ended SIGNOFF FAIL there only because
-`signoff/pending` did not yet list these misses; the list has been brought up to date since. Rows
-that miss stand in `signoff/pending` with their reasons.
+The channel figures below come from `signoff sim` runs of every bench at every corner of its rows,
+one bench and one corner at a time, on commit 8fd6812 (8 cores). Every channel row ran with the CSA
+core extracted from its layout and every other cell as a schematic with estimated wire loads. The
+csa_core figures come from `signoff run signoff/csa_core.toml` on commit 2bcf0cf, with the core
+extracted. The fault pol_select was run with `signoff run --only faults` on commit 70b3550. Rows
+that miss stand in `signoff/pending` with their reasons, and CI holds each figure again.
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | function_tt | 3 pulses | 3 in all four POL and RANGE settings | met |
-| function | 3 pulses | 3 in 15 of 16 runs, one stops in ngspice | open |
-| startup | 2 pulses | 2 in 14 of 16 runs, two stop in ngspice | open |
+| function | 3 pulses | 3 in 15 of 16 runs; ss_cold POL 0 fine misses its 10% hit | open |
+| startup | 2 pulses | 2 in 15 of 16 runs, one stops in ngspice | open |
 | mode_change (own row) | 2 pulses | 2 in 14 of 16 runs, two stop in ngspice | open |
-| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 68 mV and 43 mV where the runs completed | open |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 22 mV and 25 mV (one startup run stops) | met, open |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
-| tot_inl | at most 3% | 0.69 to 8.0% (26 of 32 runs) | open |
-| width_fs | at most 400 ns | 317 to 459 ns | open |
-| enc | at most 1000 e | 675 to 969 e (15 of 20 runs), an estimate from .noise | open |
-| threshold_sigma (own row) | at least 5 | 3.5 to 5.6 | open |
-| baseline_shift | at most 5 mV | 0.10 to 4.23 mV in 14 of 16 runs, two refused as dead states (fresh-clone CI on 0e83116) | open |
-| tot_sigma | at most 5% | 57 of 60 samples ran | open |
-| power | at most 900 uW | 817 uW | met |
-| csa_stability | at least 60 deg | 68 to 109 deg (7 of 8 runs) | open |
-| tot_stability | at least 60 deg | no margin measured | open |
-| blh_stability | at least 60 deg | 86 to 91 deg | met |
-| pz_tail (own row) | at most 1% | 0.23 to 0.93% (commit 2bcf0cf) | met |
-| pz_tail_core (csa_core) | at most 1% | 0.23 to 0.93% (commit 2bcf0cf) | met |
+| tot_inl | at most 3% | 1.07 to 11.3% (29 of 32 runs) | open |
+| width_fs | at most 400 ns | 261 to 371 ns | met |
+| enc | at most 1000 e | 680 to 982 e, an estimate from .noise | met |
+| threshold_sigma (own row) | at least 5 | coarse 5.5 to 7.3, fine 3.7 to 5.1 | open |
+| baseline_shift | at most 5 mV | 0.009 to 0.79 mV in 15 of 16 runs, ss_cold POL 0 fine refused as a dead state | open |
+| tot_sigma | at most 5% | 3.0% (POL 0) and 3.5% (POL 1), 30 samples each | met |
+| power | at most 900 uW | 858 uW in 3 of 4 runs, one stops in ngspice | open |
+| csa_stability | at least 60 deg | 95 to 114 deg | met |
+| tot_stability | at least 60 deg | 65 to 86 deg | met |
+| blh_stability | at least 60 deg | 87 to 91 deg | met |
+| pz_tail (own row) | at most 1% | 0.03 to 0.86% | met |
+| pz_tail_core (csa_core) | at most 1% | 0.23 to 0.93% | met |
 | csa_core drc, lvs, pex | zero errors, match | zero errors, match, 500 fF of wiring | met |
 | fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units (and the trim) | met |
+| fault pol_select | caught | function_tt gives 0 pulses at tt POL 0 coarse | met |
 | model_agreement | at most 5% | model not built yet | open |
+
+The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
+sign-off corners are in doc/crossings.rst.
 
 The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/csa_core.py`
 (153 um by 136 um, doc/csa_core_layout.rst):
 
 ![CSA core layout](doc/csa_core_layout.png)
 
-Most of the open rows share one cause: ngspice stops some transients with 'timestep too small'
-(doc/failures.rst). The bench run times are in doc/benches.rst. The design notes are in doc/: one
+Several open rows lose a run to ngspice, which stops some transients with 'timestep too small'
+after a NaN in a Newton iterate (doc/failures.rst). The fine range's noise against its 28 mV
+threshold (doc/noise.rst) sets the rest. The bench run times are in doc/benches.rst. The design notes are in doc/: one
 page per cell, the review table (doc/design_review.rst), the channel-level failures
 (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst) and the
 first-order ToT sweep (doc/tot_sweep.rst).
@@ -103,7 +108,8 @@ python3 -m pip install -r requirements.txt && make check
 
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
-the kit's PCells), and `make sim BENCH=<bench> CORNER=<corner>` runs one bench at one corner. The
+the kit's PCells), `make psrr-plot` redraws doc/psrr.png, and `make sim BENCH=<bench> CORNER=<corner>` runs one
+bench at one corner. The
 crossings beyond the four sign-off corners run with `signoff sim crossings/baltot.toml function
 --corner <crossing>` (see doc/crossings.rst).
 
