@@ -45,7 +45,9 @@ one bench and one corner at a time, on commit 8fd6812 (8 cores). Every channel r
 core extracted from its layout and every other cell as a schematic with estimated wire loads. The
 csa_core figures come from `signoff run signoff/csa_core.toml` on commit 2bcf0cf, with the core
 extracted. The fault pol_select was run with `signoff run --only faults` on commit 70b3550. Rows
-that miss stand in `signoff/pending` with their reasons, and CI holds each figure again.
+that miss stand in `signoff/pending` with their reasons. The CI run on a fresh clone of commit
+0837af5 (35 min on 8 cores) gave the same misses and ended SIGNOFF OPEN for the channel and
+SIGNOFF PASS for csa_core, with both planted faults caught.
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
