@@ -32,7 +32,9 @@ print in_v amp_ua csaout_v totin_v totout_v > tot_loop_state1.txt
 wrdata tot_voltage.txt v(totin) v(sense)
 alterparam vac = 0
 alterparam iac = 1
+* reset also clears the optran setting, so it is given again
 reset
+optran 0 0 0 5n 30u 0
 ac dec 20 10 10g
 let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
