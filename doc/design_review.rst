@@ -110,9 +110,10 @@ eases a limit.
        unsettled, with IN still climbing. Every small-signal bench now takes its operating point
        from a 30 us transient from zero (``optran``), prints IN, M1's current, CSAOUT, TOTIN and
        TOTOUT from the operating point of each analysis that gives a figure, and the post refuses
-       the run when one of them lies outside its window.
-     - ``enc``, ``enc_25pf``, ``threshold_sigma``, ``csa_stability``, ``blh_stability``,
-       ``baseline_shift``; ``tests/test_measure.py`` (dead levels fail)
+       the run when one of them lies outside its window. ``reset`` also clears the ``optran``
+       setting, so every bench gives it again after each reset.
+     - ``enc``, ``enc_25pf``, ``threshold_sigma``, ``csa_stability``, ``tot_stability``,
+       ``blh_stability``, ``baseline_shift``; ``tests/test_measure.py`` (dead levels fail)
    * - R3: ENC 898 to 1005 e with the input device at 16 to 19% of the noise power.
      - high
      - Noise budget by block in ``doc/noise.rst``.
@@ -125,8 +126,10 @@ eases a limit.
      - high
      - An AC run from VDD showed the path: the input references of the ToT OTA and the current
        buffer are diode stacks from VDD, so TOTIN and PZOUT follow VDD and their capacitors draw
-       the ripple through Cf,tot. See ``doc/failures.rst`` for the state of the fix.
-     - ``ripple`` (own row, fine range, both polarities, tt); ``psrr`` bench
+       the ripple through Cf,tot. Both references are now VSS-referred or filtered
+       (``doc/supply.rst``).
+     - ``ripple`` (own row, fine range, both polarities, tt); ``psrr`` bench and its plot
+       (``make psrr-plot``)
    * - R6: PZOUT swung to -0.45 V at the enable edge, and runs stopped there.
      - medium
      - With IN held by the replica through the boost, no node of the signal path leaves the rails.
