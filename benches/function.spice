@@ -5,9 +5,6 @@ baltot function: hits of 10% and 100% of full scale, a hit while disabled, a hit
 .include design/baltot.spice
 .include benches/settle.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* KLU in place of Sparse 1.3 for this transient: Sparse stopped runs on a NaN Newton iterate
-* (Design failures, "ngspice stalls at VBL"). KLU can't run .noise, so only transients use it.
-.options klu
 
 VDD vdd 0 {vdd}
 Ven en_src 0 PWL(0 0 0.5u 0 0.5005u {vdd} {t_start + 15u} {vdd} {t_start + 15.0005u} 0 {t_start + 20u} 0 {t_start + 20.0005u} {vdd})

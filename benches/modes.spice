@@ -4,9 +4,6 @@ baltot modes: POL and then RANGE set to their values from the opposite ones, a h
 .include design/baltot.spice
 .include benches/settle.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* KLU in place of Sparse 1.3 for this transient: Sparse stopped runs on a NaN Newton iterate
-* (Design failures, "ngspice stalls at VBL"). KLU can't run .noise, so only transients use it.
-.options klu
 
 .param pol_final = {polarity}
 .param range_final = {range}

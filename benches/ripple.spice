@@ -5,9 +5,6 @@ baltot ripple: 10 mV peak at 1 MHz on VDD, two hits of half the full scale
 .include design/baltot.spice
 .include benches/settle.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* KLU in place of Sparse 1.3 for this transient: Sparse stopped runs on a NaN Newton iterate
-* (Design failures, "ngspice stalls at VBL"). KLU can't run .noise, so only transients use it.
-.options klu
 
 * a TDC beside the channel puts such ripple on the shared supply
 VDD vdd 0 SIN({vdd} 10m 1meg)

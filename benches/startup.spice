@@ -4,9 +4,6 @@ baltot startup: 10 us supply ramp, then hits at 100 us and 150 us
 .include benches/pins.spice
 .include design/baltot.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* KLU in place of Sparse 1.3 for this transient: Sparse stopped runs on a NaN Newton iterate
-* (Design failures, "ngspice stalls at VBL"). KLU can't run .noise, so only transients use it.
-.options klu
 
 VDD vdd 0 PWL(0 0 10u {vdd})
 Ren vdd en 1k
