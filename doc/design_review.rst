@@ -153,7 +153,10 @@ eases a limit.
      - VBL is decoupled by 2 pF at the holder, and every node has 1 TOhm to ground (``rshunt``).
        The transient operating point takes 10 ns steps, since 100 ns steps stalled at vbl. The
        later stops were a NaN in a Newton iterate at logic edges, not a fault at VBL, and the
-       sign-off options use trapezoidal integration with ``vntol=1e-5`` against them
+       sign-off options use trapezoidal integration with ``vntol=1e-5`` against them. KLU and
+       a larger gmin were tried and gave the same rate of about 3% of transient runs. A wrapper
+       on the compiled models traced one stop to a runaway Newton iterate at the boost edge that
+       ngspice retries from, so the remaining stops stay open in the pending list
        (``doc/failures.rst``).
      - every row; each run must complete
    * - Second reading of the revised plan, V1: a holder held while TOTOUT is clipped never recovers

@@ -101,6 +101,40 @@ three of the four modes runs at ff_cold stopped (two of them on the boost edge, 
 before). Every run of the sign-off is still not shown to complete, and the stops stay listed with
 the rows that lose runs.
 
+Two more attempts went at the solver and the options. Neither changed the rate.
+
+* KLU in place of Sparse 1.3 (``.options klu`` in the transient benches). Of the ten runs that had
+  stopped in the per-bench runs on 8fd6812, nine ran through, but ``signoff sim`` of function,
+  startup, modes and fullscale on 5d7b727 stopped 4 of 44 runs, three of them runs that Sparse had
+  finished (function ff_cold POL 0 fine at 5.6 us, startup tt POL 0 coarse at 9.8 us, startup
+  ss_cold POL 1 coarse at 12.9 us). KLU also can't run ``.noise``. Reverted.
+* ``gmin=1e-10`` in the sign-off options. Of the compiled models only the poly resistors read gmin.
+  Seven of eight stopped runs ran through, and then 4 of 122 transient runs of every transient bench
+  and corner stopped elsewhere (power tt POL 0 fine at 9.9 us, two linearity runs at ff_cold and
+  ss_cold, and the startup run at ff_cold that no option had cleared). That is the same rate as
+  before, so it was not kept.
+
+The stop rate stays near 3% of the transient runs whatever the setting, and each change moves the
+stops to other runs. To see where the NaN starts, we wrapped the kit's compiled PSP and poly
+resistor models in a small diagnostic library, outside the project, that reports every evaluation
+with a terminal beyond 5 V or a residual that is not finite. On the startup run at ff_cold POL 1
+fine it showed this sequence:
+
+#. At 13.19 us, while BKB rises through 0.3 V, a Newton iterate puts BOOST at 5.1 V. That time
+   point still converges.
+#. In the solve of the next point, at 13.21 us, the comparator's C swings to -27 V and the sources
+   of its hysteresis switches to -7 V.
+#. Then the buffer's nodes reach 1e14 V and the PSP drain residuals turn to NaN. Every shorter
+   step after that fails.
+
+ngspice cuts the time step after a failed Newton solve, but it does not restore the last good
+solution. The compiled models are evaluated at the previous iterate, and the built-in devices
+would instead predict from their stored states. The PSP model also has no Newton voltage limiting.
+One runaway iterate at a logic edge therefore poisons every retry. The remedy lies in the
+simulator, which the project does not change, so the stops stay listed with the rows that lose runs.
+A bound of 10 ns on the step carried that startup run through, at twice the steps, but so did
+other settings for other single runs, and it was not tried on the whole set.
+
 Supply ripple
 -------------
 
