@@ -134,6 +134,8 @@ One runaway iterate at a logic edge therefore poisons every retry. The remedy li
 simulator, which the project does not change, so the stops stay listed with the rows that lose runs.
 A bound of 10 ns on the step carried that startup run through, at twice the steps, but so did
 other settings for other single runs, and it was not tried on the whole set.
+Backward Euler, which had carried the seven stopped decks through, took 2.5 times as long on the
+whole function bench at tt (160 to 186 s a run against 65 to 73 s), which the CI budget can't carry.
 
 Supply ripple
 -------------
