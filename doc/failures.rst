@@ -228,6 +228,45 @@ Noise cuts that were not kept
   from 6160 to 6035 uV (tt, POL 0), but the standing current would then be ten times a 0.2 uA
   difference between 10 uA of gate loads and half the tail, which mismatch alone can cancel.
 
+Fine-range threshold_sigma
+--------------------------
+
+The fine threshold is 28 mV and cannot rise, so the row has to be met by lower noise. On commit
+5d7b727 the noise bench gave 3.66 and 3.77 sigma at ff_cold (POL 0 and 1) and 4.05 and 4.17 at tt.
+At the ff_cold gain of 67.3 mV/fC, 5 sigma allows 31.4 mV² at TOTOUT, and M1 alone gives 23.1 mV²,
+so the rest of the channel would have to fall from 35.4 to 8.2 mV². The attempts below were run
+on the branch ``finenoise``, each with the noise bench at 10 pF and 20 nA (schematic channel with
+the extracted CSA core). Their run folders were in that branch's ``build/`` and are not kept.
+
+Attempt 7
+    Bleeder, reference and bias branches at gm/ID 11 (L = 2 um) with 0.3 V of rppd in place of
+    gm/ID 5 with 0.1 V, 50 mV of rppd under every pMOS unit on IBCB in the buffer, and the buffer's
+    pMOS fold at gm/ID 7. It gave 3.82 and 3.91 sigma at ff_cold (run ``fn_a1_ff``). The bleeder's
+    share fell only from 6.4 to 5.1 mV², because its filtered gate followed the source through Cgs
+    and the degeneration did not act in the noise band.
+
+Attempt 8
+    Attempt 7 with a 20 pF MIM from the bleeder gate to VDD and 2 pF on the XP1 gate. It gave 3.92
+    and 3.96 sigma at ff_cold (``fn_a2_ff``) and 4.36 and 4.39 at tt (``fn_a2_tt``). The buffer part
+    made the channel fire with no hit at ss_cold, POL 0, fine, when the ready delay ended after the
+    EN cycle (``fn_a2_fn_sscold``), and took 10 deg off the CSA loop margin at ss_cold with 1 pF
+    (84.5 deg, ``fn_a2_loop_sscold``).
+
+Attempt 9
+    Attempt 8 with the buffer's replicas cut to three fingers (standing current about 4.5 uA). It
+    gave 4.16 and 4.17 sigma at ff_cold (``fn_a3_ff``), but the fine peak response fell 3.4%, so
+    about half of the gain came from a lower gain.
+
+The best design that kept every other row was the csa_amp part of attempt 8 alone: 3.78 and 3.86
+sigma at ff_cold (``fn_c_ff``), 4.21 and 4.27 at tt (``fn_c_tt``) and 4.99 and 5.24 at ss_cold. It
+was not merged. It buys about 6% of the fine noise power with a 20 pF capacitor, a quarter of the
+channel's capacitor area, and halving every remaining source in csa_amp and the buffer would still
+leave about 4.4 sigma at ff_cold. What is left lies in the drawn core (the Rf copies), in the 2 pF
+PZOUT shunt, and in how the threshold is set. The fine gain is 31% higher at ff_cold than at
+ss_hot while the threshold is fixed in volts, so the row is hardest where the signal is largest. A
+threshold set in charge by the per-channel trim of the multichannel block would remove that spread.
+The row stays open with the figures of the current design.
+
 ToT stage rework
 ----------------
 
