@@ -48,18 +48,18 @@ Results
 Schematic, ngspice, from the block testbenches of the first cut (not kept in the repository), PZOUT through 6 pF from an ideal
 CSAOUT, TOTIN held at 0.56 V.
 
-=========================================  ==================  =====================
+=========================================  ==================  ==========================================
 Figure                                     tt                  other corners
-=========================================  ==================  =====================
+=========================================  ==================  ==========================================
 PZOUT DC                                   0.547 V             0.521 (ss_cold), 0.571 (ff_cold)
 standing current XMN / XMQ                 5.7 / 6.3 uA        5.8 / 6.4 uA (ss_cold)
 input resistance, low frequency            1.36 kOhm           1.32 k ss_cold, 1.75 k ss_hot, 1.16 k ff_cold
 current gain at 1 MHz, POL 0 / 1           1.005 / 0.996       0.99 to 1.01
 transfer -3 dB, POL 0 / 1                  32 / 22 MHz         17 to 39 MHz
 static output offset                       < 0.12 uA           < 0.25 uA
-DC capability at ss_cold                   +40 uA / -40 uA with PZOUT +137 / -157 mV
+DC capability                              -                   +40 / -40 uA at ss_cold, PZOUT +137 / -157 mV
 supply current (IBCB included)             55 uA               55 to 56 uA
-=========================================  ==================  =====================
+=========================================  ==================  ==========================================
 
 Noise
 -----
