@@ -68,6 +68,19 @@ XSH VIP INR VI VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ hold switch of the slow integ
 * integrating capacitor
 XCI VI VSS cap_cmim w=73u l=73u $ 8 pF, a full-scale pulse moves the output by under 15 nA
 
+* preset of VI while held
+* VI starts at VSS, and the boosted CSA pushes the fast integrator to a rail, so after the boost
+* VI had to climb 0.3 V through XSF in the last 2 us of the ready delay at ss_cold. While held, VI
+* is tied to a replica of the output sink that balances the source, so the fast integrator only
+* has the leakage and the boost step left to correct.
+XPR VR IBBLH SR VDD sg13_lv_pmos w=0.9u l=2u ng=2 $ 1 uA, copy of XPD
+XRR VDD SR VSS rppd w=0.5u l=385u b=0 $ 200 kOhm, as XRD
+XNR VR VR SNR VSS sg13_lv_nmos w=10u l=4u ng=2 $ quarter of XNO
+XRNR SNR VSS VSS rppd w=0.5u l=230u b=0 $ 120 kOhm, so VR sits where XNO sinks the 3.5 uA of XPO
+XHN HOLD INR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
+XHP HOLD INR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
+XPS VR HOLD VI VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ preset switch, as XSH
+
 * output: fixed source and a sink set by VI
 XRP VDD SP VSS rppd w=1.75u l=385u b=0 $ 57 kOhm, 0.2 V at 3.5 uA
 XPO TOTIN IBBLH SP VDD sg13_lv_pmos w=3.15u l=2u ng=7 $ 3.5 uA source, 3.5 copies of XPD

@@ -113,10 +113,15 @@ XDLIP DLB DL VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ inverter
 * ngspice stopped on a NaN when such a node flipped inside a long time step.
 XLDH VSS DH VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ about 10 fF
 XLDL VSS DL VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ about 10 fF
+* INR also falls while BOOST is high, so the holder is held and preset through the boost. The
+* boosted CSA leaves more offset on PZOUT than the holder can take, and its fast integrator
+* would otherwise run VI into VSS there.
 XIRP1 IRM DH VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor, in range when neither side is out
-XIRP2 INR DLB IRM VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor
+XIRP2 IRM2 DLB IRM VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor
+XIRP3 INR BOOST IRM2 VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ nor, not boosted
 XIRN1 INR DH VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nor
 XIRN2 INR DLB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nor
+XIRN3 INR BOOST VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nor
 
 * CSA boost for the first half of the ready delay
 * The CSA's boosted feedback leaves an offset current on PZOUT, so the boost has to end while
