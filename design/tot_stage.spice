@@ -51,6 +51,14 @@ XPD4 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matc
 XPS1 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 for the sink mirror
 XND1 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
 
+* pair gates behind a lag in fine
+* In fine the FB-side gates follow TOTOUT through about 15 ns, so that a small slow hit charges
+* Cf before the pair starts to discharge it. Without the lag the pair tracked the input current
+* of a 10% hit at tauc = 25 ns and cut its width. Coarse bypasses it.
+XRL FB FBL VSS rppd w=0.5u l=29u b=0 $ 15 kOhm into the gates of XKF0 to XKF3
+XLN FB RANGEB FBL VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ bypass in coarse
+XLP FB RANGE FBL VDD sg13_lv_pmos w=8u l=0.13u ng=1 $ pMOS half of the bypass
+
 * Each pair body sits at VDD. Tied to TK, the FB gate capacitance drew its charge out of
 * the tail and slowed the discharge. In fine the idle pairs keep their tails and run into
 * VSS, because a floating TK was kicked by FB and dumped charge into TOTIN.
@@ -58,7 +66,7 @@ XND1 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
 * slice 0 (always on)
 XTA0 TK0 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ tail, 2 units of I_d/4
 XTB0 TK0 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ second tail unit
-XKF0 VSS FB TK0 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
+XKF0 VSS FBL TK0 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
 XKB0 D0 VBL TK0 VDD sg13_lv_pmos w=10u l=4u ng=2 $ matched to XKF0
 XDN0 D0 VDD TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output onto TOTIN
 XDP0 D0 VSS TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
@@ -76,7 +84,7 @@ XSGP1 NBD RANGE SG1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ pMOS half of the sink g
 XSGD1 SG1 RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ sink off in fine
 XTA1 TK1 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ tail, 2 units of I_d/4
 XTB1 TK1 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ second tail unit
-XKF1 VSS FB TK1 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
+XKF1 VSS FBL TK1 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
 XKB1 D1 VBL TK1 VDD sg13_lv_pmos w=10u l=4u ng=2 $ matched to XKF1
 XDN1 D1 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output onto TOTIN
 XDP1 D1 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
@@ -98,7 +106,7 @@ XSGP2 NBD RANGE SG2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ pMOS half of the sink g
 XSGD2 SG2 RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ sink off in fine
 XTA2 TK2 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ tail, 2 units of I_d/4
 XTB2 TK2 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ second tail unit
-XKF2 VSS FB TK2 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
+XKF2 VSS FBL TK2 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
 XKB2 D2 VBL TK2 VDD sg13_lv_pmos w=10u l=4u ng=2 $ matched to XKF2
 XDN2 D2 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output onto TOTIN
 XDP2 D2 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
@@ -120,7 +128,7 @@ XSGP3 NBD RANGE SG3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ pMOS half of the sink g
 XSGD3 SG3 RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ sink off in fine
 XTA3 TK3 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ tail, 2 units of I_d/4
 XTB3 TK3 IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ second tail unit
-XKF3 VSS FB TK3 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
+XKF3 VSS FBL TK3 VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.7 mV sigma, gm/ID 19
 XKB3 D3 VBL TK3 VDD sg13_lv_pmos w=10u l=4u ng=2 $ matched to XKF3
 XDN3 D3 RANGEB TOTIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate, pair output onto TOTIN
 XDP3 D3 RANGE TOTIN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pMOS half, twice the nMOS width for an even on-resistance
