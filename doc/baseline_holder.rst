@@ -24,6 +24,21 @@ XSF opens and the tail current is steered to VSS. A separate timer raises the sl
 24 nA for the first 3 us of the ready delay, because after power-up or EN its nA nodes would
 otherwise still be settling when the ready delay ends.
 
+Both integrators are cut from VI while INR is low, that is while the CSA is out of range and while
+the CSA feedback is boosted in the first half of the ready delay. During that time VI is tied
+through XPS to VR, the gate of a quarter-size replica of the output sink (XNR, 120 kOhm) fed with
+1 uA from a copy of XPD. VR is the level at which XNO sinks about the 3.5 uA of XPO, so when the
+hold ends the fast integrator starts from a balanced output and only has to take up the leakage
+and the step that the end of the boost leaves on PZOUT.
+
+The preset is needed at the slow cold corner. There the CSA comes into range about 6 us after EN
+and the boost ends only about 3 us before RDY rises. VI used to start at VSS, and the boosted CSA
+pulled TOTIN down so far that the fast integrator ran VI into VSS again. After the boost VI had to
+climb 0.3 V through XSF, which the fast integrator's 1 uA could not do before RDY. The slow
+integrator then needs far more than 30 us to close the rest, because in the fine range its loop
+time constant is about 100 us at ss_cold. In a transient from power-up (ss_cold, POL 0, fine,
+diagnostic deck) TOTOUT was still 21 mV under VBL when RDY rose, against 5.6 mV with the preset.
+
 Ports
 -----
 
@@ -35,6 +50,7 @@ VBL    in        baseline pin
 TOTIN  out       correction current, compliance 0.45 to 0.65 V
 IBBLH  in        1 uA drawn by the bias sink
 RDYB   in        high during the ready delay, selects fast mode
+INR    in        low while the CSA is out of range or boosted, holds and presets VI
 ====== ========= ===============================================
 
 Device sizes and operating points (tt, normal mode, 0.4 uA of leakage current)
@@ -52,6 +68,7 @@ XPB      1.8/2, 4 fingers   2.0       7.6    fast tail, steered
 XM1F/2F  10/4, 2 fingers    0.97      16     fast pair (fast mode)
 XN1F/2F  40/4, 8 fingers    0.97      29     fast mirror (fast mode)
 XCI      MIM 73 x 73                         8 pF
+XNR      10/4, 2 fingers    1.0              replica of XNO for the preset, 120 kOhm
 XPO      3.15/2, 7 fingers  3.5       8.8    output source, 57 kOhm
 XNO      40/4, 8 fingers    3.9       24     output sink, 35 kOhm
 ======== ================== ========= ====== ===============================

@@ -25,6 +25,11 @@ RANGE. Each pin is compared with a copy of itself delayed by 50 kOhm and 1 pF in
 transistor XOR. At DC the capacitor charges to VDD, so an operating point with EN high comes
 out ready.
 
+BOOST is high for the first half of the ready ramp, until an inverter with a low threshold (about
+0.35 V) on the timing capacitor flips. INR tells the baseline holder to hold its integrator. It
+is low while the range detector sees the CSA feedback pair steered out of its range and also
+while BOOST is high, because the boosted CSA leaves more offset on PZOUT than the holder can take.
+
 Ports
 -----
 
@@ -38,6 +43,8 @@ ENI    out       EN buffered
 ENIB   out       EN inverted
 RDY    out       high once ready
 RDYB   out       RDY inverted
+BOOST  out       high in the first half of the ready delay
+INR    out       low while the CSA is out of range or boosted
 IB...  out       nMOS sinks, see the table below
 ====== ========= ====================================================================
 

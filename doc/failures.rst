@@ -263,3 +263,47 @@ INL at tauc 25 ns
     With slice 0 at 130 fF and slices 1 to 3 at 175 fF the row gave 2.73/3.16% coarse POL 0,
     2.37/3.15% coarse POL 1, 1.71/2.91% fine POL 0 and 1.69/4.39% fine POL 1 (commit e75cdf8).
     Three settings still miss, all at 25 ns.
+
+baseline_shift: the holder at ss_cold
+-------------------------------------
+
+At ss_cold POL 0 fine the ``baseline`` run was refused as a dead state, with TOTOUT at 0.284 V
+(66 mV under VBL) at the end of the 30 us transient operating point. The ``function`` run of the
+same setting lost its 10% hit, and the ``linearity`` runs gave no complete pulse for a hit. In a
+transient from power-up (diagnostic deck, same corner and setting) the CSA came into range 6.5 us
+after EN, and while the CSA was boosted TOTIN sat as low as 0.14 V with TOTOUT at the top rail, so
+the holder's fast integrator kept VI at VSS. The boost ended only 2.5 us before RDY rose, VI then
+had to climb 0.3 V through XSF, and at RDY TOTOUT was still 21 mV under VBL. The slow integrator
+took it from there with a time constant of about 100 us.
+
+The fix holds both integrators while BOOST is high as well (the bias cell's INR now also falls on
+BOOST), and presets VI during the hold to the gate level of a replica of the holder's output sink.
+With it (commit 5b39227, schematic channel with the extracted CSA core):
+
+* ``baseline`` ss_cold POL 0 fine: TOTOUT 0.3499 V, shift 0.059 mV (``build/base1_sscold_p0_fine``)
+* ``function`` ss_cold POL 0 fine: 3 pulses (``build/fun1_sscold_p0_fine``), and 3 pulses in all
+  four settings at tt (``build/fun1_tt``)
+* ``linearity`` ss_cold POL 0 fine: complete pulses, 1.58% at 5 ns and 5.38% at 25 ns
+  (``build/lin1_sscold_p0_fine``). The 25 ns figure is the low end of the fine range, below.
+* ``linearity`` ss_cold coarse at 25 ns: the 10% hit now gives 91 ns in POL 0 and 134 ns in POL 1
+  (27 and 152 ns before), and the INL is 2.78% and 2.55% (``build/lin1_sscold_coarse25``).
+
+No bench needed a longer operating point or a later first hit.
+
+tot_inl: the low end of the fine range at 25 ns
+-----------------------------------------------
+
+At 25 ns the fine INL missed at tt POL 1 (4.06%), ss_hot (7.03% POL 1, 4.58% POL 0) and ss_cold
+POL 1 (5.24%), always with the 10% hit short against the line. A 10% fine hit at 25 ns delivers
+its charge at about the pair's full current I_d/4, so the pair tracks the input current and
+TOTOUT peaks at only about 1.5 times the 28 mV threshold (41 mV at tt POL 1). We tried the
+following, the first two in diagnostic decks made from the ``signoff sim`` deck of tt POL 1 fine
+25 ns (``build/lin0_tt_fine25``, 4.07% before).
+
+* Slice 0 pair at 32/2 um (gm/ID up, knee down): the 10% hit gave no pulse at all, because a
+  larger gm lowers the input current that reaches the threshold. Dropped.
+* Slice 0 Cf at 100 fF, slices 1 to 3 at 185 fF: the first step fell from 44 to 35.5 ns, but the
+  run stopped at 32 us with 'timestep too small' at node vbl. Not pursued, because the lag below
+  acts on the cause.
+* A lag of the pair gates in the fine range (15 kOhm from FB to the FB-side gates, bypassed in
+  coarse), commit 613b2f6. The charge now collects on Cf before the pair discharges it.

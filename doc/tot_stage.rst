@@ -44,6 +44,16 @@ full-scale width at ss came out 105 ns longer hot than cold with a flat I_d. The
 105 mV (gm/ID 19), not the 72 mV of the plan. That makes tau_K about 32 ns with 175 fF and adds a constant
 width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 
+In the fine range the FB-side gates of the pairs (node FBL) follow TOTOUT through 15 kOhm
+(XRL), which with their gate capacitance gives a lag of roughly 15 ns. A 10% fine hit at
+tauc = 25 ns brings its charge in at about the pair's full current I_d/4, so without the lag the
+pair tracked the input current and TOTOUT peaked at only 1.5 times the 28 mV threshold. The pulse
+then started late and ended early, and at tt POL 1 it came out 50 ns wide against 94 ns at 20%.
+With the lag the charge first collects on Cf and the pair discharges it afterwards, mostly in its
+constant-current region. The lag also costs some linearity at tauc = 5 ns and in coarse, so a
+pass gate (XLN, XLP) shorts XRL when RANGE is 0. The lag sits outside the OTA's own loop, and at
+the ToT loop crossover the Cf path dominates the pair's current, so the margin hardly moves.
+
 The pair bodies are tied to VDD. With the body at the tail node, the FB-side gate
 capacitance took its charge from the tail and made the discharge 30 % slower than I_d.
 
