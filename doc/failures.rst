@@ -307,3 +307,23 @@ following, the first two in diagnostic decks made from the ``signoff sim`` deck 
   acts on the cause.
 * A lag of the pair gates in the fine range (15 kOhm from FB to the FB-side gates, bypassed in
   coarse), commit 613b2f6. The charge now collects on Cf before the pair discharges it.
+
+  With the lag every fine setting meets the row (schematic channel with the extracted CSA core,
+  INL at 5 / 25 ns):
+
+  ========  ===============  ===============  ============================
+  Corner    POL 0            POL 1            Run
+  ========  ===============  ===============  ============================
+  tt        1.59 / 1.62%     1.20 / 2.00%     ``build/lin2_tt_fine``
+  ss_hot    1.57 / 2.71%     1.37 / 2.97%     ``build/lin2_sshot_fine``
+  ss_cold   0.87 / 2.02%     0.64 / 1.75%     ``build/lin2_sscold_fine``
+  ff_cold   2.09 / 1.54%     2.18 / 1.43%     ``build/lin2_ffcold_fine``
+  ========  ===============  ===============  ============================
+
+  At tt POL 1 the 10% hit now gives 62 ns against 91 ns at 20%. The 5 ns figures rose at
+  ff_cold (they were under 2% before), as the lag also delays the discharge of fast hits, and
+  ss_hot POL 1 at 25 ns keeps little margin. A longer lag would trade one against the other. In
+  coarse, where the lag is bypassed, tt gave 2.07 / 2.04% at 5 ns and 2.91% POL 1 at 25 ns
+  (``build/lin2_tt_coarse``). The POL 0 coarse run at 25 ns stopped with 'timestep too small' at
+  node vbl at 24.2 us, at the end of the second pulse, which is the stall described under
+  "ngspice stalls at VBL".

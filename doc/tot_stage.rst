@@ -45,7 +45,7 @@ full-scale width at ss came out 105 ns longer hot than cold with a flat I_d. The
 width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 
 In the fine range the FB-side gates of the pairs (node FBL) follow TOTOUT through 15 kOhm
-(XRL), which with their gate capacitance gives a lag of roughly 15 ns. A 10% fine hit at
+(XRL), which with the gate capacitance of the four FB-side devices makes a low-pass. A 10% fine hit at
 tauc = 25 ns brings its charge in at about the pair's full current I_d/4, so without the lag the
 pair tracked the input current and TOTOUT peaked at only 1.5 times the 28 mV threshold. The pulse
 then started late and ended early, and at tt POL 1 it came out 50 ns wide against 94 ns at 20%.
@@ -80,41 +80,45 @@ Results
 -------
 
 Every figure below is from ``signoff sim signoff/baltot.toml`` on the schematic channel with the
-extracted CSA core, with the design of commit e75cdf8. The loop margin is read at SENSE, with
-TOTIN as the driver side, from an operating point that is a 30 us transient from zero in 5 ns
-steps, and the run is refused when the levels it prints show a dead channel.
+extracted CSA core, with the design of commit 613b2f6 (fine-range lag and the holder preset). The
+loop margin is read at SENSE, with TOTIN as the driver side, from an operating point that is a
+30 us transient from zero in 5 ns steps, and the run is refused when the levels it prints show a
+dead channel. Runs: ``build/loop2_tt_ffcold`` and ``build/loop2_ss`` (loop), ``build/fs2_all``
+(widths).
 
 =====================================  ===========  ===========  ===========  ===========
 Figure                                 tt           ss_hot       ss_cold      ff_cold
 =====================================  ===========  ===========  ===========  ===========
-loop phase margin, coarse              77.1°        83.0°        86.4°        72.2°
-loop phase margin, fine                70.0°        77.1°        80.7°        63.7°
-crossover, coarse / fine (MHz)         22.0 / 15.6  18.0 / 12.9  22.9 / 15.8  25.8 / 18.1
-full-scale width coarse, POL 0 / 1     306 / 305    343 / 334    272 / 381    283 / 274
-full-scale width fine, POL 0 / 1       307 / 284    325 / 308    299 / 330    284 / 263
-VDD to TOTOUT at 1 MHz, fine, POL 0    -2.1 dB      -7.9 dB      -2.5 dB      -2.3 dB
+loop phase margin, coarse              77.2°        83.1°        86.1°        72.4°
+loop phase margin, fine                70.3°        76.9°        80.2°        64.3°
+crossover, coarse / fine (MHz)         21.6 / 10.3  17.6 / 8.9   22.5 / 10.2  25.4 / 11.6
+full-scale width coarse, POL 0 / 1     301 / 297    334 / 324    313 / 357    277 / 272
+full-scale width fine, POL 0 / 1       288 / 286    309 / 295    314 / 328    272 / 269
 =====================================  ===========  ===========  ===========  ===========
 
-Widths are in ns, the longer of the hits at tauc = 5 and 25 ns. The 381 ns at ss_cold POL 1
-coarse comes from the baseline. In a scratch rerun of that setting before the Cf change, TOTOUT
-rested 5.4 mV above VBL, 1.6 mV under the 7 mV threshold, and the pair's exponential tail took
-long to cross it. Before the rework the supply gain was +10.9 dB (3.5 V/V) at tt.
+Widths are in ns, the longer of the hits at tauc = 5 and 25 ns. The lag lowered the fine
+crossover from 15.6 to 10.3 MHz at tt and left the margins within 0.6 degrees of those without
+it. With the holder settled at ss_cold the coarse widths there are 313 and 357 ns, where they
+were 272 and 381 ns with TOTOUT resting off VBL. The supply gain at 1 MHz (fine, POL 0) was
+-2.1 dB at tt, -7.9 dB at ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold before the lag, and
+it was not run again.
 
-The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale):
+The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale, runs
+``build/lin2_tt_fine`` and ``build/lin2_tt_coarse``):
 
 ==============  ==============  ===============
 Range, POL      tauc = 5 ns     tauc = 25 ns
 ==============  ==============  ===============
-coarse, 0       2.73%           3.16%
-coarse, 1       2.37%           3.15%
-fine, 0         1.71%           2.91%
-fine, 1         1.69%           4.39%
+coarse, 0       2.07%           no figure
+coarse, 1       2.04%           2.91%
+fine, 0         1.59%           1.62%
+fine, 1         1.20%           2.00%
 ==============  ==============  ===============
 
-Three settings miss the 3% limit, all at 25 ns. In fine POL 1 the 10% hit gives 48 ns against
-93 ns at 20%, because it peaks under I_d and only just crosses the 28 mV threshold. In coarse
-the widths at 50 to 70% of full scale lie up to 9 ns under the line, and those at 20% and 100%
-up to 9.5 ns above it.
+The coarse POL 0 run at 25 ns stopped with 'timestep too small' at node vbl at 24.2 us. Every
+fine setting meets the 3% limit at every corner, with 2.97% at ss_hot POL 1 and 25 ns as the
+highest (Design failures at channel level, section "tot_inl: the low end of the fine range at
+25 ns").
 
 The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
 POL 1 and 760 e in fine POL 1. In coarse the ToT stage makes about 34% of the output noise power,
