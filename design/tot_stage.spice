@@ -52,10 +52,10 @@ XPS1 NBD IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 for the sink mirror
 XND1 NBD NBD VSS VSS sg13_lv_nmos w=0.7u l=12u ng=1 $ I_d/4 sink unit, gm/ID 8
 
 * pair gates behind a lag in fine
-* In fine the FB-side gates follow TOTOUT about 12 ns late, so that a small slow hit charges
+* In fine the FB-side gates follow TOTOUT about 8 ns late, so that a small slow hit charges
 * Cf before the pair starts to discharge it. Without the lag the pair tracked the input current
 * of a 10% hit at tauc = 25 ns and cut its width. Coarse bypasses it.
-XRL FB FBL VSS rppd w=0.5u l=29u b=0 $ 15 kOhm into the gates of XKF0 to XKF3
+XRL FB FBL VSS rppd w=0.5u l=19.3u b=0 $ 10 kOhm into the gates of XKF0 to XKF3
 XCL FBL VSS cap_cmim w=11.5u l=11.5u $ 200 fF beside about 0.6 pF of gates
 XLN FB RANGEB FBL VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ bypass in coarse
 XLP FB RANGE FBL VDD sg13_lv_pmos w=8u l=0.13u ng=1 $ pMOS half of the bypass

@@ -101,12 +101,13 @@ The output range at TOTIN = 0.45 and 0.65 V is at least 3.3 uA of source and 3.2
 at every corner (3.27 uA sink at ss_hot with TOTIN at 0.45 V). Over 24 mismatch samples at tt
 the offset is 0.95 mV rms in normal mode and 0.85 mV rms in fast mode.
 
-In the channel (schematic channel with the extracted CSA core, commit 613b2f6, run
-``build/base2_all``) the ``baseline`` bench gives a shift of at most 0.78 mV for 0 to 20 nA in 14
-of 16 settings, with TOTOUT between 0.345 and 0.354 V at the end of the 30 us transient operating
-point. At ss_cold POL 0 fine, which was refused as a dead state before the preset, TOTOUT is
-0.350 V and the shift 0.056 mV. The tt POL 0 fine and ff_cold POL 1 fine runs stop in that
-operating point with 'timestep too small' at node vbl.
+In the channel (schematic channel with the extracted CSA core) the ``baseline`` bench gives a
+shift of at most 0.82 mV for 0 to 20 nA in all 16 settings, with TOTOUT between 0.345 and 0.354 V
+at the end of the 30 us transient operating point. The coarse runs and the fine runs at ss_hot and
+ss_cold are from ``build/base2_all`` (commit 613b2f6), the fine runs at tt and ff_cold from
+``build/base3_fine`` (commit with XCL in the ToT stage, where ``build/base2_all`` had stopped in
+the operating point). At ss_cold POL 0 fine, which was refused as a dead state before the
+preset, TOTOUT is 0.350 V and the shift 0.056 mV.
 
 Design notes
 ------------

@@ -288,7 +288,9 @@ With it (commit 5b39227, schematic channel with the extracted CSA core):
 * ``linearity`` ss_cold coarse at 25 ns: the 10% hit now gives 91 ns in POL 0 and 134 ns in POL 1
   (27 and 152 ns before), and the INL is 2.78% and 2.55% (``build/lin1_sscold_coarse25``).
 
-No bench needed a longer operating point or a later first hit.
+No bench needed a longer operating point or a later first hit. Over all 16 settings the
+``baseline`` row then gave at most 0.82 mV (``build/base2_all``, and ``build/base3_fine`` for the
+fine runs at tt and ff_cold, which stopped in ``build/base2_all`` as told in the next section).
 
 tot_inl: the low end of the fine range at 25 ns
 -----------------------------------------------
@@ -308,22 +310,30 @@ following, the first two in diagnostic decks made from the ``signoff sim`` deck 
 * A lag of the pair gates in the fine range (15 kOhm from FB to the FB-side gates, bypassed in
   coarse), commit 613b2f6. The charge now collects on Cf before the pair discharges it.
 
-  With the lag every fine setting meets the row (schematic channel with the extracted CSA core,
-  INL at 5 / 25 ns):
+  With the lag alone (commit 613b2f6, 9.3 ns of lag at tt) every fine setting met the row, at
+  worst 2.97% at ss_hot POL 1 and 25 ns (``build/lin2_tt_fine``, ``build/lin2_sshot_fine``,
+  ``build/lin2_sscold_fine``, ``build/lin2_ffcold_fine``), but the ``baseline`` runs at tt POL 0
+  fine and ff_cold POL 1 fine stopped in their transient operating point with 'timestep too
+  small' at node vbl (``build/base2_all``). Both ran through without the lag, in copies of the
+  same decks. A 200 fF MIM capacitor on the lagged node (XCL, commit e2f9cc5) lets both run
+  (``build/base3_fine``) and lengthens the lag to about 12 ns. With it (schematic channel with
+  the extracted CSA core, INL at 5 / 25 ns):
 
-  ========  ===============  ===============  ============================
+  ========  ===============  ===============  ==================================
   Corner    POL 0            POL 1            Run
-  ========  ===============  ===============  ============================
-  tt        1.59 / 1.62%     1.20 / 2.00%     ``build/lin2_tt_fine``
-  ss_hot    1.57 / 2.71%     1.37 / 2.97%     ``build/lin2_sshot_fine``
-  ss_cold   0.87 / 2.02%     0.64 / 1.75%     ``build/lin2_sscold_fine``
-  ff_cold   2.09 / 1.54%     2.18 / 1.43%     ``build/lin2_ffcold_fine``
-  ========  ===============  ===============  ============================
+  ========  ===============  ===============  ==================================
+  tt        1.95 / 1.52%     1.55 / 1.85%     ``build/lin3_tt_sshot_fine``
+  ss_hot    1.51 / 2.58%     1.37 / 2.44%     ``build/lin3_tt_sshot_fine``
+  ss_cold   stopped / 1.81%  0.88 / 1.63%     ``build/lin3_sscold_ffcold_fine``
+  ff_cold   2.40 / 1.94%     2.42 / 1.88%     ``build/lin3_sscold_ffcold_fine``
+  ========  ===============  ===============  ==================================
 
-  At tt POL 1 the 10% hit now gives 62 ns against 91 ns at 20%. The 5 ns figures rose at
-  ff_cold (they were under 2% before), as the lag also delays the discharge of fast hits, and
-  ss_hot POL 1 at 25 ns keeps little margin. A longer lag would trade one against the other. In
-  coarse, where the lag is bypassed, tt gave 2.07 / 2.04% at 5 ns and 2.91% POL 1 at 25 ns
-  (``build/lin2_tt_coarse``). The POL 0 coarse run at 25 ns stopped with 'timestep too small' at
-  node vbl at 24.2 us, at the end of the second pulse, which is the stall described under
-  "ngspice stalls at VBL".
+  The ss_cold POL 0 run at 5 ns stopped with 'timestep too small' at node vbl at 28.0 us, in
+  the third pulse. It gave 0.87% with the lag alone.
+
+  At tt POL 1 and 25 ns the 10% hit now gives 64 ns against 92 ns at 20%. The lag also delays
+  the discharge of fast hits, so the 5 ns figures rose a little. In coarse, where the lag is
+  bypassed, tt gave 2.07 / 2.04% at 5 ns and 2.91% POL 1 at 25 ns (``build/lin2_tt_coarse``,
+  commit 613b2f6). The POL 0 coarse run at 25 ns stopped with 'timestep too small' at node vbl
+  at 24.2 us, at the end of the second pulse, which is the stall described under "ngspice
+  stalls at VBL".

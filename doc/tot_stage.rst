@@ -45,14 +45,23 @@ full-scale width at ss came out 105 ns longer hot than cold with a flat I_d. The
 width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 
 In the fine range the FB-side gates of the pairs (node FBL) follow TOTOUT through 15 kOhm
-(XRL), which with the gate capacitance of the four FB-side devices makes a low-pass. A 10% fine hit at
-tauc = 25 ns brings its charge in at about the pair's full current I_d/4, so without the lag the
-pair tracked the input current and TOTOUT peaked at only 1.5 times the 28 mV threshold. The pulse
-then started late and ended early, and at tt POL 1 it came out 50 ns wide against 94 ns at 20%.
-With the lag the charge first collects on Cf and the pair discharges it afterwards, mostly in its
-constant-current region. The lag also costs some linearity at tauc = 5 ns and in coarse, so a
-pass gate (XLN, XLP) shorts XRL when RANGE is 0. The lag sits outside the OTA's own loop, and at
-the ToT loop crossover the Cf path dominates the pair's current, so the margin hardly moves.
+(XRL). With the gate capacitance of the four FB-side devices (about 0.6 pF) and a 200 fF MIM
+capacitor (XCL), FBL lags TOTOUT by about 12 ns, a figure scaled from the 9.3 ns measured without
+XCL (tt, POL 1, diagnostic deck).
+
+A 10% fine hit at tauc = 25 ns brings its charge in at about the pair's full current I_d/4, so
+without the lag the pair tracked the input current and TOTOUT peaked at only 1.5 times the 28 mV
+threshold. The pulse then started late and ended early, and at tt POL 1 it came out 50 ns wide
+against 94 ns at 20%. With the lag the charge first collects on Cf and the pair discharges it
+afterwards, mostly in its constant-current region. The lag also costs some linearity at
+tauc = 5 ns and in coarse, so a pass gate (XLN, XLP) shorts XRL when RANGE is 0. The lag sits
+outside the OTA's own loop, and at the ToT loop crossover the Cf path dominates the pair's
+current, so the margin moves little.
+
+XCL is there for the simulator. Without it two ``baseline`` runs in the fine range stopped in
+their transient operating point with 'timestep too small' at node vbl, and with it they ran
+through. We expect it acts as the gate loads on the comparator's node C and on the bias cell's
+slow nodes do, by bounding the swing of FBL within one time step.
 
 The pair bodies are tied to VDD. With the body at the tail node, the FB-side gate
 capacitance took its charge from the tail and made the discharge 30 % slower than I_d.
@@ -80,45 +89,48 @@ Results
 -------
 
 Every figure below is from ``signoff sim signoff/baltot.toml`` on the schematic channel with the
-extracted CSA core, with the design of commit 613b2f6 (fine-range lag and the holder preset). The
-loop margin is read at SENSE, with TOTIN as the driver side, from an operating point that is a
-30 us transient from zero in 5 ns steps, and the run is refused when the levels it prints show a
-dead channel. Runs: ``build/loop2_tt_ffcold`` and ``build/loop2_ss`` (loop), ``build/fs2_all``
-(widths).
+extracted CSA core. The loop margin is read at SENSE, with TOTIN as the driver side, from an
+operating point that is a 30 us transient from zero in 5 ns steps, and the run is refused when
+the levels it prints show a dead channel. The fine margins are from commit e2f9cc5
+(``build/loop3_fine``), the coarse ones and all widths from commit 613b2f6, before XCL
+(``build/loop2_tt_ffcold``, ``build/loop2_ss``, ``build/fs2_all``). Coarse bypasses the lag, so
+XCL does not act there.
 
 =====================================  ===========  ===========  ===========  ===========
 Figure                                 tt           ss_hot       ss_cold      ff_cold
 =====================================  ===========  ===========  ===========  ===========
 loop phase margin, coarse              77.2°        83.1°        86.1°        72.4°
-loop phase margin, fine                70.3°        76.9°        80.2°        64.3°
-crossover, coarse / fine (MHz)         21.6 / 10.3  17.6 / 8.9   22.5 / 10.2  25.4 / 11.6
+loop phase margin, fine                68.7°        75.6°        78.7°        62.4°
+crossover, coarse / fine (MHz)         21.6 / 9.3   17.6 / 8.0   22.5 / 9.1   25.4 / 10.5
 full-scale width coarse, POL 0 / 1     301 / 297    334 / 324    313 / 357    277 / 272
 full-scale width fine, POL 0 / 1       288 / 286    309 / 295    314 / 328    272 / 269
 =====================================  ===========  ===========  ===========  ===========
 
 Widths are in ns, the longer of the hits at tauc = 5 and 25 ns. The lag lowered the fine
-crossover from 15.6 to 10.3 MHz at tt and left the margins within 0.6 degrees of those without
-it. With the holder settled at ss_cold the coarse widths there are 313 and 357 ns, where they
-were 272 and 381 ns with TOTOUT resting off VBL. The supply gain at 1 MHz (fine, POL 0) was
--2.1 dB at tt, -7.9 dB at ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold before the lag, and
-it was not run again.
+crossover from 15.6 to 9.3 MHz at tt and cost 1.3 degrees of fine margin at ff_cold (63.7
+degrees before). With the holder settled at ss_cold the coarse widths there are 313 and 357 ns,
+where they were 272 and 381 ns with TOTOUT resting off VBL. The fine full-scale widths with XCL
+are not measured by ``fullscale``. In the ``linearity`` runs the widths at 100% of full scale
+moved by under 3 ns with XCL. The supply gain at 1 MHz (fine, POL 0) was -2.1 dB at tt, -7.9 dB
+at ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold before the lag, and it was not run again.
 
 The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale, runs
-``build/lin2_tt_fine`` and ``build/lin2_tt_coarse``):
+``build/lin3_tt_sshot_fine`` for fine and ``build/lin2_tt_coarse`` for coarse, the latter from
+commit 613b2f6, before XCL, which coarse bypasses):
 
 ==============  ==============  ===============
 Range, POL      tauc = 5 ns     tauc = 25 ns
 ==============  ==============  ===============
 coarse, 0       2.07%           no figure
 coarse, 1       2.04%           2.91%
-fine, 0         1.59%           1.62%
-fine, 1         1.20%           2.00%
+fine, 0         1.95%           1.52%
+fine, 1         1.55%           1.85%
 ==============  ==============  ===============
 
-The coarse POL 0 run at 25 ns stopped with 'timestep too small' at node vbl at 24.2 us. Every
-fine setting meets the 3% limit at every corner, with 2.97% at ss_hot POL 1 and 25 ns as the
-highest (Design failures at channel level, section "tot_inl: the low end of the fine range at
-25 ns").
+The coarse POL 0 run at 25 ns stopped with 'timestep too small' at node vbl at 24.2 us. In fine
+every setting that ran meets the 3% limit at every corner, the highest being 2.58% at ss_hot
+POL 0 and 25 ns. The ss_cold POL 0 fine run at 5 ns stopped in the same way (Design failures at
+channel level, section "tot_inl: the low end of the fine range at 25 ns").
 
 The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
 POL 1 and 760 e in fine POL 1. In coarse the ToT stage makes about 34% of the output noise power,
@@ -137,5 +149,9 @@ Design failures met on the way
 * The first loop probe sat between TOTOUT and FB. That break opens the OTA's own Cf loop as well,
   and the return ratio held two integrations (+150 to +160 deg, not a margin). The probe now sits
   at SENSE, where Cf,tot, the pairs and the holder all stay in the loop.
+* A higher gm/ID in the slice 0 pair (32/2 um) and a smaller slice 0 Cf (100 fF) were tried
+  against the fine low end before the lag. The first lost the 10% hit and the second helped
+  little. Both are under "tot_inl: the low end of the fine range at 25 ns" in Design failures
+  at channel level.
 * More failures of the rework, with the figure of each attempt, are listed under "ToT stage
   rework" in Design failures at channel level.
