@@ -337,3 +337,10 @@ following, the first two in diagnostic decks made from the ``signoff sim`` deck 
   commit 613b2f6). The POL 0 coarse run at 25 ns stopped with 'timestep too small' at node vbl
   at 24.2 us, at the end of the second pulse, which is the stall described under "ngspice
   stalls at VBL".
+
+  The ``function`` bench with that 12 ns lag gave 4 rising edges at ff_cold fine in both
+  polarities (``build/fun3_corners``, commit e2f9cc5). The full-scale pulse ended at 30.29 us and
+  a second one of 18 ns followed at 30.38 us, because the lagging pair drove TOTOUT under VBL and
+  its rebound crossed the threshold. The other ten settings at ss_hot, ss_cold and ff_cold gave
+  3 pulses. Copies of the ff_cold POL 0 fine deck gave 3 pulses both with 15 kOhm and no XCL
+  and with 10 kOhm and XCL (about 8 ns), so XRL is now 10 kOhm (commit fa512b4).

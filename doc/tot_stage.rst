@@ -44,10 +44,13 @@ full-scale width at ss came out 105 ns longer hot than cold with a flat I_d. The
 105 mV (gm/ID 19), not the 72 mV of the plan. That makes tau_K about 32 ns with 175 fF and adds a constant
 width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 
-In the fine range the FB-side gates of the pairs (node FBL) follow TOTOUT through 15 kOhm
+In the fine range the FB-side gates of the pairs (node FBL) follow TOTOUT through 10 kOhm
 (XRL). With the gate capacitance of the four FB-side devices (about 0.6 pF) and a 200 fF MIM
-capacitor (XCL), FBL lags TOTOUT by about 12 ns, a figure scaled from the 9.3 ns measured without
-XCL (tt, POL 1, diagnostic deck).
+capacitor (XCL), FBL lags TOTOUT by about 8 ns, a figure scaled from the 9.3 ns measured with
+15 kOhm and no XCL (tt, POL 1, diagnostic deck). The lag must stay short. Behind it the pair
+keeps discharging at full current after TOTOUT has come down, so TOTOUT undershoots VBL and
+rebounds. With 15 kOhm and XCL (about 12 ns) the rebound after a full-scale fine pulse crossed
+the threshold again at ff_cold and gave a fourth pulse in the ``function`` bench.
 
 A 10% fine hit at tauc = 25 ns brings its charge in at about the pair's full current I_d/4, so
 without the lag the pair tracked the input current and TOTOUT peaked at only 1.5 times the 28 mV
