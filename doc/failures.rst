@@ -340,7 +340,20 @@ following, the first two in diagnostic decks made from the ``signoff sim`` deck 
 
   The ``function`` bench with that 12 ns lag gave 4 rising edges at ff_cold fine in both
   polarities (``build/fun3_corners``, commit e2f9cc5). The full-scale pulse ended at 30.29 us and
-  a second one of 18 ns followed at 30.38 us, because the lagging pair drove TOTOUT under VBL and
-  its rebound crossed the threshold. The other ten settings at ss_hot, ss_cold and ff_cold gave
+  a second one of 18 ns followed at 30.38 us. TOTOUT was not saved in that run. Most likely the
+  lagging pair drove TOTOUT under VBL and its rebound crossed the threshold. The other ten settings at ss_hot, ss_cold and ff_cold gave
   3 pulses. Copies of the ff_cold POL 0 fine deck gave 3 pulses both with 15 kOhm and no XCL
   and with 10 kOhm and XCL (about 8 ns), so XRL is now 10 kOhm (commit fa512b4).
+
+  With 10 kOhm the ss_hot fine runs at 25 ns gave 2.76% in POL 0 and 3.17% in POL 1
+  (``build/lin4_sshot_fine25``), so POL 1 misses again by a little, where it gave 7.03% before
+  the lag. This was the third attempt at the row and the last one made here. Only the ss_hot
+  fine runs at 25 ns and the ``function`` runs at ff_cold fine were repeated with 10 kOhm. The
+  other figures in the tables above are for the 12 ns lag.
+
+  With 10 kOhm the ``function`` runs at ff_cold fine give 3 pulses in both polarities
+  (``build/fun4_ffcold_fine``).
+  The ``tot_loop`` margin at ff_cold fine is 60.64 deg with 10 kOhm
+  (``build/loop4_ffcold_fine``), against 62.43 deg with 15 kOhm and XCL and 63.7 deg without the
+  lag, because the shorter lag puts its pole nearer the crossover (11.8 MHz). The ``baseline``
+  run at tt POL 0 fine completes with 10 kOhm (0.82 mV, ``build/base4_tt_p0_fine``).

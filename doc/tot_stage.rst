@@ -47,9 +47,9 @@ width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 In the fine range the FB-side gates of the pairs (node FBL) follow TOTOUT through 10 kOhm
 (XRL). With the gate capacitance of the four FB-side devices (about 0.6 pF) and a 200 fF MIM
 capacitor (XCL), FBL lags TOTOUT by about 8 ns, a figure scaled from the 9.3 ns measured with
-15 kOhm and no XCL (tt, POL 1, diagnostic deck). The lag must stay short. Behind it the pair
-keeps discharging at full current after TOTOUT has come down, so TOTOUT undershoots VBL and
-rebounds. With 15 kOhm and XCL (about 12 ns) the rebound after a full-scale fine pulse crossed
+15 kOhm and no XCL (tt, POL 1, diagnostic deck). The lag must stay short, because behind it the pair
+keeps discharging after TOTOUT has come down, which we take to drive TOTOUT under VBL and let it
+rebound. With 15 kOhm and XCL (about 12 ns) the rebound after a full-scale fine pulse crossed
 the threshold again at ff_cold and gave a fourth pulse in the ``function`` bench.
 
 A 10% fine hit at tauc = 25 ns brings its charge in at about the pair's full current I_d/4, so
@@ -94,8 +94,8 @@ Results
 Every figure below is from ``signoff sim signoff/baltot.toml`` on the schematic channel with the
 extracted CSA core. The loop margin is read at SENSE, with TOTIN as the driver side, from an
 operating point that is a 30 us transient from zero in 5 ns steps, and the run is refused when
-the levels it prints show a dead channel. The fine margins are from commit e2f9cc5
-(``build/loop3_fine``), the coarse ones and all widths from commit 613b2f6, before XCL
+the levels it prints show a dead channel. The fine margins are from commit e2f9cc5 with the
+12 ns lag (``build/loop3_fine``) and were not run again with 10 kOhm, the coarse ones and all widths from commit 613b2f6, before XCL
 (``build/loop2_tt_ffcold``, ``build/loop2_ss``, ``build/fs2_all``). Coarse bypasses the lag, so
 XCL does not act there.
 
@@ -130,9 +130,13 @@ fine, 0         1.95%           1.52%
 fine, 1         1.55%           1.85%
 ==============  ==============  ===============
 
-The coarse POL 0 run at 25 ns stopped with 'timestep too small' at node vbl at 24.2 us. In fine
-every setting that ran meets the 3% limit at every corner, the highest being 2.58% at ss_hot
-POL 0 and 25 ns. The ss_cold POL 0 fine run at 5 ns stopped in the same way (Design failures at
+The fine figures above are for the 12 ns lag (15 kOhm, commit e2f9cc5). With the 10 kOhm now in
+the design, ss_hot fine at 25 ns gives 2.76% in POL 0 and 3.17% in POL 1
+(``build/lin4_sshot_fine25``), so that setting misses the 3% limit by a little. The fine loop
+margin at ff_cold is then 60.6° (``build/loop4_ffcold_fine``), the lowest of the stage, and the
+other settings were not run again. The coarse POL 0 run at 25 ns stopped with 'timestep too small' at
+node vbl at 24.2 us. With the 12 ns lag every fine setting that ran met the limit at every corner,
+the highest being 2.58% at ss_hot POL 0 and 25 ns. The ss_cold POL 0 fine run at 5 ns stopped in the same way (Design failures at
 channel level, section "tot_inl: the low end of the fine range at 25 ns").
 
 The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
