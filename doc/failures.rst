@@ -338,3 +338,97 @@ INL at tauc 25 ns
     With slice 0 at 130 fF and slices 1 to 3 at 175 fF the row gave 2.73/3.16% coarse POL 0,
     2.37/3.15% coarse POL 1, 1.71/2.91% fine POL 0 and 1.69/4.39% fine POL 1 (commit e75cdf8).
     Three settings still miss, all at 25 ns.
+
+baseline_shift: the holder at ss_cold
+-------------------------------------
+
+At ss_cold POL 0 fine the ``baseline`` run was refused as a dead state, with TOTOUT at 0.284 V
+(66 mV under VBL) at the end of the 30 us transient operating point. The ``function`` run of the
+same setting lost its 10% hit, and the ``linearity`` runs gave no complete pulse for a hit. In a
+transient from power-up (diagnostic deck, same corner and setting) the CSA came into range 6.5 us
+after EN, and while the CSA was boosted TOTIN sat as low as 0.14 V with TOTOUT at the top rail, so
+the holder's fast integrator kept VI at VSS. The boost ended only 2.5 us before RDY rose, VI then
+had to climb 0.3 V through XSF, and at RDY TOTOUT was still 21 mV under VBL. The slow integrator
+took it from there with a time constant of about 100 us.
+
+The fix holds both integrators while BOOST is high as well (the bias cell's INR now also falls on
+BOOST), and presets VI during the hold to the gate level of a replica of the holder's output sink.
+With it (commit 5b39227, schematic channel with the extracted CSA core):
+
+* ``baseline`` ss_cold POL 0 fine: TOTOUT 0.3499 V, shift 0.059 mV (``build/base1_sscold_p0_fine``)
+* ``function`` ss_cold POL 0 fine: 3 pulses (``build/fun1_sscold_p0_fine``), and 3 pulses in all
+  four settings at tt (``build/fun1_tt``)
+* ``linearity`` ss_cold POL 0 fine: complete pulses, 1.58% at 5 ns and 5.38% at 25 ns
+  (``build/lin1_sscold_p0_fine``). The 25 ns figure is the low end of the fine range, below.
+* ``linearity`` ss_cold coarse at 25 ns: the 10% hit now gives 91 ns in POL 0 and 134 ns in POL 1
+  (27 and 152 ns before), and the INL is 2.78% and 2.55% (``build/lin1_sscold_coarse25``).
+
+No bench needed a longer operating point or a later first hit. Over all 16 settings the
+``baseline`` row then gave at most 0.82 mV (``build/base2_all``, and ``build/base3_fine`` for the
+fine runs at tt and ff_cold, which stopped in ``build/base2_all`` as told in the next section).
+
+tot_inl: the low end of the fine range at 25 ns
+-----------------------------------------------
+
+At 25 ns the fine INL missed at tt POL 1 (4.06%), ss_hot (7.03% POL 1, 4.58% POL 0) and ss_cold
+POL 1 (5.24%), always with the 10% hit short against the line. A 10% fine hit at 25 ns delivers
+its charge at about the pair's full current I_d/4, so the pair tracks the input current and
+TOTOUT peaks at only about 1.5 times the 28 mV threshold (41 mV at tt POL 1). We tried the
+following, the first two in diagnostic decks made from the ``signoff sim`` deck of tt POL 1 fine
+25 ns (``build/lin0_tt_fine25``, 4.07% before).
+
+* Slice 0 pair at 32/2 um (gm/ID up, knee down): the 10% hit gave no pulse at all, because a
+  larger gm lowers the input current that reaches the threshold. Dropped.
+* Slice 0 Cf at 100 fF, slices 1 to 3 at 185 fF: the first step fell from 44 to 35.5 ns, but the
+  run stopped at 32 us with 'timestep too small' at node vbl. Not pursued, because the lag below
+  acts on the cause.
+* A lag of the pair gates in the fine range (15 kOhm from FB to the FB-side gates, bypassed in
+  coarse), commit 613b2f6. The charge now collects on Cf before the pair discharges it.
+
+  With the lag alone (commit 613b2f6, 9.3 ns of lag at tt) every fine setting met the row, at
+  worst 2.97% at ss_hot POL 1 and 25 ns (``build/lin2_tt_fine``, ``build/lin2_sshot_fine``,
+  ``build/lin2_sscold_fine``, ``build/lin2_ffcold_fine``), but the ``baseline`` runs at tt POL 0
+  fine and ff_cold POL 1 fine stopped in their transient operating point with 'timestep too
+  small' at node vbl (``build/base2_all``). Both ran through without the lag, in copies of the
+  same decks. A 200 fF MIM capacitor on the lagged node (XCL, commit e2f9cc5) lets both run
+  (``build/base3_fine``) and lengthens the lag to about 12 ns. With it (schematic channel with
+  the extracted CSA core, INL at 5 / 25 ns):
+
+  ========  ===============  ===============  ==================================
+  Corner    POL 0            POL 1            Run
+  ========  ===============  ===============  ==================================
+  tt        1.95 / 1.52%     1.55 / 1.85%     ``build/lin3_tt_sshot_fine``
+  ss_hot    1.51 / 2.58%     1.37 / 2.44%     ``build/lin3_tt_sshot_fine``
+  ss_cold   stopped / 1.81%  0.88 / 1.63%     ``build/lin3_sscold_ffcold_fine``
+  ff_cold   2.40 / 1.94%     2.42 / 1.88%     ``build/lin3_sscold_ffcold_fine``
+  ========  ===============  ===============  ==================================
+
+  The ss_cold POL 0 run at 5 ns stopped with 'timestep too small' at node vbl at 28.0 us, in
+  the third pulse. It gave 0.87% with the lag alone.
+
+  At tt POL 1 and 25 ns the 10% hit now gives 64 ns against 92 ns at 20%. The lag also delays
+  the discharge of fast hits, so the 5 ns figures rose a little. In coarse, where the lag is
+  bypassed, tt gave 2.07 / 2.04% at 5 ns and 2.91% POL 1 at 25 ns (``build/lin2_tt_coarse``,
+  commit 613b2f6). The POL 0 coarse run at 25 ns stopped with 'timestep too small' at node vbl
+  at 24.2 us, at the end of the second pulse, which is the stall described under "ngspice
+  stalls at VBL".
+
+  The ``function`` bench with that 12 ns lag gave 4 rising edges at ff_cold fine in both
+  polarities (``build/fun3_corners``, commit e2f9cc5). The full-scale pulse ended at 30.29 us and
+  a second one of 18 ns followed at 30.38 us. TOTOUT was not saved in that run. Most likely the
+  lagging pair drove TOTOUT under VBL and its rebound crossed the threshold. The other ten settings at ss_hot, ss_cold and ff_cold gave
+  3 pulses. Copies of the ff_cold POL 0 fine deck gave 3 pulses both with 15 kOhm and no XCL
+  and with 10 kOhm and XCL (about 8 ns), so XRL is now 10 kOhm (commit fa512b4).
+
+  With 10 kOhm the ss_hot fine runs at 25 ns gave 2.76% in POL 0 and 3.17% in POL 1
+  (``build/lin4_sshot_fine25``), so POL 1 misses again by a little, where it gave 7.03% before
+  the lag. This was the third attempt at the row and the last one made here. Only the ss_hot
+  fine runs at 25 ns and the ``function`` runs at ff_cold fine were repeated with 10 kOhm. The
+  other figures in the tables above are for the 12 ns lag.
+
+  With 10 kOhm the ``function`` runs at ff_cold fine give 3 pulses in both polarities
+  (``build/fun4_ffcold_fine``).
+  The ``tot_loop`` margin at ff_cold fine is 60.64 deg with 10 kOhm
+  (``build/loop4_ffcold_fine``), against 62.43 deg with 15 kOhm and XCL and 63.7 deg without the
+  lag, because the shorter lag puts its pole nearer the crossover (11.8 MHz). The ``baseline``
+  run at tt POL 0 fine completes with 10 kOhm (0.82 mV, ``build/base4_tt_p0_fine``).

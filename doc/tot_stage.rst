@@ -44,6 +44,28 @@ full-scale width at ss came out 105 ns longer hot than cold with a flat I_d. The
 105 mV (gm/ID 19), not the 72 mV of the plan. That makes tau_K about 32 ns with 175 fF and adds a constant
 width on top of G·Q/I_d, which is why I_d sits above the 2.3 uA of the plan.
 
+In the fine range the FB-side gates of the pairs (node FBL) follow TOTOUT through 10 kOhm
+(XRL). With the gate capacitance of the four FB-side devices (about 0.6 pF) and a 200 fF MIM
+capacitor (XCL), FBL lags TOTOUT by about 8 ns, a figure scaled from the 9.3 ns measured with
+15 kOhm and no XCL (tt, POL 1, diagnostic deck). The lag must stay short, because behind it the pair
+keeps discharging after TOTOUT has come down, which we take to drive TOTOUT under VBL and let it
+rebound. With 15 kOhm and XCL (about 12 ns) the rebound after a full-scale fine pulse crossed
+the threshold again at ff_cold and gave a fourth pulse in the ``function`` bench.
+
+A 10% fine hit at tauc = 25 ns brings its charge in at about the pair's full current I_d/4, so
+without the lag the pair tracked the input current and TOTOUT peaked at only 1.5 times the 28 mV
+threshold. The pulse then started late and ended early, and at tt POL 1 it came out 50 ns wide
+against 94 ns at 20%. With the lag the charge first collects on Cf and the pair discharges it
+afterwards, mostly in its constant-current region. The lag also costs some linearity at
+tauc = 5 ns and in coarse, so a pass gate (XLN, XLP) shorts XRL when RANGE is 0. The lag sits
+outside the OTA's own loop, and at the ToT loop crossover the Cf path dominates the pair's
+current, so the margin moves little.
+
+XCL is there for the simulator. Without it two ``baseline`` runs in the fine range stopped in
+their transient operating point with 'timestep too small' at node vbl, and with it they ran
+through. We expect it acts as the gate loads on the comparator's node C and on the bias cell's
+slow nodes do, by bounding the swing of FBL within one time step.
+
 The pair bodies are tied to VDD. With the body at the tail node, the FB-side gate
 capacitance took its charge from the tail and made the discharge 30 % slower than I_d.
 
@@ -70,41 +92,52 @@ Results
 -------
 
 Every figure below is from ``signoff sim signoff/baltot.toml`` on the schematic channel with the
-extracted CSA core, with the design of commit e75cdf8. The loop margin is read at SENSE, with
-TOTIN as the driver side, from an operating point that is a 30 us transient from zero in 5 ns
-steps, and the run is refused when the levels it prints show a dead channel.
+extracted CSA core. The loop margin is read at SENSE, with TOTIN as the driver side, from an
+operating point that is a 30 us transient from zero in 5 ns steps, and the run is refused when
+the levels it prints show a dead channel. The fine margins are from commit e2f9cc5 with the
+12 ns lag (``build/loop3_fine``) and were not run again with 10 kOhm, the coarse ones and all widths from commit 613b2f6, before XCL
+(``build/loop2_tt_ffcold``, ``build/loop2_ss``, ``build/fs2_all``). Coarse bypasses the lag, so
+XCL does not act there.
 
 =====================================  ===========  ===========  ===========  ===========
 Figure                                 tt           ss_hot       ss_cold      ff_cold
 =====================================  ===========  ===========  ===========  ===========
-loop phase margin, coarse              77.1°        83.0°        86.4°        72.2°
-loop phase margin, fine                70.0°        77.1°        80.7°        63.7°
-crossover, coarse / fine (MHz)         22.0 / 15.6  18.0 / 12.9  22.9 / 15.8  25.8 / 18.1
-full-scale width coarse, POL 0 / 1     306 / 305    343 / 334    272 / 381    283 / 274
-full-scale width fine, POL 0 / 1       307 / 284    325 / 308    299 / 330    284 / 263
-VDD to TOTOUT at 1 MHz, fine, POL 0    -2.1 dB      -7.9 dB      -2.5 dB      -2.3 dB
+loop phase margin, coarse              77.2°        83.1°        86.1°        72.4°
+loop phase margin, fine                68.7°        75.6°        78.7°        62.4°
+crossover, coarse / fine (MHz)         21.6 / 9.3   17.6 / 8.0   22.5 / 9.1   25.4 / 10.5
+full-scale width coarse, POL 0 / 1     301 / 297    334 / 324    313 / 357    277 / 272
+full-scale width fine, POL 0 / 1       288 / 286    309 / 295    314 / 328    272 / 269
 =====================================  ===========  ===========  ===========  ===========
 
-Widths are in ns, the longer of the hits at tauc = 5 and 25 ns. The 381 ns at ss_cold POL 1
-coarse comes from the baseline. In a scratch rerun of that setting before the Cf change, TOTOUT
-rested 5.4 mV above VBL, 1.6 mV under the 7 mV threshold, and the pair's exponential tail took
-long to cross it. Before the rework the supply gain was +10.9 dB (3.5 V/V) at tt.
+Widths are in ns, the longer of the hits at tauc = 5 and 25 ns. The lag lowered the fine
+crossover from 15.6 to 9.3 MHz at tt and cost 1.3 degrees of fine margin at ff_cold (63.7
+degrees before). With the holder settled at ss_cold the coarse widths there are 313 and 357 ns,
+where they were 272 and 381 ns with TOTOUT resting off VBL. The fine full-scale widths with XCL
+are not measured by ``fullscale``. In the ``linearity`` runs the widths at 100% of full scale
+moved by under 3 ns with XCL. The supply gain at 1 MHz (fine, POL 0) was -2.1 dB at tt, -7.9 dB
+at ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold before the lag, and it was not run again.
 
-The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale):
+The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale, runs
+``build/lin3_tt_sshot_fine`` for fine and ``build/lin2_tt_coarse`` for coarse, the latter from
+commit 613b2f6, before XCL, which coarse bypasses):
 
 ==============  ==============  ===============
 Range, POL      tauc = 5 ns     tauc = 25 ns
 ==============  ==============  ===============
-coarse, 0       2.73%           3.16%
-coarse, 1       2.37%           3.15%
-fine, 0         1.71%           2.91%
-fine, 1         1.69%           4.39%
+coarse, 0       2.07%           no figure
+coarse, 1       2.04%           2.91%
+fine, 0         1.95%           1.52%
+fine, 1         1.55%           1.85%
 ==============  ==============  ===============
 
-Three settings miss the 3% limit, all at 25 ns. In fine POL 1 the 10% hit gives 48 ns against
-93 ns at 20%, because it peaks under I_d and only just crosses the 28 mV threshold. In coarse
-the widths at 50 to 70% of full scale lie up to 9 ns under the line, and those at 20% and 100%
-up to 9.5 ns above it.
+The fine figures above are for the 12 ns lag (15 kOhm, commit e2f9cc5). With the 10 kOhm now in
+the design, ss_hot fine at 25 ns gives 2.76% in POL 0 and 3.17% in POL 1
+(``build/lin4_sshot_fine25``), so that setting misses the 3% limit by a little. The fine loop
+margin at ff_cold is then 60.6° (``build/loop4_ffcold_fine``), the lowest of the stage, and the
+other settings were not run again. The coarse POL 0 run at 25 ns stopped with 'timestep too small' at
+node vbl at 24.2 us. With the 12 ns lag every fine setting that ran met the limit at every corner,
+the highest being 2.58% at ss_hot POL 0 and 25 ns. The ss_cold POL 0 fine run at 5 ns stopped in the same way (Design failures at
+channel level, section "tot_inl: the low end of the fine range at 25 ns").
 
 The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
 POL 1 and 760 e in fine POL 1. In coarse the ToT stage makes about 34% of the output noise power,
@@ -123,5 +156,9 @@ Design failures met on the way
 * The first loop probe sat between TOTOUT and FB. That break opens the OTA's own Cf loop as well,
   and the return ratio held two integrations (+150 to +160 deg, not a margin). The probe now sits
   at SENSE, where Cf,tot, the pairs and the holder all stay in the loop.
+* A higher gm/ID in the slice 0 pair (32/2 um) and a smaller slice 0 Cf (100 fF) were tried
+  against the fine low end before the lag. The first lost the 10% hit and the second helped
+  little. Both are under "tot_inl: the low end of the fine range at 25 ns" in Design failures
+  at channel level.
 * More failures of the rework, with the figure of each attempt, are listed under "ToT stage
   rework" in Design failures at channel level.
