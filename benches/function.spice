@@ -20,7 +20,7 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .save v(out) v(in) v(xdut.csaout) v(xdut.totin) v(xdut.totout) v(xdut.xcore.pzout) v(vdd)
 .control
-tran 2n 67u 0 10n
+tran 1n 67u 0 5n
 wrdata function_out.txt v(out)
 * lowest and highest levels of IN, CSAOUT, PZOUT, TOTIN and TOTOUT against the rails, in mV
 * beyond them (negative inside), above all at the enable edges and at power-up

@@ -37,7 +37,7 @@ Cload outb 0 20f
 
 .save v(out) v(xdut.totout)
 .control
-tran 2n 59.5u 0 10n
+tran 1n 59.5u 0 5n
 wrdata modes_out.txt v(out)
 .endc
 .end

@@ -14,7 +14,7 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .save i(VDD) v(vdd)
 .control
-tran 10n 31u 0 50n
+tran 2n 31u 0 10n
 meas tran supply_a avg i(VDD) from=20.5u to=30.5u
 meas tran supply_v avg v(vdd) from=20.5u to=30.5u
 let power = -supply_a * supply_v * 1e6
