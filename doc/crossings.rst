@@ -22,20 +22,22 @@ tt, bcs       tt       1.2 V   27 C    res and cap bcs
 Results
 -------
 
-The function bench ran once at each crossing on commit 8fd6812 (``signoff sim crossings/baltot.toml
-function --corner <crossing>``, schematic channel with the extracted CSA core):
+The function bench ran once at each crossing on commit e94c97b (``signoff sim crossings/baltot.toml
+function --corner <crossing>``, schematic channel with the extracted CSA core, run folders
+``build/cross/baltot_function_<crossing>``):
 
 ===============  =================================================================
 Crossing         Result
 ===============  =================================================================
 ff_hot_low       3 pulses in all four POL and RANGE settings
-sf               3 pulses in both fine runs; both coarse runs stop in ngspice
-                 (timestep too small at 42.8 and 65.2 us)
-fs               3 pulses in three runs; POL 0 fine stops in ngspice at 10.5 us
+sf               3 pulses in all four settings
+fs               3 pulses in three runs; POL 1 coarse stops in ngspice at 65.2 us
 tt, wcs          3 pulses in all four settings
 tt, bcs          3 pulses in all four settings
 ===============  =================================================================
 
-No block stopped working or missed the row at a crossing where its run completed. The three runs
-that stop in ngspice are the NaN stops described in the failure notes, so the crossings stay listed
-in ``signoff/pending`` until they complete.
+No block stopped working or missed the row at a crossing where its run completed. The run that
+stops in ngspice is one of the stops described in the failure notes, so the crossings stay listed
+in ``signoff/pending`` until every run completes. On commit 8fd6812, before the holder and ToT
+stage changes and the bounded time step, both coarse runs at sf and the POL 0 fine run at fs had
+stopped instead.

@@ -156,8 +156,9 @@ eases a limit.
        sign-off options use trapezoidal integration with ``vntol=1e-5`` against them. KLU and
        a larger gmin were tried and gave the same rate of about 3% of transient runs. A wrapper
        on the compiled models traced one stop to a runaway Newton iterate at the boost edge that
-       ngspice retries from, so the remaining stops stay open in the pending list
-       (``doc/failures.rst``).
+       ngspice retries from, and another to the comparator's regenerative flip. The transient
+       benches now bound the step at 5 or 10 ns, which moved the stops but kept the rate, so the
+       remaining stops stay open in the pending list (``doc/failures.rst``).
      - every row; each run must complete
    * - Second reading of the revised plan, V1: a holder held while TOTOUT is clipped never recovers
        after a POL flip in fine.

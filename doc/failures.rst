@@ -137,6 +137,25 @@ other settings for other single runs, and it was not tried on the whole set.
 Backward Euler, which had carried the seven stopped decks through, took 2.5 times as long on the
 whole function bench at tt (160 to 186 s a run against 65 to 73 s), which the CI budget can't carry.
 
+After the holder and ToT stage changes of commit bc2a7dc, ``signoff run`` lost seven runs this
+way: function tt POL 1 coarse and ss_cold POL 1 coarse, three of the four power runs near 9.8 us,
+startup ss_cold POL 0 fine, and modes ff_cold POL 1 coarse. With the same model wrapper, the
+function run at tt showed the comparator as the origin. At the decision on the 10% hit (25.03 us)
+Newton iterates put its NAND output at 9.6 V, XB at 7 V and C at -30 V. The hysteresis switches
+close a regenerative loop through X and XB, so the flip is a bistable problem for one Newton solve.
+Its step was 10 ns. As a fourth attempt, the transient benches now bound the step as the
+linearity and fullscale benches already did: 5 ns in function and modes, 10 ns in startup and
+power (it was 50 ns in power). Every function run at the four corners then gave 3 pulses (runs
+``build/fn5_tt``, ``build/fn5_sshot``, ``build/fn5_sscold``, ``build/fn5_ffcold``), and the power
+runs at tt, the modes runs at ff_cold and the startup runs at ss_cold all completed
+(``build/pw10``, ``build/mo5_ffcold``, ``build/st10_sscold``). The other corners of modes and
+startup then lost two other runs (modes tt POL 0 fine at 2.9 us, startup tt POL 1 coarse at the
+first hit at 100.2 us, runs ``build/rest/baltot_modes_tt`` and ``build/rest/baltot_startup_tt``),
+so the bound moves the stops as the options did, and the rate stays the same. The bounds were kept,
+since they match the other transient benches and keep function_tt, which the planted POL fault
+needs, complete. The function bench takes about half as long again. A hysteresis that engages a few ns after the decision would take the
+regenerative loop out of a single Newton solve, and is the next step in the comparator.
+
 Supply ripple
 -------------
 

@@ -120,6 +120,40 @@ carry 8 to 12%.
 Results
 -------
 
+The current design has the lag of the ToT pair gates in the fine range (ToT stage page). It came
+from ``signoff run signoff/baltot.toml`` on commit bc2a7dc (schematic channel with the extracted
+CSA core). Every run passed the bench's check of the live state:
+
+==========================  =========  =========  =========  =========
+Corner, setting             vrms (uV)  mV per fC  ENC (e)    threshold
+                                                             (sigma)
+==========================  =========  =========  =========  =========
+tt, POL 0, coarse           1829       13.21      864        6.01
+tt, POL 0, fine             8279       70.37      734        3.38
+tt, POL 1, coarse           1785       13.31      837        6.16
+tt, POL 1, fine             8020       70.87      706        3.49
+ss_hot, POL 0, coarse       1793       11.68      958        6.14
+ss_hot, POL 0, fine         7682       60.57      792        3.65
+ss_hot, POL 1, coarse       1757       11.85      925        6.26
+ss_hot, POL 1, fine         7506       61.72      759        3.73
+ss_cold, POL 0, coarse      1517       11.31      838        7.25
+ss_cold, POL 0, fine        6586       59.86      687        4.25
+ss_cold, POL 1, coarse      1481       11.30      818        7.43
+ss_cold, POL 1, fine        6404       60.26      663        4.37
+ff_cold, POL 0, coarse      1978       14.94      826        5.56
+ff_cold, POL 0, fine        9420       80.87      727        2.97
+ff_cold, POL 1, coarse      1925       15.03      799        5.71
+ff_cold, POL 1, fine        9120       81.14      702        3.07
+==========================  =========  =========  =========  =========
+
+The lag lets a fine hit collect on Cf before the pair discharges it, so the fine gain to TOTOUT
+rose from about 55 to 70 mV/fC at tt and the fine ENC from 693 to 734 e (POL 0). The 28 mV
+threshold is now 0.40 fC instead of 0.50 fC, and ``threshold_sigma`` in the fine range fell to
+2.97 to 4.37. A fine threshold set to the same charge as before (35 mV at tt) would sit at about
+4.2 sigma. The coarse range is unchanged.
+
+The table below is the same bench before the lag and before the holder changes.
+
 ==========================  =========  =========  =========  =========  =========================
 Corner, setting             vrms (uV)  mV per fC  ENC (e)    threshold  run
                                                              (sigma)

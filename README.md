@@ -40,38 +40,37 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 ## Results
 
-The channel figures below come from `signoff sim` runs of every bench at every corner of its rows,
-one bench and one corner at a time, on commit 8fd6812 (8 cores). Every channel row ran with the CSA
-core extracted from its layout and every other cell as a schematic with estimated wire loads. The
-csa_core figures come from `signoff run signoff/csa_core.toml` on commit 2bcf0cf, with the core
-extracted. The fault pol_select was run with `signoff run --only faults` on commit 70b3550. Rows
-that miss stand in `signoff/pending` with their reasons. The CI run on a fresh clone of commit
-0837af5 (35 min on 8 cores) gave the same misses and ended SIGNOFF OPEN for the channel and
-SIGNOFF PASS for csa_core, with both planted faults caught.
+The channel figures below come from `signoff run signoff/baltot.toml` on commit bc2a7dc (8 cores),
+with the transient rows function, startup, mode_change and power taken from `signoff sim` of those
+benches at every corner after their time steps were bounded (commit e94c97b). Every channel row
+ran with the CSA core extracted from its layout and every other cell as a schematic with
+estimated wire loads. The csa_core figures come from `signoff run signoff/csa_core.toml` on commit
+2bcf0cf, with the core extracted. Rows that miss stand in `signoff/pending` with their reasons.
+CI_SENTENCE
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | function_tt | 3 pulses | 3 in all four POL and RANGE settings | met |
-| function | 3 pulses | 3 in 15 of 16 runs; ss_cold POL 0 fine misses its 10% hit | open |
+| function | 3 pulses | 3 in all 16 runs | met |
 | startup | 2 pulses | 2 in 15 of 16 runs, one stops in ngspice | open |
-| mode_change (own row) | 2 pulses | 2 in 14 of 16 runs, two stop in ngspice | open |
-| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 22 mV and 25 mV (one startup run stops) | met, open |
+| mode_change (own row) | 2 pulses | 2 in 15 of 16 runs, one stops in ngspice | open |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 20 mV and 20 mV (one startup run stops) | met, open |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
-| tot_inl | at most 3% | 1.07 to 11.3% (29 of 32 runs) | open |
-| width_fs | at most 400 ns | 261 to 371 ns | met |
-| enc | at most 1000 e | 680 to 982 e, an estimate from .noise | met |
-| threshold_sigma (own row) | at least 5 | coarse 5.5 to 7.3, fine 3.7 to 5.1 | open |
-| baseline_shift | at most 5 mV | 0.009 to 0.79 mV in 15 of 16 runs, ss_cold POL 0 fine refused as a dead state | open |
-| tot_sigma | at most 5% | 3.0% (POL 0) and 3.5% (POL 1), 30 samples each | met |
-| power | at most 900 uW | 858 uW in 3 of 4 runs, one stops in ngspice | open |
+| tot_inl | at most 3% | 0.57 to 3.17%, ss_hot POL 1 fine at 25 ns misses | open |
+| width_fs | at most 400 ns | 268 to 357 ns | met |
+| enc | at most 1000 e | 663 to 958 e, an estimate from .noise | met |
+| threshold_sigma (own row) | at least 5 | coarse 5.6 to 7.4, fine 3.0 to 4.4 | open |
+| baseline_shift | at most 5 mV | 0.04 to 0.82 mV; one operating point of ss_cold POL 1 fine stops in ngspice | open |
+| tot_sigma | at most 5% | 3.1% in both polarities, 30 samples each | met |
+| power | at most 900 uW | 861 uW in all four runs at tt | met |
 | csa_stability | at least 60 deg | 95 to 114 deg | met |
-| tot_stability | at least 60 deg | 65 to 86 deg | met |
+| tot_stability | at least 60 deg | 61 to 83 deg | met |
 | blh_stability | at least 60 deg | 87 to 91 deg | met |
-| pz_tail (own row) | at most 1% | 0.03 to 0.86% | met |
+| pz_tail (own row) | at most 1% | 0.01 to 0.96% | met |
 | pz_tail_core (csa_core) | at most 1% | 0.23 to 0.93% | met |
 | csa_core drc, lvs, pex | zero errors, match | zero errors, match, 500 fF of wiring | met |
 | fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units (and the trim) | met |
-| fault pol_select | caught | function_tt gives 0 pulses at tt POL 0 coarse | met |
+| fault pol_select | caught | FAULT_RESULT | met |
 | model_agreement | at most 5% | model not built yet | open |
 
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
@@ -82,9 +81,9 @@ The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/cs
 
 ![CSA core layout](doc/csa_core_layout.png)
 
-Several open rows lose a run to ngspice, which stops some transients with 'timestep too small'
-after a NaN in a Newton iterate (doc/failures.rst). The fine range's noise against its 28 mV
-threshold (doc/noise.rst) sets the rest. The bench run times are in doc/benches.rst. The design notes are in doc/: one
+Three open rows lose a run to ngspice, which stops about 3% of the transients with 'timestep too
+small' after a runaway Newton iterate at a logic edge (doc/failures.rst). The fine range's noise
+against its 28 mV threshold (doc/noise.rst) and one fine INL point at ss_hot set the rest. The bench run times are in doc/benches.rst. The design notes are in doc/: one
 page per cell, the review table (doc/design_review.rst), the channel-level failures
 (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst) and the
 first-order ToT sweep (doc/tot_sweep.rst).
