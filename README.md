@@ -46,7 +46,6 @@ benches at every corner after their time steps were bounded (commit e94c97b). Ev
 ran with the CSA core extracted from its layout and every other cell as a schematic with
 estimated wire loads. The csa_core figures come from `signoff run signoff/csa_core.toml` on commit
 2bcf0cf, with the core extracted. Rows that miss stand in `signoff/pending` with their reasons.
-CI_SENTENCE
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -70,7 +69,7 @@ CI_SENTENCE
 | pz_tail_core (csa_core) | at most 1% | 0.23 to 0.93% | met |
 | csa_core drc, lvs, pex | zero errors, match | zero errors, match, 500 fF of wiring | met |
 | fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units (and the trim) | met |
-| fault pol_select | caught | FAULT_RESULT | met |
+| fault pol_select | caught | function_tt misses with the POL select swapped (signoff run --only faults) | met |
 | model_agreement | at most 5% | model not built yet | open |
 
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
