@@ -1,31 +1,37 @@
 Bench run times
 ===============
 
-Every run is one ngspice process on one thread. The times below are the wall time of each run in
-the CI run (``.ci/run``) on a fresh clone of commit 0837af5, on 8 cores, taken from the times at
-which signoff wrote each run's deck and its log. That CI run took 35 min 15 s in all (269 CPU
-minutes), of which the spec check of ``signoff/baltot.toml`` took 1929 s and its planted fault 71 s.
-Every small-signal operating point is a 30 us transient (60 us in the pz bench), which is most of
-the time of the noise, loop, pz and baseline runs.
+Every run is one ngspice process on one thread. The last CI run (``.ci/run`` on a fresh clone of
+commit 4c81ff8, 8 cores) took 49 min 31 s in all. The spec check of ``signoff/baltot.toml`` took
+2700 s, its planted fault 128 s and the spec check of ``signoff/csa_core.toml`` 130 s. That is over
+the 40 minutes that CI aims at. Most of the rise over the previous CI run (35 min) comes from the
+5 and 10 ns step bounds of the function, modes, startup and power benches.
+
+The per-run times of that CI run were lost when its fault check was run again in the same clone,
+so the table below comes from two other runs, taken from the times at which signoff wrote each
+run's deck and its log. Most rows are from ``signoff run signoff/baltot.toml`` on commit bc2a7dc.
+The function, modes, startup and power rows are from the ``signoff sim`` runs of those benches after
+the step bounds (commit e94c97b), with eight runs at a time on the 8 cores.
 
 ==================  ====  ================  ===============  ==================
 bench               runs  mean per run (s)  longest run (s)  all runs (CPU min)
 ==================  ====  ================  ===============  ==================
-baseline              16             110.6            126.5                29.5
-blh_loop               8              54.8             59.8                 7.3
-csa_loop               8              51.0             58.6                 6.8
-fullscale             16              44.9             54.8                12.0
-function              20              67.8             88.4                22.6
-linearity             32              86.5            102.5                46.1
-matching              60              40.4             58.8                40.4
-modes                 16              64.0             81.0                17.1
-noise                 20              88.7            166.0                29.6
-power                  4              20.0             22.2                 1.3
-pz                     8             104.2            110.2                13.9
-ripple                 2              44.4             49.1                 1.5
-startup               16              52.3             58.0                13.9
-tot_loop               8              70.8            101.6                 9.4
-pz (csa_core)          8             100.5            104.3                13.4
+baseline              16             117.1            176.7                31.2
+blh_loop               8              61.4             66.4                 8.2
+csa_loop               8              63.0             69.0                 8.4
+fullscale             16              48.3             63.0                12.9
+function              16             129.9            141.8                34.7
+linearity             32              94.3            106.3                50.3
+matching              60              41.2             54.9                41.2
+modes                 12             101.7            141.2                20.3
+noise                 20              92.6            100.9                30.9
+power                  4              40.9             50.7                 2.7
+pz                     8             113.8            121.8                15.2
+ripple                 2              44.0             47.7                 1.5
+startup               12             111.6            119.5                22.3
+tot_loop               8              91.8             95.9                12.2
 ==================  ====  ================  ===============  ==================
 
-The function runs include the four runs of the planted POL-select fault.
+The modes and startup rows hold the twelve runs at tt, ss_hot and ss_cold (modes) and tt, ss_hot
+and ff_cold (startup). Every small-signal operating point is a 30 us transient (60 us in the pz
+bench), which is most of the time of the noise, loop, pz and baseline runs.

@@ -156,6 +156,11 @@ since they match the other transient benches and keep function_tt, which the pla
 needs, complete. The function bench takes about half as long again. A hysteresis that engages a few ns after the decision would take the
 regenerative loop out of a single Newton solve, and is the next step in the comparator.
 
+The CI run on commit 4c81ff8 showed the cost of a stop to a planted fault. With the POL select
+swapped, function_tt gave 1, 2 and 1 pulses in three runs at tt, but the POL 1 fine run stopped at
+5.3 us. signoff then judges the row an error under the fault, not a fail, and does not count the
+fault as caught. The fault stays listed until the stops end.
+
 Supply ripple
 -------------
 

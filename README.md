@@ -46,6 +46,10 @@ benches at every corner after their time steps were bounded (commit e94c97b). Ev
 ran with the CSA core extracted from its layout and every other cell as a schematic with
 estimated wire loads. The csa_core figures come from `signoff run signoff/csa_core.toml` on commit
 2bcf0cf, with the core extracted. Rows that miss stand in `signoff/pending` with their reasons.
+The CI run on a fresh clone of commit 4c81ff8 (49.5 min on 8 cores) gave the same spec misses and
+SIGNOFF PASS for csa_core. Its planted POL fault gave 1, 2 and 1 pulses at tt, but the fourth
+faulted run stopped in ngspice, so signoff could not count the fault as caught and it is listed in
+`signoff/pending` (doc/failures.rst).
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -69,7 +73,7 @@ estimated wire loads. The csa_core figures come from `signoff run signoff/csa_co
 | pz_tail_core (csa_core) | at most 1% | 0.23 to 0.93% | met |
 | csa_core drc, lvs, pex | zero errors, match | zero errors, match, 500 fF of wiring | met |
 | fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units (and the trim) | met |
-| fault pol_select | caught | function_tt misses with the POL select swapped (signoff run --only faults) | met |
+| fault pol_select | caught | 1, 2 and 1 pulses at tt; the fourth faulted run stops in ngspice | open |
 | model_agreement | at most 5% | model not built yet | open |
 
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
