@@ -139,6 +139,13 @@ node vbl at 24.2 us. With the 12 ns lag every fine setting that ran met the limi
 the highest being 2.58% at ss_hot POL 0 and 25 ns. The ss_cold POL 0 fine run at 5 ns stopped in the same way (Design failures at
 channel level, section "tot_inl: the low end of the fine range at 25 ns").
 
+The whole sign-off on the 10 kOhm design (``signoff run signoff/baltot.toml`` on commit bc2a7dc,
+schematic channel with the extracted CSA core) ran all 32 linearity runs. It gave 0.57 to 3.17%,
+with ss_hot POL 1 fine at 25 ns the only miss, and a ToT loop margin of 61 to 83 deg. The lag
+has a cost in noise. It raised the fine gain to TOTOUT from about 55 to 70 mV/fC at tt, and the
+fine ENC from 693 to 734 e, so the fixed 28 mV threshold now sits at only 2.97 to 4.37 sigma
+(noise budget page).
+
 The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
 POL 1 and 760 e in fine POL 1. In coarse the ToT stage makes about 34% of the output noise power,
 most of it in the OTA's first stage (XL2, XM1, XM2 and XL1 at 6 to 8% each), and VREF is not among
