@@ -23,7 +23,8 @@ Results
 -------
 
 The function bench ran once at each crossing on commit e94c97b (``signoff sim crossings/baltot.toml
-function --corner <crossing>``, schematic channel with the extracted CSA core, run folders
+function --corner <crossing>``, schematic channel with the schematic CSA core, since this
+configuration gives the core no layout key; run folders
 ``build/cross/baltot_function_<crossing>``):
 
 ===============  =================================================================
@@ -31,13 +32,16 @@ Crossing         Result
 ===============  =================================================================
 ff_hot_low       3 pulses in all four POL and RANGE settings
 sf               3 pulses in all four settings
-fs               3 pulses in three runs; POL 1 coarse stops in ngspice at 65.2 us
+fs               3 pulses in three runs; POL 1 coarse stops in ngspice at 65.2 us, and gives 3
+                 pulses with backward Euler
 tt, wcs          3 pulses in all four settings
 tt, bcs          3 pulses in all four settings
 ===============  =================================================================
 
 No block stopped working or missed the row at a crossing where its run completed. The run that
-stops in ngspice is one of the stops described in the failure notes, so the crossings stay listed
-in ``signoff/pending`` until every run completes. On commit 8fd6812, before the holder and ToT
-stage changes and the bounded time step, both coarse runs at sf and the POL 0 fine run at fs had
-stopped instead.
+stops in ngspice is one of the simulator stops described in the failure notes. It stands in
+``signoff/pending`` as a 'tool:' row, and the same run with backward Euler stands in for it:
+``make standin-crossings`` runs it from ``crossings/standin.toml``, which differs from
+``crossings/baltot.toml`` only in its integration method. On commit aa5335b it gave 3 pulses
+(run folder ``build/standin/cross_fs``). On commit 8fd6812, before the holder and ToT stage changes
+and the bounded time step, both coarse runs at sf and the POL 0 fine run at fs had stopped instead.

@@ -157,9 +157,10 @@ eases a limit.
        a larger gmin were tried and gave the same rate of about 3% of transient runs. A wrapper
        on the compiled models traced one stop to a runaway Newton iterate at the boost edge that
        ngspice retries from, and another to the comparator's regenerative flip. The transient
-       benches now bound the step at 5 or 10 ns, which moved the stops but kept the rate, so the
-       remaining stops stay open in the pending list (``doc/failures.rst``).
-     - every row; each run must complete
+       benches now bound the step at 5 or 10 ns, which moved the stops but kept the rate. The
+       stops that remain are the simulator's. Each is a 'tool:' row in the pending list, and the
+       same run with backward Euler stands in for it (``doc/failures.rst``).
+     - every row; the stand-ins of ``standin/baltot.toml``, which CI runs and prints
    * - Second reading of the revised plan, V1: a holder held while TOTOUT is clipped never recovers
        after a POL flip in fine.
      - high

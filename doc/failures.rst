@@ -161,6 +161,40 @@ swapped, function_tt gave 1, 2 and 1 pulses in three runs at tt, but the POL 1 f
 5.3 us. signoff then judges the row an error under the fault, not a fail, and does not count the
 fault as caught. The fault stays listed until the stops end.
 
+Stops that stay with the simulator
+----------------------------------
+
+The stops above are the simulator's, not the circuit's: every accepted time point lies within the
+rails, and the runaway starts inside one Newton solve that ngspice 45 then retries from. We stopped
+hunting for solver settings and keep the sign-off options. Each run that still stops is a 'tool:'
+row in ``signoff/pending``, and the same run with backward Euler (gear of order one) stands in for
+it. The stand-in configurations are ``standin/baltot.toml`` for the sign-off rows and
+``crossings/standin.toml`` for the crossing. Both sit outside ``signoff/``, so ``make check`` does
+not sign off on them. CI runs the three sign-off stand-ins beside the sign-off runs and prints their
+figures before the pending list.
+
+On commit aa5335b the stopped runs were reproduced with ``signoff sim`` and run again with more nodes
+saved, which stopped at the same times. Their stand-ins gave these figures:
+
+==============================  ======================================================  ========================
+Run                             Stop and the edge it traces to                          Backward Euler
+==============================  ======================================================  ========================
+startup tt POL 1 coarse         100.18 us, the comparator's decision as TOTOUT          2 pulses, 16.6 mV
+                                falls through VTH at the end of the first hit           beyond a rail at most
+modes tt POL 0 fine             2.91 us, the comparator's decision as TOTOUT rises      2 pulses
+                                through VTH while OUT is held by the ready delay
+baseline ss_cold POL 1 fine     the 30 us transient operating point at 10 nA;           0.147 mV
+                                ngspice gives no time, and a plain transient of the
+                                same power-up ran through, so the edge is not traced
+function fs POL 1 coarse        65.2 us (crossing run)                                  3 pulses
+==============================  ======================================================  ========================
+
+In both traced runs node C of the comparator is mid-swing and X has just begun to move when the
+step is cut, which is the regenerative flip through the hysteresis switches seen before. A
+hysteresis that engages a few ns after the decision is the circuit remedy still open for the
+comparator. The planted POL fault's stopped run is not covered by a stand-in, since signoff applies
+the patch to its own copy of the project.
+
 Supply ripple
 -------------
 

@@ -55,15 +55,15 @@ faulted run stopped in ngspice, so signoff could not count the fault as caught a
 |---|---|---|---|
 | function_tt | 3 pulses | 3 in all four POL and RANGE settings | met |
 | function | 3 pulses | 3 in all 16 runs | met |
-| startup | 2 pulses | 2 in 15 of 16 runs, one stops in ngspice | open |
-| mode_change (own row) | 2 pulses | 2 in 15 of 16 runs, one stops in ngspice | open |
-| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 20 mV and 20 mV (one startup run stops) | met, open |
+| startup | 2 pulses | 2 in 15 of 16 runs; the one that stops in ngspice gives 2 with backward Euler | open (tool) |
+| mode_change (own row) | 2 pulses | 2 in 15 of 16 runs; the one that stops gives 2 with backward Euler | open (tool) |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 20 mV and 20 mV (the stopped startup run: 16.6 mV with backward Euler) | met, open (tool) |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
 | tot_inl | at most 3% | 0.57 to 3.17%, ss_hot POL 1 fine at 25 ns misses | open |
 | width_fs | at most 400 ns | 268 to 357 ns | met |
 | enc | at most 1000 e | 663 to 958 e, an estimate from .noise | met |
 | threshold_sigma (own row) | at least 5 | coarse 5.6 to 7.4, fine 3.0 to 4.4 | open |
-| baseline_shift | at most 5 mV | 0.04 to 0.82 mV; one operating point of ss_cold POL 1 fine stops in ngspice | open |
+| baseline_shift | at most 5 mV | 0.04 to 0.82 mV; ss_cold POL 1 fine, whose operating point stops in ngspice, gives 0.15 mV with backward Euler | open (tool) |
 | tot_sigma | at most 5% | 3.1% in both polarities, 30 samples each | met |
 | power | at most 900 uW | 861 uW in all four runs at tt | met |
 | csa_stability | at least 60 deg | 95 to 114 deg | met |
@@ -85,7 +85,11 @@ The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/cs
 ![CSA core layout](doc/csa_core_layout.png)
 
 Three open rows lose a run to ngspice, which stops about 3% of the transients with 'timestep too
-small' after a runaway Newton iterate at a logic edge (doc/failures.rst). The fine range's noise
+small' after a runaway Newton iterate at a logic edge (doc/failures.rst). These stops are the
+simulator's, so each stands in `signoff/pending` as a 'tool:' row, and the same run with backward
+Euler from `standin/baltot.toml` stands in for it. CI runs those stand-ins beside the sign-off and
+prints their figures (the "Backward Euler" column above comes from `make standin` on commit aa5335b,
+schematic channel with the extracted core). The fine range's noise
 against its 28 mV threshold (doc/noise.rst) and one fine INL point at ss_hot set the rest. The bench run times are in doc/benches.rst. The design notes are in doc/: one
 page per cell, the review table (doc/design_review.rst), the channel-level failures
 (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst) and the
@@ -110,6 +114,10 @@ Run the tests, then the whole sign-off (this is what CI runs):
 python3 -m pip install -r requirements.txt && make check
 ```
 
+The channel runs on the extracted CSA core, so `make sim` and `make check` first draw
+`build/gds/csa_core.gds` when it is missing or older than its script. `make standin` runs the
+backward-Euler stand-ins of the stopped runs, and `make standin-crossings` the one of the crossings.
+
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
 the kit's PCells), `make psrr-plot` redraws doc/psrr.png, and `make sim BENCH=<bench> CORNER=<corner>` runs one
@@ -126,6 +134,7 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 | crossings/ | the configuration of the crossing corners, outside CI |
 | benches/ | ngspice testbenches, the strip model and the pin drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| standin/ | the backward-Euler configuration of the runs that ngspice stops, outside sign-off |
 | tools/ | gm/ID tables, the ToT sweep, and the measurements that the benches call |
 | tests/ | tests of the tools |
 | doc/ | design notes, the review table and bench run times |
