@@ -12,6 +12,7 @@ Xstrip in 0 strip cdet={cdet} leakage={current} sign={sign}
 Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .control
+set filetype=binary
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
 optran 0 0 0 10n 30u 0
@@ -21,9 +22,7 @@ let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = v(xdut.csaout)
 let totin_v = v(xdut.totin)
 let totout_v = v(xdut.totout)
-print in_v amp_ua csaout_v totin_v totout_v > baseline_state_0n.txt
-let level0 = v(xdut.totout)
-let shift = 0
+write baseline_0n.raw v(xdut.totout) in_v amp_ua csaout_v totin_v totout_v
 * one block a leakage, because ngspice does not expand a loop variable in a file name
 alterparam current = 5n
 * reset also clears the optran setting, so it is given again
@@ -35,12 +34,7 @@ let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = v(xdut.csaout)
 let totin_v = v(xdut.totin)
 let totout_v = v(xdut.totout)
-print in_v amp_ua csaout_v totin_v totout_v > baseline_state_5n.txt
-let delta = abs(v(xdut.totout) - op1.level0) * 1e3
-echo "shift_5n_mv = $&delta"
-if delta > op1.shift
-  let op1.shift = delta
-end
+write baseline_5n.raw v(xdut.totout) in_v amp_ua csaout_v totin_v totout_v
 
 alterparam current = 10n
 reset
@@ -51,12 +45,7 @@ let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = v(xdut.csaout)
 let totin_v = v(xdut.totin)
 let totout_v = v(xdut.totout)
-print in_v amp_ua csaout_v totin_v totout_v > baseline_state_10n.txt
-let delta = abs(v(xdut.totout) - op1.level0) * 1e3
-echo "shift_10n_mv = $&delta"
-if delta > op1.shift
-  let op1.shift = delta
-end
+write baseline_10n.raw v(xdut.totout) in_v amp_ua csaout_v totin_v totout_v
 
 alterparam current = 20n
 reset
@@ -67,13 +56,6 @@ let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = v(xdut.csaout)
 let totin_v = v(xdut.totin)
 let totout_v = v(xdut.totout)
-print in_v amp_ua csaout_v totin_v totout_v > baseline_state_20n.txt
-let delta = abs(v(xdut.totout) - op1.level0) * 1e3
-echo "shift_20n_mv = $&delta"
-if delta > op1.shift
-  let op1.shift = delta
-end
-let shift = op1.shift
-echo "shift_mv = $&shift"
+write baseline_20n.raw v(xdut.totout) in_v amp_ua csaout_v totin_v totout_v
 .endc
 .end

@@ -16,6 +16,7 @@ Vprobe csaout csaa DC 0 AC {vac}
 Iprobe 0 csaa DC 0 AC {iac}
 
 .control
+set filetype=binary
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
 optran 0 0 0 10n 30u 0
@@ -26,7 +27,7 @@ let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_fe
 let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
 print in_v amp_ua csaout_v totin_v totout_v > csa_loop_state1.txt
-wrdata csa_voltage.txt v(csaa) v(csaout)
+write csa_voltage.raw v(csaa) v(csaout)
 alterparam vac = 0
 alterparam iac = 1
 * reset also clears the optran setting, so it is given again
@@ -39,6 +40,6 @@ let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_fe
 let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
 print in_v amp_ua csaout_v totin_v totout_v > csa_loop_state2.txt
-wrdata csa_current.txt i(vprobe)
+write csa_current.raw i(vprobe)
 .endc
 .end

@@ -16,7 +16,8 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .save v(out)
 .control
+set filetype=binary
 tran 0.5n 25u 0 5n
-wrdata fullscale_out.txt v(out)
+write fullscale_out.raw v(out)
 .endc
 .end

@@ -20,8 +20,9 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .save v(out) v(in) v(xdut.csaout) v(xdut.totin) v(xdut.totout) v(xdut.xcore.pzout) v(vdd)
 .control
+set filetype=binary
 tran 1n 67u 0 5n
-wrdata function_out.txt v(out)
+write function_out.raw v(out)
 * lowest and highest levels of IN, CSAOUT, PZOUT, TOTIN and TOTOUT against the rails, in mV
 * beyond them (negative inside), above all at the enable edges and at power-up
 let overshoot = 0

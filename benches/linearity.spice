@@ -27,7 +27,8 @@ Xhit10 in 0 hit charge={fullscale} tauc={tauc} t0={t_start + 36u} sign={sign}
 
 .save v(out)
 .control
+set filetype=binary
 tran 0.5n 57u 0 5n
-wrdata linearity_out.txt v(out)
+write linearity_out.raw v(out)
 .endc
 .end

@@ -15,7 +15,8 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .save v(out)
 .control
+set filetype=binary
 tran 0.5n 20.6u 0 5n
-wrdata matching_out.txt v(out)
+write matching_out.raw v(out)
 .endc
 .end

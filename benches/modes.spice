@@ -37,7 +37,8 @@ Cload outb 0 20f
 
 .save v(out) v(xdut.totout)
 .control
+set filetype=binary
 tran 1n 59.5u 0 5n
-wrdata modes_out.txt v(out)
+write modes_out.raw v(out)
 .endc
 .end

@@ -17,6 +17,7 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 * turns into the response to a 5 ns exponential pulse. It is the small-signal peak, as a 0.1 fC
 * hit would give, without a transient that would need the channel settled first.
 .control
+set filetype=binary
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
 * Its step is 5 ns, because with 10 ns the ss_cold POL 1 fine run stopped in that transient, and
@@ -37,7 +38,7 @@ let totout_v = @n.xdut.xcore.xtot.xmon.nsg13_lv_nmos[vds]
 let supply_ua = abs(@n.xsense.nr1[ibody]) * 1e6
 print in_v amp_ua csaout_v totin_v totout_v supply_ua > noise_state.txt
 setplot noise2
-print all > noise_parts.txt
+write noise_parts.raw all
 reset
 optran 0 0 0 5n 30u 0
 ac lin 4000 250k 1g
@@ -48,6 +49,6 @@ let totin_v = @n.xdut.xcore.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xcore.xtot.xmon.nsg13_lv_nmos[vds]
 let supply_ua = abs(@n.xsense.nr1[ibody]) * 1e6
 print in_v amp_ua csaout_v totin_v totout_v supply_ua > noise_state_ac.txt
-wrdata noise_ac.txt v(xdut.totout)
+write noise_ac.raw v(xdut.totout)
 .endc
 .end

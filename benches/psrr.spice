@@ -11,6 +11,7 @@ Xstrip in 0 strip cdet={cdet} leakage={leakage} sign={sign}
 Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .control
+set filetype=binary
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
 optran 0 0 0 10n 30u 0
@@ -21,7 +22,7 @@ let csaout_v = @n.xdut.xcore.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.x
 let totin_v = @n.xdut.xcore.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xcore.xtot.xmon.nsg13_lv_nmos[vds]
 print in_v amp_ua csaout_v totin_v totout_v > psrr_state.txt
-wrdata psrr_ac.txt v(xdut.totout)
+write psrr_ac.raw v(xdut.totout)
 meas ac gain_1mhz find vdb(xdut.totout) at=1meg
 echo "supply_gain_1mhz_db = $&gain_1mhz"
 .endc

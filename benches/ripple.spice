@@ -17,8 +17,9 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .save v(out) v(xdut.totout)
 .control
+set filetype=binary
 tran 2n 32u 0 10n
-wrdata ripple_out.txt v(out)
+write ripple_out.raw v(out)
 meas tran totout_min min v(xdut.totout) from=22u to=24u
 meas tran totout_max max v(xdut.totout) from=22u to=24u
 let ripple = (totout_max - totout_min) * 1e3

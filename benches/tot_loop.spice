@@ -18,6 +18,7 @@ Vprobe sense totin DC 0 AC {vac}
 Iprobe 0 totin DC 0 AC {iac}
 
 .control
+set filetype=binary
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
 * operating point is a 30 us transient from zero, in which the channel powers up and settles.
 * With 10 ns steps the ff_cold fine run stalled at VBL in that transient, so this one takes 5 ns.
@@ -29,7 +30,7 @@ let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_fe
 let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
 print in_v amp_ua csaout_v totin_v totout_v > tot_loop_state1.txt
-wrdata tot_voltage.txt v(totin) v(sense)
+write tot_voltage.raw v(totin) v(sense)
 alterparam vac = 0
 alterparam iac = 1
 * reset also clears the optran setting, so it is given again
@@ -42,6 +43,6 @@ let csaout_v = @n.xdut.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcsa_fe
 let totin_v = @n.xdut.xtot.xks0.nsg13_lv_nmos[vds]
 let totout_v = @n.xdut.xtot.xmon.nsg13_lv_nmos[vds]
 print in_v amp_ua csaout_v totin_v totout_v > tot_loop_state2.txt
-wrdata tot_current.txt i(vprobe)
+write tot_current.raw i(vprobe)
 .endc
 .end

@@ -7,34 +7,98 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 ELECTRONS_PER_FC = 6241.509
 PENALTY = 10
 
 
-def read_wrdata(path, columns=1):
-    """Time and the value columns of an ngspice wrdata file (one x, y pair per vector)."""
+class RawFileError(ValueError):
+    pass
+
+
+def read_raw(path, vectors=None, plot=None):
+    """The scale and the named vectors of one plot in an ngspice raw file, as numpy arrays.
+
+    vectors None returns every vector of the plot in a dict. The scale is None for a plot
+    without one (operating point, integrated noise).
+    """
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 * columns:
-            raise ValueError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed line {line!r}") from None
-        rows.append([values[0]] + values[1::2])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1:] if columns > 1 else data[:, 1]
+    if path.stat().st_size == 0:
+        raise RawFileError(f"{path}: empty raw file")
+    # spicelib reads a file that ends inside its header as one without plots
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as err:
+        raise RawFileError(f"{path}: not a readable ngspice raw file ({err})") from None
+    plots = raw.plots
+    if len(plots) != 1:
+        raise RawFileError(f"{path}: expected one plot, found {len(plots)}")
+
+    # spicelib skips bytes after the last plot's data that do not start a header
+    content = path.read_bytes()
+    marker = content.find(b"\nBinary:\n")
+    if marker < 0:
+        raise RawFileError(f"{path}: not a binary raw file (set filetype=binary before write)")
+    width = 16 if "complex" in raw.flags else 8
+    expected = marker + len(b"\nBinary:\n") + raw.nPoints * raw.nVariables * width
+    if len(content) != expected:
+        raise RawFileError(f"{path}: {len(content)} bytes where the header calls for {expected}")
+    name = raw.get_plot_name()
+    if plot is not None and name.lower() != plot.lower():
+        raise RawFileError(f"{path}: plot is {name!r}, expected {plot!r}")
+    names = raw.get_trace_names()
+    scale = None
+    if plots[0].has_axis:
+        scale = np.asarray(raw.get_axis())
+        if np.iscomplexobj(scale):
+            if np.any(scale.imag != 0):
+                raise RawFileError(f"{path}: complex scale {names[0]}")
+            scale = scale.real
+        if len(scale) < 2 or not np.all(np.isfinite(scale)) or np.any(np.diff(scale) <= 0):
+            raise RawFileError(f"{path}: scale {names[0]} does not rise through two or more points")
+        names = names[1:]
+    wanted = names if vectors is None else vectors
+    data = {}
+    for vector in wanted:
+        match = [n for n in names if n.lower() == vector.lower()]
+        if not match:
+            raise RawFileError(f"{path}: no vector {vector} (has {', '.join(names)})")
+        values = np.asarray(raw.get_wave(match[0]))
+        if not np.all(np.isfinite(values)):
+            raise RawFileError(f"{path}: vector {vector} is not finite")
+        data[vector] = values
+    if vectors is None:
+        return scale, data
+    return scale, [data[v] for v in vectors]
+
+
+def read_tran(path, vector):
+    t, (v,) = read_raw(path, [vector], plot="Transient Analysis")
+    if np.iscomplexobj(v):
+        raise RawFileError(f"{path}: {vector} is complex in a transient")
+    return t, v
+
+
+def read_ac(path, vectors):
+    """Frequency and complex vectors of the raw file of an AC run."""
+    freq, values = read_raw(path, vectors, plot="AC Analysis")
+    return freq, [np.asarray(v, dtype=complex) for v in values]
+
+
+def read_point(path, vectors=None, plot="Operating Point"):
+    """The values of a one-point plot (operating point, integrated noise) as a dict of floats."""
+    _, values = read_raw(path, vectors, plot=plot)
+    if vectors is not None:
+        values = dict(zip(vectors, values))
+    result = {}
+    for name, value in values.items():
+        if value.shape != (1,) or np.iscomplexobj(value):
+            raise RawFileError(f"{path}: {name} is not one real value")
+        result[name] = float(value[0])
+    return result
 
 
 def crossings(t, v, level, rising=True):
@@ -143,21 +207,6 @@ def loop_gain(v_driver, v_load, i_probe):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def read_ac(path, vectors):
-    """Frequency and complex vectors of an ngspice wrdata file written after an AC run."""
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise ValueError(f"{path}: unparsed AC data") from None
-    if data.shape[1] != 3 * vectors or data.shape[0] < 2:
-        raise ValueError(f"{path}: expected {3 * vectors} columns and two or more rows")
-    freq = data[:, 0]
-    return freq, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
-
-
 def linear_peak(freq, response, charge, tauc):
     """Peak of the small-signal response to an exponential current pulse, from an AC transfer.
 
@@ -178,23 +227,28 @@ def linear_peak(freq, response, charge, tauc):
     return float(np.max(np.abs(wave)))
 
 
-def device_noise(text):
-    """Total output noise and each device's rms total from ngspice's integrated noise summary."""
+def noise_values(path):
+    """ngspice's integrated noise summary (the noise2 plot) from its raw file, by vector name.
+
+    ngspice writes these vectors as voltages, so their names come wrapped in v(); the wrapper
+    is taken off to give the names of the summary (onoise_total, onoise_total_<device>_<part>).
+    """
     values = {}
-    for line in text.splitlines():
-        if "=" not in line:
-            continue
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if not name.startswith("onoise_total"):
-            continue
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise ValueError(f"unparsed noise line {line!r}") from None
+    for name, value in read_point(path, plot="Integrated Noise").items():
+        if name.lower().startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        values[name.lower()] = value
+    return values
+
+
+def device_noise(values):
+    """Total output noise and each device's rms total from the integrated noise summary."""
+    values = {k: v for k, v in values.items() if k.startswith("onoise_total")}
     if "onoise_total" not in values:
         raise ValueError("no onoise_total in the noise summary")
     total = values.pop("onoise_total")
+    if not total > 0:
+        raise ValueError(f"onoise_total is {total}, not a positive noise")
     # ngspice's own device totals are wrong for OSDI devices, so each device's total is summed
     # here in power from the entries of its mechanisms (names that extend the device's name)
     names = list(values)
@@ -208,20 +262,20 @@ def device_noise(text):
     return total, devices
 
 
-def noise_contributors(text, count=6):
-    """The largest device totals in ngspice's integrated noise summary, with their power shares."""
-    total, devices = device_noise(text)
+def noise_contributors(values, count=6):
+    """The largest device totals in the integrated noise summary, with their power shares."""
+    total, devices = device_noise(values)
     ranked = sorted(devices.items(), key=lambda item: -item[1])[:count]
     return total, [(n, v, (v / total) ** 2) for n, v in ranked]
 
 
-def noise_blocks(text, top="xdut.xcore."):
+def noise_blocks(values, top="xdut.xcore."):
     """Share of the output noise power of each cell instance under top, largest first.
 
     Devices outside top (the strip, the pins) go under "bench". Devices without their own
     mechanism entries are left out, so the shares can add up to a little under one.
     """
-    total, devices = device_noise(text)
+    total, devices = device_noise(values)
     blocks = {}
     for name, value in devices.items():
         path = name.split(".", 1)[1] if "." in name else name
@@ -284,14 +338,42 @@ def dead_levels(levels):
     return wrong
 
 
+def check_levels(label, levels):
+    """Print the levels of one analysis and raise if they show a dead state."""
+    print(f"levels of {label}: " + ", ".join(f"{k} = {v:.4g}" for k, v in levels.items()))
+    wrong = dead_levels(levels)
+    if wrong:
+        raise ValueError(f"{label}: not the working state: " + "; ".join(wrong))
+
+
 def check_state(paths, folder):
-    """Print the levels of each analysis and raise if any of them shows a dead state."""
+    """Check the levels that the deck printed after each analysis."""
     for path in paths:
-        levels = read_levels(folder / path)
-        print(f"levels of {path}: " + ", ".join(f"{k} = {v:.4g}" for k, v in levels.items()))
-        wrong = dead_levels(levels)
-        if wrong:
-            raise ValueError(f"{path}: not the working state: " + "; ".join(wrong))
+        check_levels(path, read_levels(folder / path))
+
+
+def baseline_shifts(paths, vector="v(xdut.totout)"):
+    """TOTOUT's shift from the first operating point in mV, for each later one, by leakage label.
+
+    Each file is the raw file of one operating point, named after its leakage (baseline_5n.raw
+    gives the label 5n), and holds TOTOUT and the levels of the working state.
+    """
+    if len(paths) < 2:
+        raise ValueError("need the operating point without leakage and one or more with it")
+    levels = []
+    for path in paths:
+        values = read_point(path)
+        if vector not in values:
+            raise RawFileError(f"{path}: no vector {vector} (has {', '.join(values)})")
+        check_levels(Path(path).name, {k: v for k, v in values.items() if k != vector})
+        levels.append(values[vector])
+    shifts = {}
+    for path, level in zip(paths[1:], levels[1:]):
+        label = Path(path).stem.rpartition("_")[2]
+        if not label or label in shifts:
+            raise ValueError(f"{path}: no leakage label of its own in the file name")
+        shifts[label] = abs(level - levels[0]) * 1e3
+    return shifts
 
 
 def _vdd():
@@ -301,42 +383,64 @@ def _vdd():
     return float(value)
 
 
+def _hits(text):
+    try:
+        return [float(x) for x in text.split(",")]
+    except ValueError:
+        raise ValueError(f"unparsed hit times {text!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
     pulses = sub.add_parser("pulses", help="count OUT pulses against the hits that must be answered")
-    pulses.add_argument("file")
+    pulses.add_argument("file", help="raw file of the transient")
     pulses.add_argument("--hits", required=True, help="comma-separated hit times in seconds")
     linearity = sub.add_parser("linearity", help="widths of the hits in one file, rising in charge, and their INL")
-    linearity.add_argument("file")
+    linearity.add_argument("file", help="raw file of the transient")
     linearity.add_argument("--hits", required=True, help="comma-separated hit times in seconds")
     fullscale = sub.add_parser("width", help="the longest width of the hits in one file")
-    fullscale.add_argument("file")
+    fullscale.add_argument("file", help="raw file of the transient")
     fullscale.add_argument("--hits", required=True, help="comma-separated hit times in seconds")
+    for command in (pulses, linearity, fullscale):
+        command.add_argument("--vector", default="v(out)", help="the output in the raw file")
     loop = sub.add_parser("loop", help="phase margin from the two AC runs of a loop probe")
-    loop.add_argument("voltage_run", help="v(x) v(y) of the voltage injection")
-    loop.add_argument("current_run", help="i(probe) of the current injection")
+    loop.add_argument("voltage_run", help="raw file of the voltage injection")
+    loop.add_argument("current_run", help="raw file of the current injection")
+    loop.add_argument("--driver", required=True, help="node on the driver side of the probe")
+    loop.add_argument("--load", required=True, help="node on the load side of the probe")
+    loop.add_argument("--probe", default="vprobe", help="the probe's voltage source")
     loop.add_argument("--state", action="append", default=[], help="levels printed after an AC run")
     enc = sub.add_parser("enc", help="ENC from .noise and the AC peak response, with the threshold in sigmas")
-    enc.add_argument("ac_file", help="v(totout) of an AC run on a uniform grid, 1 A into IN")
-    enc.add_argument("noise_file", help="ngspice's integrated noise summary")
+    enc.add_argument("ac_file", help="raw file of an AC run on a uniform grid, 1 A into IN")
+    enc.add_argument("noise_file", help="raw file of ngspice's integrated noise summary")
     enc.add_argument("threshold_file", help="the threshold above VBL, printed by the deck")
+    enc.add_argument("--output", default="v(xdut.totout)", help="the output in the AC raw file")
     enc.add_argument("--tauc", type=float, required=True)
     enc.add_argument("--state", action="append", default=[], help="levels printed after an analysis")
+    baseline = sub.add_parser("baseline", help="TOTOUT's shift with leakage, from one operating point a file")
+    baseline.add_argument("files", nargs="+", help="raw files, the one without leakage first")
     state = sub.add_parser("state", help="check the levels that the deck printed after each analysis")
     state.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        return _run(args, folder)
+    except (OSError, ValueError) as err:
+        print(f"measure: {err}", file=sys.stderr)
+        return 2
 
+
+def _run(args, folder):
     if args.command == "pulses":
-        t, v = read_wrdata(folder / args.file)
-        hits = [float(x) for x in args.hits.split(",")]
+        t, v = read_tran(folder / args.file, args.vector)
+        hits = _hits(args.hits)
         edges = crossings(t, v, _vdd() / 2)
         print(f"rising_edges = {len(edges)}")
         print(f"pulses = {count_pulses(edges, hits)}")
     elif args.command in ("linearity", "width"):
-        t, v = read_wrdata(folder / args.file)
-        hits = [float(x) for x in args.hits.split(",")]
+        t, v = read_tran(folder / args.file, args.vector)
+        hits = _hits(args.hits)
         widths = hit_widths(t, v, _vdd() / 2, hits)
         for index, width in enumerate(widths, 1):
             print(f"width_{index}_ns = {width * 1e9:.3f}")
@@ -350,10 +454,16 @@ def main(argv=None):
             print(f"width_ns = {max(widths) * 1e9:.3f}")
     elif args.command == "state":
         check_state(args.files, folder)
+    elif args.command == "baseline":
+        shifts = baseline_shifts([folder / f for f in args.files])
+        for label, shift in shifts.items():
+            print(f"shift_{label}_mv = {shift:.6g}")
+        print(f"shift_mv = {max(shifts.values()):.6g}")
     elif args.command == "loop":
         check_state(args.state, folder)
-        freq, (v_driver, v_load) = read_ac(folder / args.voltage_run, 2)
-        freq_i, (i_probe,) = read_ac(folder / args.current_run, 1)
+        driver, load = (f"v({node})" for node in (args.driver, args.load))
+        freq, (v_driver, v_load) = read_ac(folder / args.voltage_run, [driver, load])
+        freq_i, (i_probe,) = read_ac(folder / args.current_run, [f"i({args.probe})"])
         if len(freq_i) != len(freq) or np.any(np.abs(freq_i - freq) > 1e-6 * freq):
             raise ValueError("the two AC runs have different frequencies")
         margin, crossover = phase_margin(freq, loop_gain(v_driver, v_load, i_probe))
@@ -361,13 +471,11 @@ def main(argv=None):
         print(f"pm_deg = {margin:.2f}")
     elif args.command == "enc":
         check_state(args.state, folder)
-        freq, (response,) = read_ac(folder / args.ac_file, 1)
+        freq, (response,) = read_ac(folder / args.ac_file, [args.output])
         charge = 1e-15
         peak = linear_peak(freq, response, charge, args.tauc)
-        noise_path = folder / args.noise_file
-        if not noise_path.exists():
-            raise FileNotFoundError(f"{noise_path}: no such file")
-        total, ranked = noise_contributors(noise_path.read_text())
+        noise = noise_values(folder / args.noise_file)
+        total, ranked = noise_contributors(noise)
         threshold = read_value(folder / args.threshold_file, "threshold")
         print(f"vrms_uv = {total * 1e6:.2f}")
         print(f"peak_mv_per_fc = {peak * 1e3:.4f}")
@@ -377,7 +485,7 @@ def main(argv=None):
         for name, value, share in ranked:
             print(f"  {name}: {value * 1e6:.1f} uV rms, {100 * share:.1f}%")
         print("by block:")
-        for block, share in noise_blocks(noise_path.read_text()):
+        for block, share in noise_blocks(noise):
             print(f"  {block}: {100 * share:.1f}%")
     return 0
 

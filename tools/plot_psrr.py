@@ -12,7 +12,7 @@ from measure import read_ac  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a psrr run folder holding psrr_ac.txt")
+    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a psrr run folder holding psrr_ac.raw")
     parser.add_argument("--out", required=True, help="PNG to write")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
@@ -26,7 +26,7 @@ def main(argv=None):
         label, _, folder = run.partition("=")
         if not folder:
             parser.error(f"{run}: expected LABEL=FOLDER")
-        freq, (gain,) = read_ac(Path(folder) / "psrr_ac.txt", 1)
+        freq, (gain,) = read_ac(Path(folder) / "psrr_ac.raw", ["v(xdut.totout)"])
         if not np.all(np.isfinite(gain)):
             raise ValueError(f"{folder}: supply gain is not finite")
         axes.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
