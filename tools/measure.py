@@ -57,7 +57,8 @@ def read_raw(path, vectors=None, plot=None):
             if np.any(scale.imag != 0):
                 raise RawFileError(f"{path}: complex scale {names[0]}")
             scale = scale.real
-        if len(scale) < 2 or not np.all(np.isfinite(scale)) or np.any(np.diff(scale) <= 0):
+        if len(scale) < 2 or not np.all(np.isfinite(scale)) or np.any(np.diff(scale) < 0) \
+                or scale[-1] <= scale[0]:
             raise RawFileError(f"{path}: scale {names[0]} does not rise through two or more points")
         names = names[1:]
     wanted = names if vectors is None else vectors

@@ -93,7 +93,7 @@ first-order ToT sweep (doc/tot_sweep.rst).
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with NumPy, and
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with NumPy and spicelib (requirements.txt), and
 `signoff`, the sign-off command installed on the design machines, which runs every bench at every
 corner and holds each figure to the specification. Only a run that ends in `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
@@ -126,6 +126,6 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 | crossings/ | the configuration of the crossing corners, outside CI |
 | benches/ | ngspice testbenches, the strip model and the pin drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | gm/ID tables, the ToT sweep, and the measurements that the benches call |
+| tools/ | gm/ID tables, the ToT sweep, and the measurements that the benches take from their raw files |
 | tests/ | tests of the tools |
 | doc/ | design notes, the review table and bench run times |
