@@ -8,13 +8,12 @@ import pytest
 import measure
 
 
-def write_raw(path, plotname, vectors, scale=None):
+def write_raw(path, plotname, columns):
     """A binary raw file as ngspice 45 writes it: header lines, then the points one after another.
 
-    vectors maps each name to (type, values); scale is (name, type, values) or None. Values of a
-    complex plot go out as real and imaginary doubles, the scale included.
+    columns is a list of (name, type, values), the scale first where the plot has one. Values of
+    a complex plot go out as real and imaginary doubles, the scale included.
     """
-    columns = ([scale] if scale else []) + [(n, t, v) for n, (t, v) in vectors.items()]
     data = [np.asarray(v) for _, _, v in columns]
     complex_plot = any(np.iscomplexobj(d) for d in data)
     lines = [
@@ -37,19 +36,23 @@ def write_raw(path, plotname, vectors, scale=None):
 
 
 def write_tran(path, t, vectors):
-    return write_raw(path, "Transient Analysis", {n: ("voltage", v) for n, v in vectors.items()},
-                     scale=("time", "time", t))
+    return write_raw(path, "Transient Analysis",
+                     [("time", "time", t)] + [(n, "voltage", v) for n, v in vectors.items()])
 
 
 def write_ac(path, freq, vectors):
-    kinds = {n: ("current" if n.startswith("i(") else "voltage", np.asarray(v, dtype=complex))
-             for n, v in vectors.items()}
-    return write_raw(path, "AC Analysis", kinds, scale=("frequency", "frequency grid=3", np.asarray(freq, dtype=complex)))
+    columns = [("frequency", "frequency grid=3", np.asarray(freq, dtype=complex))]
+    columns += [(n, "current" if n.startswith("i(") else "voltage", np.asarray(v, dtype=complex))
+                for n, v in vectors.items()]
+    return write_raw(path, "AC Analysis", columns)
 
 
 def write_point(path, values, plotname="Operating Point"):
-    return write_raw(path, plotname, {n: ("voltage" if n.startswith("v(") else "notype", [v])
-                                      for n, v in values.items()})
+    """values is a dict, or a list of pairs where a name repeats."""
+    pairs = values.items() if isinstance(values, dict) else values
+    kinds = {"v": "voltage", "i": "current"}
+    columns = [(n, kinds.get(n[0], "notype") if n[1:2] == "(" else "notype", [v]) for n, v in pairs]
+    return write_raw(path, plotname, columns)
 
 
 def square_pulses(starts, widths, step=1e-9, stop=60e-6, high=1.2):
@@ -378,11 +381,14 @@ def test_enc_command_from_raw_files(tmp_path, monkeypatch, capsys):
     freq = np.arange(1, 40001) * step
     response = 1e5 / (1 + 2j * np.pi * freq * 1e-7)
     write_ac(tmp_path / "ac.raw", freq, {"v(xdut.totout)": response})
-    write_point(tmp_path / "noise.raw", {
-        "v(onoise_total)": 1e-4,
-        "v(onoise_total_r.xdut.xcore.r1)": 8e-5, "v(onoise_total_r.xdut.xcore.r1_thermal)": 8e-5,
-        "v(onoise_total_m.xstrip.m2)": 6e-5, "v(onoise_total_m.xstrip.m2_idid)": 6e-5,
-    }, plotname="Integrated Noise")
+    write_point(tmp_path / "noise.raw", [
+        ("v(onoise_total_r.xdut.xcore.r1_thermal)", 8e-5), ("amp_ua", 33.0),
+        ("v(onoise_total)", 1e-4),
+        ("v(onoise_total_r.xdut.xcore.r1)", 8e-5),
+        ("v(onoise_total_m.xstrip.m2)", 9.9), ("v(onoise_total_m.xstrip.m2_idid)", 3.6e-5),
+        ("v(onoise_total_m.xstrip.m2_flicker)", 0.0), ("v(onoise_total_m.xstrip.m2_flicker)", 4.8e-5),
+        ("i(inoise_total_m.xstrip.m2_flicker)", 1e-9), ("i(inoise_total_m.xstrip.m2_flicker)", 2e-9),
+    ], plotname="Integrated Noise")
     (tmp_path / "threshold.txt").write_text("threshold = 7.000000e-03\n")
     argv = ["enc", "ac.raw", "noise.raw", "threshold.txt", "--tauc", "5e-9"]
     code, figures, _ = run(tmp_path, monkeypatch, capsys, argv)
@@ -391,10 +397,19 @@ def test_enc_command_from_raw_files(tmp_path, monkeypatch, capsys):
     assert figures["peak_mv_per_fc"] == pytest.approx(0.854, rel=0.01)
     assert figures["enc_e"] == pytest.approx(1e-4 / 0.854e-3 * 6241.5, rel=0.01)
     assert figures["threshold_sigma"] == pytest.approx(70.0)
+    # both flicker entries count: m2 is 60 uV rms, 36% of the power, with r1 at 64%
+    values = measure.noise_values(tmp_path / "noise.raw")
+    total, ranked = measure.noise_contributors(values)
+    assert [(name, round(share, 4)) for name, _, share in ranked] == [("r.xdut.xcore.r1", 0.64), ("m.xstrip.m2", 0.36)]
+
+
+# as ngspice writes an op plot: its first vector ahead, and levels let from voltages as voltages
+LEVELS = {"v(vbl_src)": 0.35, "in_v": 0.222, "amp_ua": 33.0, "v(csaout_v)": 0.718, "v(totin_v)": 0.561,
+          "v(totout_v)": 0.35}
 
 
 def test_baseline_shift_takes_the_largest_in_either_order(tmp_path, monkeypatch, capsys):
-    levels = {"in_v": 0.222, "amp_ua": 33.0, "csaout_v": 0.718, "totin_v": 0.561, "totout_v": 0.35}
+    levels = LEVELS
     for shifted in ([0.3501, 0.3492], [0.3492, 0.3501]):
         write_point(tmp_path / "baseline_0n.raw", {"v(xdut.totout)": 0.35, **levels})
         write_point(tmp_path / "baseline_5n.raw", {"v(xdut.totout)": shifted[0], **levels})
@@ -408,9 +423,8 @@ def test_baseline_shift_takes_the_largest_in_either_order(tmp_path, monkeypatch,
 
 
 def test_baseline_with_a_dead_state_fails(tmp_path, monkeypatch, capsys):
-    levels = {"in_v": 0.222, "amp_ua": 33.0, "csaout_v": 0.718, "totin_v": 0.561, "totout_v": 0.35}
-    write_point(tmp_path / "baseline_0n.raw", {"v(xdut.totout)": 0.35, **levels})
-    write_point(tmp_path / "baseline_5n.raw", {"v(xdut.totout)": 1.19, **levels, "totout_v": 1.19})
+    write_point(tmp_path / "baseline_0n.raw", {"v(xdut.totout)": 0.35, **LEVELS})
+    write_point(tmp_path / "baseline_5n.raw", {"v(xdut.totout)": 1.19, **LEVELS, "v(totout_v)": 1.19})
     code, _, err = run(tmp_path, monkeypatch, capsys, ["baseline", "baseline_0n.raw", "baseline_5n.raw"])
     assert code != 0
     assert "totout_v" in err
@@ -489,6 +503,9 @@ tran 1n 4u
 write tran.raw v(out)
 ac lin 10 100k 1meg
 write ac.raw v(mid)
+noise v(mid) Vac dec 20 10 10g 1
+setplot noise2
+write noise.raw all
 .endc
 .end
 """
@@ -508,3 +525,8 @@ def test_raw_files_that_ngspice_writes(tmp_path, monkeypatch, capsys):
     expected = 1 / (1 + 2j * np.pi * freq * 1e-6)
     assert np.abs(mid) == pytest.approx(np.abs(expected), rel=1e-6)
     assert np.angle(mid) == pytest.approx(np.angle(expected), rel=1e-6)
+    # kT/C of 1 nF, all of it from Rin
+    noise = measure.noise_values(tmp_path / "noise.raw")
+    total, devices = measure.device_noise(noise)
+    assert total == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-9), rel=0.01)
+    assert devices["rin"] == pytest.approx(total, rel=1e-6)

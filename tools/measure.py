@@ -20,60 +20,77 @@ class RawFileError(ValueError):
 def read_raw(path, vectors=None, plot=None):
     """The scale and the named vectors of one plot in an ngspice raw file, as numpy arrays.
 
-    vectors None returns every vector of the plot in a dict. The scale is None for a plot
-    without one (operating point, integrated noise).
+    vectors None gives every vector of the plot as a list of (name, values). The scale is None
+    for a plot without one (operating point, integrated noise).
     """
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no such file")
     if path.stat().st_size == 0:
         raise RawFileError(f"{path}: empty raw file")
-    # spicelib reads a file that ends inside its header as one without plots
+
+    # header; spicelib reads a file that ends inside its header as one without plots
     try:
-        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        raw = RawRead(path, dialect="ngspice", verbose=False)
     except Exception as err:
         raise RawFileError(f"{path}: not a readable ngspice raw file ({err})") from None
-    plots = raw.plots
-    if len(plots) != 1:
-        raise RawFileError(f"{path}: expected one plot, found {len(plots)}")
+    if len(raw.plots) != 1:
+        raise RawFileError(f"{path}: expected one plot, found {len(raw.plots)}")
+    name = raw.get_plot_name()
+    if plot is not None and name.lower() != plot.lower():
+        raise RawFileError(f"{path}: plot is {name!r}, expected {plot!r}")
 
-    # spicelib skips bytes after the last plot's data that do not start a header
+    # size; spicelib skips bytes after the last plot's data that do not start a header
     content = path.read_bytes()
     marker = content.find(b"\nBinary:\n")
     if marker < 0:
         raise RawFileError(f"{path}: not a binary raw file (set filetype=binary before write)")
+    start = marker + len(b"\nBinary:\n")
     width = 16 if "complex" in raw.flags else 8
-    expected = marker + len(b"\nBinary:\n") + raw.nPoints * raw.nVariables * width
+    expected = start + raw.nPoints * raw.nVariables * width
     if len(content) != expected:
         raise RawFileError(f"{path}: {len(content)} bytes where the header calls for {expected}")
-    name = raw.get_plot_name()
-    if plot is not None and name.lower() != plot.lower():
-        raise RawFileError(f"{path}: plot is {name!r}, expected {plot!r}")
+
+    # data
     names = raw.get_trace_names()
+    if len({n.lower() for n in names}) == len(names):
+        try:
+            columns = [np.asarray(raw.get_wave(n)) for n in names]
+        except Exception as err:
+            raise RawFileError(f"{path}: not a readable ngspice raw file ({err})") from None
+    elif raw.nPoints == 1 and width == 8 and not raw.has_axis:
+        # ngspice names both flicker sources of a PSP103 device alike in its noise summary, and
+        # spicelib refuses repeated names, so that one-point plot is read here as it is laid out.
+        row = np.frombuffer(content, dtype="<f8", offset=start)
+        columns = [row[k : k + 1].copy() for k in range(len(names))]
+    else:
+        raise RawFileError(f"{path}: repeated vector names in a plot of {raw.nPoints} points")
+    for vector, values in zip(names, columns):
+        if not np.all(np.isfinite(values)):
+            raise RawFileError(f"{path}: vector {vector} is not finite")
+
     scale = None
-    if plots[0].has_axis:
-        scale = np.asarray(raw.get_axis())
+    if raw.has_axis:
+        scale = columns[0]
         if np.iscomplexobj(scale):
             if np.any(scale.imag != 0):
                 raise RawFileError(f"{path}: complex scale {names[0]}")
             scale = scale.real
-        if len(scale) < 2 or not np.all(np.isfinite(scale)) or np.any(np.diff(scale) < 0) \
-                or scale[-1] <= scale[0]:
+        if len(scale) < 2 or np.any(np.diff(scale) < 0) or scale[-1] <= scale[0]:
             raise RawFileError(f"{path}: scale {names[0]} does not rise through two or more points")
-        names = names[1:]
-    wanted = names if vectors is None else vectors
-    data = {}
-    for vector in wanted:
-        match = [n for n in names if n.lower() == vector.lower()]
+        names, columns = names[1:], columns[1:]
+    pairs = list(zip(names, columns))
+    if vectors is None:
+        return scale, pairs
+    found = []
+    for vector in vectors:
+        match = [values for n, values in pairs if n.lower() == vector.lower()]
         if not match:
             raise RawFileError(f"{path}: no vector {vector} (has {', '.join(names)})")
-        values = np.asarray(raw.get_wave(match[0]))
-        if not np.all(np.isfinite(values)):
-            raise RawFileError(f"{path}: vector {vector} is not finite")
-        data[vector] = values
-    if vectors is None:
-        return scale, data
-    return scale, [data[v] for v in vectors]
+        if len(match) > 1:
+            raise RawFileError(f"{path}: vector {vector} occurs {len(match)} times")
+        found.append(match[0])
+    return scale, found
 
 
 def read_tran(path, vector):
@@ -89,16 +106,21 @@ def read_ac(path, vectors):
     return freq, [np.asarray(v, dtype=complex) for v in values]
 
 
-def read_point(path, vectors=None, plot="Operating Point"):
-    """The values of a one-point plot (operating point, integrated noise) as a dict of floats."""
-    _, values = read_raw(path, vectors, plot=plot)
-    if vectors is not None:
-        values = dict(zip(vectors, values))
-    result = {}
-    for name, value in values.items():
+def bare_name(name):
+    """A vector's name without the v() or i() that ngspice puts around voltages and currents."""
+    if name[:2].lower() in ("v(", "i(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_point(path, plot="Operating Point"):
+    """The vectors of a one-point plot (operating point, integrated noise) as (bare name, value)."""
+    _, pairs = read_raw(path, plot=plot)
+    result = []
+    for name, value in pairs:
         if value.shape != (1,) or np.iscomplexobj(value):
             raise RawFileError(f"{path}: {name} is not one real value")
-        result[name] = float(value[0])
+        result.append((bare_name(name).lower(), float(value[0])))
     return result
 
 
@@ -229,16 +251,14 @@ def linear_peak(freq, response, charge, tauc):
 
 
 def noise_values(path):
-    """ngspice's integrated noise summary (the noise2 plot) from its raw file, by vector name.
+    """ngspice's integrated noise summary (the noise2 plot) from its raw file, by name.
 
-    ngspice writes these vectors as voltages, so their names come wrapped in v(); the wrapper
-    is taken off to give the names of the summary (onoise_total, onoise_total_<device>_<part>).
+    A name that occurs twice (the two flicker sources of a PSP103 device) is one entry, its
+    values added in power.
     """
     values = {}
-    for name, value in read_point(path, plot="Integrated Noise").items():
-        if name.lower().startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        values[name.lower()] = value
+    for name, value in read_point(path, plot="Integrated Noise"):
+        values[name] = math.hypot(values.get(name, 0.0), value)
     return values
 
 
@@ -353,7 +373,7 @@ def check_state(paths, folder):
         check_levels(path, read_levels(folder / path))
 
 
-def baseline_shifts(paths, vector="v(xdut.totout)"):
+def baseline_shifts(paths, vector="xdut.totout"):
     """TOTOUT's shift from the first operating point in mV, for each later one, by leakage label.
 
     Each file is the raw file of one operating point, named after its leakage (baseline_5n.raw
@@ -363,10 +383,10 @@ def baseline_shifts(paths, vector="v(xdut.totout)"):
         raise ValueError("need the operating point without leakage and one or more with it")
     levels = []
     for path in paths:
-        values = read_point(path)
+        values = dict(read_point(path))
         if vector not in values:
             raise RawFileError(f"{path}: no vector {vector} (has {', '.join(values)})")
-        check_levels(Path(path).name, {k: v for k, v in values.items() if k != vector})
+        check_levels(Path(path).name, {k: v for k, v in values.items() if k in LIVE_LEVELS})
         levels.append(values[vector])
     shifts = {}
     for path, level in zip(paths[1:], levels[1:]):
