@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep layout sim psrr-plot test check clean
+.PHONY: all gmid sweep layout model sim psrr-plot test check clean
 
 all: check
 
@@ -18,6 +18,12 @@ sweep:
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa_core.py
+
+model: build/model/baltot.osdi
+
+build/model/baltot.osdi: model/baltot.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 sim:
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2; }
@@ -34,7 +40,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # signoff's verdict decides; OPEN means every miss is on signoff/pending
-check: test layout
+check: test layout model
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
