@@ -70,7 +70,7 @@ Results
 -------
 
 ``signoff sim signoff/baltot.toml model --corner tt -j 2 --out build/model/tt2`` on commit
-0f2b9fa (schematic channel with the extracted CSA core, 7.5 CPU minutes):
+12f39c4 (schematic channel with the extracted CSA core, 7.5 CPU minutes):
 
 =============  ==========================  ===================  =========
 Range, POL     Transistors (ns/fC)         Model (ns/fC)        Error
