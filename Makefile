@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep layout sim psrr-plot test check standin standin-crossings clean
+.PHONY: all gmid sweep layout model sim psrr-plot test check standin standin-crossings clean
 
 all: check
 
@@ -25,6 +25,12 @@ layout:
 
 $(GDS): layout/csa_core.py
 	$(DRAW)
+
+model: build/model/baltot.osdi
+
+build/model/baltot.osdi: model/baltot.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 sim: $(GDS)
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2; }
@@ -71,7 +77,7 @@ signoff-%: $(GDS)
 # the other configurations after them. The stand-ins write only their own folders, so nothing moves
 # under the copy of the project that a planted fault takes.
 # signoff's verdict decides; OPEN means every miss is on signoff/pending.
-check: test layout
+check: test layout model
 	@status=0; \
 	$(MAKE) --no-print-directory -k -j -O signoff-baltot $(STANDIN_RUNS) || status=1; \
 	$(MAKE) --no-print-directory -k $(filter-out signoff-baltot,$(SIGNOFF_RUNS)) || status=1; \
