@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import hit_widths, read_wrdata
+from measure import hit_widths, read_raw, read_tran
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "baltot.va"
@@ -63,8 +63,9 @@ Xload_cmp ibcmp ibcmp vdd vdd sg13_lv_pmos w=4u l=1u
 .save i(Vtotin) v(csaout) v(in)
 .control
 optran 0 0 0 10n {settle} 0
+set filetype=binary
 tran 0.1n 6.2u 0 {step}
-wrdata gain_pol{polarity}.txt i(Vtotin) v(csaout) v(in)
+write gain_pol{polarity}.raw i(Vtotin) v(csaout) v(in)
 .endc
 .end
 """
@@ -102,8 +103,9 @@ Xload out outb vdd 0 sg13g2_inv_1
 .save i(Etotin) v(fb) v(cmp) v(out) v(totin)
 .control
 optran 0 0 0 10n {settle} 0
+set filetype=binary
 tran 1n 22u 0 {step}
-wrdata tot_range{range}.txt i(Etotin) v(fb) v(cmp) v(out)
+write tot_range{range}.raw i(Etotin) v(fb) v(cmp) v(out)
 .endc
 .end
 """
@@ -127,8 +129,9 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .save v(out)
 .control
+set filetype=binary
 tran 0.5n {stop} 0 5n
-wrdata channel_pol{polarity}_range{range}.txt v(out)
+write channel_pol{polarity}_range{range}.raw v(out)
 .endc
 .end
 """
@@ -151,8 +154,9 @@ Cload out 0 25f
 
 .control
 pre_osdi {osdi}
+set filetype=binary
 tran 0.5n {stop} 0 {step}
-wrdata {name}.txt v(out)
+write {name}.raw v(out)
 .endc
 .end
 """
@@ -373,7 +377,7 @@ def run_model(folder, osdi, name, card, polarity, range_, charges, times, stop, 
         pol_level=vdd * polarity, range_level=vdd * range_, hits=hit_lines(charges, times),
         parameters=card_text(card), osdi=osdi, stop=f"{stop:.6g}", step="1n", name=name)
     run_ngspice(folder, name, deck, log_lines)
-    t, v = read_wrdata(folder / f"{name}.txt")
+    t, v = read_tran(folder / f"{name}.raw", "v(out)")
     return hit_widths(t, v, vdd / 2, times)
 
 
@@ -402,8 +406,9 @@ def main(argv=None):
                                     charge_coarse=charges[0], charge_fine=charges[1],
                                     settle=f"{args.settle:.6g}", step="0.5n")
             run_ngspice(folder, f"gain_pol{polarity}", deck, log_lines)
-            t, data = read_wrdata(folder / f"gain_pol{polarity}.txt", 3)
-            gain[polarity] = extract_gain(t, data[:, 0], data[:, 1], charges, starts)
+            t, (current, csaout, _) = read_raw(folder / f"gain_pol{polarity}.raw",
+                                               ["i(vtotin)", "v(csaout)", "v(in)"], plot="Transient Analysis")
+            gain[polarity] = extract_gain(t, current.real, csaout.real, charges, starts)
         tot = {}
         for range_ in (0, 1):
             vth = VBL + THRESHOLD[range_]
@@ -411,8 +416,9 @@ def main(argv=None):
                                    high=VBL + 0.3, low=VBL - 0.3, cmp_low=vth - 0.01, cmp_high=vth + 0.01,
                                    step_high=VBL + 0.02, settle=f"{args.settle:.6g}", step="2n")
             run_ngspice(folder, f"tot_range{range_}", deck, log_lines)
-            t, data = read_wrdata(folder / f"tot_range{range_}.txt", 4)
-            tot[range_] = extract_tot(t, data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, vth)
+            t, (current, fb, cmp, out) = read_raw(folder / f"tot_range{range_}.raw",
+                                                  ["i(etotin)", "v(fb)", "v(cmp)", "v(out)"], plot="Transient Analysis")
+            tot[range_] = extract_tot(t, current.real, fb.real, cmp.real, out.real, vdd, vth)
 
         # parameters
         cards = {}
@@ -443,7 +449,7 @@ def main(argv=None):
                                            tauc=TAUC, hits=hit_lines(charges_q, times), stop=f"{stop:.6g}")
                 name = f"channel_pol{polarity}_range{range_}"
                 run_ngspice(folder, name, deck, log_lines)
-                t, v = read_wrdata(folder / f"{name}.txt")
+                t, v = read_tran(folder / f"{name}.raw", "v(out)")
                 widths = hit_widths(t, v, vdd / 2, times)
                 model_widths = run_model(folder, osdi, f"model_pol{polarity}_range{range_}",
                                          cards[polarity][range_], polarity, range_, charges_q,
