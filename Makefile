@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep layout model sim psrr-plot test check standin standin-crossings clean
+.PHONY: all gmid sweep layout model sim psrr-plot datasheet test check standin standin-crossings clean
 
 all: check
 
@@ -42,6 +42,13 @@ psrr-plot: $(GDS)
 	signoff sim $(CONFIG) psrr --corner tt --at range=0,1 --out build/psrr
 	$(PYTHON) tools/plot_psrr.py --out doc/psrr.png --title "VDD to TOTOUT, tt, POL 0 (schematic channel, extracted CSA core)" \
 	  coarse=build/psrr/spec/psrr/tt_range_0.0 fine=build/psrr/spec/psrr/tt_range_1.0
+
+# doc/datasheet.md and its plots from the last sign-off run, with the psrr run of psrr-plot, which
+# no sign-off row runs; it starts no simulation
+DATASHEET_RUNS ?= build/signoff/baltot build/psrr
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS))
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,175 @@
+import os
+import time
+
+import numpy as np
+import pytest
+
+import datasheet
+from test_measure import ramped_pulses, write_tran
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def rows():
+    return [datasheet.Row("inl", "linearity.inl_pct", maximum=3, unit="%"),
+            datasheet.Row("margin", "csa_loop.pm_deg", minimum=60, unit="deg"),
+            datasheet.Row("gain", "model.tot_gain_error_pct", maximum=5, unit="%")]
+
+
+def write_values(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_worst_at_each_corner_in_either_order(tmp_path):
+    # inl is met at tt and missed once at ss_hot; margin is missed at tt only, its corners in the other order
+    path = write_values(tmp_path / "values.csv", [
+        "inl,tt polarity=0 range=0,2.5,%,schematic",
+        "inl,tt polarity=1 range=0,1.2,%,schematic",
+        "inl,ss_hot polarity=0 range=0,2.9,%,schematic",
+        "inl,ss_hot polarity=1 range=1,3.4,%,schematic",
+        "margin,ss_hot cdet=1e-11,75,deg,schematic",
+        "margin,ss_hot cdet=1e-12,64,deg,schematic",
+        "margin,tt cdet=1e-12,58,deg,schematic",
+        "margin,tt cdet=1e-11,71,deg,schematic",
+    ])
+    values = datasheet.read_values(path)
+    tt = {result.row.name: result for result in datasheet.corner_results(rows(), values, "tt")}
+    hot = {result.row.name: result for result in datasheet.corner_results(rows(), values, "ss_hot")}
+
+    assert tt["inl"].worst.value == 2.5 and tt["inl"].missed == 0
+    assert hot["inl"].worst.value == 3.4 and hot["inl"].missed == 1
+    assert hot["inl"].worst.conditions() == {"polarity": 1.0, "range": 1.0}
+    assert tt["margin"].worst.value == 58 and tt["margin"].missed == 1
+    assert hot["margin"].worst.value == 64 and hot["margin"].missed == 0
+    assert tt["gain"].values == []
+
+
+def test_statistic_rows_keep_their_point(tmp_path):
+    path = write_values(tmp_path / "values.csv", ['inl,"tt polarity=0 range=1, sigma/mean of 30 samples",0.031,,schematic'])
+    (value,) = datasheet.read_values(path)
+    assert value.corner == "tt"
+    assert value.point == "tt polarity=0 range=1"
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit\ninl,tt,2.5,%\n",
+    "row,where,unit,netlist\ninl,tt,%,schematic\n",
+    HEADER + "inl,tt,2.5 %,%,schematic\n",
+    HEADER + "inl,tt,nan,%,schematic\n",
+    HEADER + "inl,tt,2.5,%\n",
+    HEADER,
+    "",
+])
+def test_garbled_or_missing_column_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_values_of_an_unknown_row_fail(tmp_path):
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", ["stranger,tt,1,,schematic"]))
+    with pytest.raises(datasheet.DatasheetError, match="stranger"):
+        datasheet.corner_results(rows(), values, "tt")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    config = datasheet.load_config(datasheet.ROOT / "signoff" / "baltot.toml")
+    with pytest.raises(datasheet.DatasheetError, match="no such run folder"):
+        datasheet.open_runs([tmp_path / "absent"], config)
+    (tmp_path / "empty" / "spec").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="values.csv"):
+        datasheet.open_runs([tmp_path / "empty"], config)
+
+
+def test_marking_of_model_schematic_and_extracted(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench function\n* csa_core, extracted by Magic\n.subckt csa_core IN\n.ends\n"
+                     "* csa_amp\n.subckt csa_amp D1\n.ends\n")
+    assert datasheet.extracted_cells(cells) == ["csa_core"]
+
+    assert datasheet.figure_source("model", "schematic", ["csa_core"]) == "model"
+    assert datasheet.figure_source("function", "schematic", ["csa_core"]) == "extracted"
+    assert datasheet.figure_source("function", "schematic", []) == "schematic"
+    assert datasheet.figure_source("function", "layout", []) == "extracted"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figure_source("function", "drawn", [])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.extracted_cells(tmp_path / "absent.spice")
+
+
+def fake_run(folder, values, cells="* csa_core, extracted by Magic\n"):
+    """A sim folder with one run of the power bench at tt, older than now."""
+    write_values(folder / "spec" / "values.csv", values)
+    (folder / "spec" / "table.md").write_text("| Row |\n")
+    point = folder / "spec" / "power" / "tt_polarity_0_range_0"
+    point.mkdir(parents=True)
+    (point / "cells.spice").write_text(cells)
+    old = time.time() - 60
+    os.utime(folder / "spec" / "values.csv", (old, old))
+    return folder
+
+
+def test_datasheet_of_a_partial_run(tmp_path):
+    run = fake_run(tmp_path / "run", ["power,tt polarity=0 range=0,861.2,uW,schematic"])
+    out = tmp_path / "doc" / "datasheet.md"
+    out.parent.mkdir()
+    datasheet.write_datasheet([run], out, datasheet.ROOT / "signoff" / "baltot.toml", tmp_path / "records", partial=True)
+    text = out.read_text()
+    assert "| power | at most 900 uW | 861.2 uW (POL 0, coarse) |  | met | extracted | R1 |" in text
+    assert "| tot_inl | at most 3 % | | | not run | | |" in text
+    assert "tools/datasheet.py (make datasheet)" in text
+
+    # without --partial every row needs its bench
+    with pytest.raises(datasheet.DatasheetError, match="no run of bench"):
+        datasheet.write_datasheet([run], out, datasheet.ROOT / "signoff" / "baltot.toml", tmp_path / "records")
+
+
+def test_same_figure_in_two_runs_fails(tmp_path):
+    line = "power,tt polarity=0 range=0,861.2,uW,schematic"
+    first, second = fake_run(tmp_path / "one", [line]), fake_run(tmp_path / "two", [line])
+    config = datasheet.load_config(datasheet.ROOT / "signoff" / "baltot.toml")
+    with pytest.raises(datasheet.DatasheetError, match="in both"):
+        datasheet.open_runs([first, second], config)
+
+
+def linearity_folder(tmp_path, widths, printed):
+    run = fake_run(tmp_path / "run", ["tot_inl,tt polarity=0 range=1 tauc=5e-09,1.5,%,schematic"])
+    folder = run / "spec" / "linearity" / "tt_polarity_0_range_1_tauc_5e-09"
+    folder.mkdir(parents=True)
+    hits = [20e-6 + 4e-6 * k for k in range(len(widths))]
+    t, v = ramped_pulses([hit + 100e-9 for hit in hits], widths, stop=20e-6 + 4e-6 * len(widths))
+    write_tran(folder / "linearity_out.raw", t, {"v(out)": v})
+    (folder / "post.log.cmd").write_text("python3 tools/measure.py linearity linearity_out.raw --hits "
+                                         + ",".join(f"{hit:g}" for hit in hits) + "\n")
+    (folder / "post.log").write_text("".join(f"width_{k}_ns = {w:.3f}\n" for k, w in enumerate(printed, 1)))
+    return datasheet.Run(run, label="R1")
+
+
+def test_linearity_curve_from_raw_file(tmp_path):
+    widths = [60e-9 + 24e-9 * k for k in range(10)]
+    run = linearity_folder(tmp_path, widths, [w * 1e9 for w in widths])
+    ((key, (_, charges, measured)),) = datasheet.linearity_curves([run], 1.2).items()
+    assert dict(key) == {"polarity": 0.0, "range": 1.0, "tauc": 5e-9}
+    assert charges == pytest.approx(np.arange(1, 11) * 0.95)
+    assert measured == pytest.approx(np.array(widths) * 1e9, abs=0.01)
+
+
+def test_linearity_widths_that_differ_from_the_post_fail(tmp_path):
+    widths = [60e-9 + 24e-9 * k for k in range(10)]
+    run = linearity_folder(tmp_path, widths, [w * 2e9 for w in widths])
+    with pytest.raises(datasheet.DatasheetError, match="differ"):
+        datasheet.linearity_curves([run], 1.2)
+
+
+def test_enc_records_in_farads_or_picofarads(tmp_path):
+    (tmp_path / "enc_pf.csv").write_text("cdet_pf,enc_e\n10,700\n1,300\n")
+    (tmp_path / "enc_f.csv").write_text("cdet,enc_e\n1e-11,700\n")
+    (tmp_path / "other.csv").write_text("rate_hz,lost\n1e5,0.01\n")
+    curves = {path.name: points for path, points in datasheet.read_enc_records(tmp_path).items()}
+    assert curves == {"enc_pf.csv": [(1.0, 300.0), (10.0, 700.0)], "enc_f.csv": [(10.0, 700.0)]}
+    (tmp_path / "enc_bad.csv").write_text("cdet_pf,enc_e\n10,lots\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_enc_records(tmp_path)

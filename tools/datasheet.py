@@ -1,0 +1,815 @@
+#!/usr/bin/env python3
+"""The channel's datasheet, doc/datasheet.md and its plots, from signoff run folders."""
+import argparse
+import csv
+import dataclasses
+import datetime
+import hashlib
+import json
+import math
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+FULL_SCALE_FC = {0: 38.0, 1: 9.5}
+RANGE_NAMES = {0: "coarse", 1: "fine"}
+GENERATOR = "tools/datasheet.py (make datasheet)"
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# configuration
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    unit: str = ""
+    about: str = ""
+    stretch: bool = False
+    corners: list = None
+    samples: int = 0
+    statistic: str = "worst"
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    def margin(self, value):
+        bars = [(1, self.minimum), (-1, self.maximum)]
+        return min([sign * (value - bar) for sign, bar in bars if bar is not None], default=0.0)
+
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.minimum is not None and self.minimum == self.maximum:
+            return f"exactly {self.minimum:g}{unit}"
+        words = []
+        if self.minimum is not None:
+            words.append(f"at least {self.minimum:g}{unit}")
+        if self.maximum is not None:
+            words.append(f"at most {self.maximum:g}{unit}")
+        text = " and ".join(words) or "none"
+        return text + f" ({self.statistic})" * (self.statistic != "worst")
+
+
+@dataclasses.dataclass
+class Config:
+    path: Path
+    rows: list
+    corners: list
+    benches: dict
+
+
+def load_config(path):
+    """Rows, corners and benches of a signoff configuration and the files that it includes."""
+    path = Path(path)
+    tables = []
+
+    def read(file):
+        if not file.exists():
+            raise DatasheetError(f"{file}: no such configuration")
+        table = tomllib.loads(file.read_text())
+        tables.append(table)
+        included = table.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            read(ROOT / name if not Path(name).is_absolute() else Path(name))
+
+    read(path)
+    rows, corners, benches = [], [], {}
+    for table in tables:
+        for entry in table.get("spec", []):
+            rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
+                            entry.get("unit", ""), entry.get("about", ""), entry.get("stretch", False),
+                            entry.get("corners"), entry.get("samples", 0), entry.get("statistic", "worst")))
+        corners += table.get("corner", [])
+        benches |= {entry["name"]: entry for entry in table.get("bench", [])}
+    if not rows or not corners:
+        raise DatasheetError(f"{path}: no [[spec]] rows or no [[corner]] entries")
+    return Config(path, rows, corners, benches)
+
+
+# values.csv
+
+@dataclasses.dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+    run: "Run" = None
+
+    @property
+    def corner(self):
+        return self.where.split()[0]
+
+    @property
+    def point(self):
+        """The run's conditions without the statistic that a samples row adds after a comma."""
+        return self.where.split(",")[0].strip()
+
+    def conditions(self):
+        pairs = {}
+        for word in self.point.split()[1:]:
+            name, sep, text = word.partition("=")
+            if not sep:
+                raise DatasheetError(f"unparsed condition {word!r} in {self.where!r}")
+            pairs[name] = float(text) if re.fullmatch(r"[-+0-9.eE]+", text) else text
+        return pairs
+
+
+def read_values(path):
+    """Every figure of a values.csv, as signoff writes it."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        table = csv.reader(stream)
+        header = next(table, None)
+        if header is None:
+            raise DatasheetError(f"{path}: empty file")
+        missing = [name for name in VALUE_COLUMNS if name not in header]
+        if missing:
+            raise DatasheetError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+        index = {name: header.index(name) for name in VALUE_COLUMNS}
+        values = []
+        for number, line in enumerate(table, 2):
+            if len(line) != len(header):
+                raise DatasheetError(f"{path}:{number}: {len(line)} fields where the header has {len(header)}")
+            fields = {name: line[k].strip() for name, k in index.items()}
+            try:
+                value = float(fields["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: value {fields['value']!r} is not a number") from None
+            if not math.isfinite(value) or not fields["row"] or not fields["where"]:
+                raise DatasheetError(f"{path}:{number}: no finite value, row name and place")
+            values.append(Value(fields["row"], fields["where"], value, fields["unit"], fields["netlist"]))
+    if not values:
+        raise DatasheetError(f"{path}: no figures")
+    return values
+
+
+@dataclasses.dataclass
+class CornerResult:
+    row: Row
+    corner: str
+    values: list
+
+    @property
+    def worst(self):
+        return min(self.values, key=lambda item: self.row.margin(item.value))
+
+    @property
+    def missed(self):
+        return sum(self.row.margin(item.value) < 0 for item in self.values)
+
+
+def corner_results(rows, values, corner):
+    """For each row, the figures at one corner; a row without any there has an empty list."""
+    known = {row.name for row in rows}
+    strangers = sorted({item.row for item in values} - known)
+    if strangers:
+        raise DatasheetError(f"values of rows that the configuration lacks: {', '.join(strangers)}")
+    return [CornerResult(row, corner, [item for item in values if item.row == row.name and item.corner == corner])
+            for row in rows]
+
+
+def figure_source(bench, netlist, extracted):
+    """model, schematic or extracted, for one figure.
+
+    signoff's netlist column says schematic whenever one cell of the bench has no layout, so the
+    channel rows read schematic although csa_core is extracted. The run's cells.spice tells.
+    """
+    if bench == "model":
+        return "model"
+    if netlist not in ("schematic", "configured", "layout"):
+        raise DatasheetError(f"unknown netlist {netlist!r} in values.csv")
+    if netlist == "layout" or extracted:
+        return "extracted"
+    return "schematic"
+
+
+# run folders
+
+@dataclasses.dataclass
+class Run:
+    folder: Path
+    label: str = ""
+    command: str = ""
+    commit: str = ""
+    provenance: str = ""
+    finished: str = ""
+    report: dict = None
+
+    def ran_at(self, bench, corner):
+        base = self.folder / "spec" / bench
+        return base.is_dir() and any(path.name == corner or path.name.startswith(corner + "_") for path in base.iterdir())
+
+    def point_folders(self, bench, point):
+        base = self.folder / "spec" / bench
+        name = re.sub(r"[^\w.+-]", "_", point)
+        exact = base / name
+        return [exact] if exact.is_dir() else sorted(base.glob(name + "_sample_*"))
+
+    def benches(self):
+        return sorted(path.name for path in (self.folder / "spec").iterdir() if path.is_dir())
+
+
+def shown_path(path):
+    path = Path(path)
+    return str(path.resolve().relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else str(path)
+
+
+def git(*words):
+    result = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"git {' '.join(words)}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def extracted_cells(cells_file):
+    """The cells that a run took from their layout, from the headers of its cells.spice."""
+    if not cells_file.exists():
+        raise DatasheetError(f"{cells_file}: no such file")
+    return re.findall(r"(?m)^\* (\S+), extracted by", cells_file.read_text())
+
+
+def open_run(folder, config):
+    """A run folder of signoff run or signoff sim, its command and the commit it ran on."""
+    folder = Path(folder)
+    for needed in (folder / "spec" / "values.csv", folder / "spec" / "table.md"):
+        if not needed.exists():
+            raise DatasheetError(f"{needed}: no such file; is {folder} a signoff run folder?")
+    run = Run(folder)
+    shown, config_name = shown_path(folder), shown_path(config.path)
+    finished = datetime.datetime.fromtimestamp((folder / "spec" / "values.csv").stat().st_mtime)
+    run.finished = finished.strftime("%Y-%m-%d %H:%M")
+
+    report = folder / "report.json"
+    if report.exists():
+        try:
+            run.report = json.loads(report.read_text())
+        except json.JSONDecodeError as err:
+            raise DatasheetError(f"{report}: unreadable ({err})") from None
+        run.command = f"signoff run {config_name}"
+        verdict = run.report.get("verdict", "without a verdict")
+        head = git("rev-parse", "--short", "HEAD")
+        changed = [name for name, digest in run.report.get("inputs", {}).items() if not same_as_commit(name, digest)]
+        run.commit = head
+        run.provenance = f"SIGNOFF {verdict}; its inputs are those of commit {head}"
+        if changed:
+            run.provenance = f"SIGNOFF {verdict}; its inputs differ from commit {head} in {', '.join(changed)}"
+    else:
+        corners = sorted({item.corner for item in read_values(folder / "spec" / "values.csv")})
+        run.command = f"signoff sim {config_name} {' '.join(run.benches())} --corner {','.join(corners)} --out {shown}"
+        commit = git("rev-list", "-1", f"--before={finished.isoformat()}", "HEAD")
+        if not commit:
+            raise DatasheetError(f"{folder}: no commit is older than the run")
+        run.commit = commit[:7]
+        run.provenance = "the last commit before the run ended, since a sim folder records no input hashes"
+    return run
+
+
+def same_as_commit(name, digest):
+    blob = subprocess.run(["git", "cat-file", "blob", f"HEAD:{name}"], cwd=ROOT, capture_output=True)
+    return blob.returncode == 0 and hashlib.sha256(blob.stdout).hexdigest() == digest
+
+
+def open_runs(folders, config):
+    runs, values, seen = [], [], {}
+    for number, folder in enumerate(folders, 1):
+        if not Path(folder).is_dir():
+            raise DatasheetError(f"{folder}: no such run folder")
+        run = open_run(folder, config)
+        run.label = f"R{number}"
+        for item in read_values(Path(folder) / "spec" / "values.csv"):
+            key = (item.row, item.where)
+            if key in seen:
+                raise DatasheetError(f"{item.row} at {item.where} is in both {seen[key]} and {folder}")
+            seen[key] = folder
+            item.run = run
+            values.append(item)
+        runs.append(run)
+    return runs, values
+
+
+def find_points(runs, bench, corner="tt"):
+    """{conditions: (run, folder)} of one bench at one corner over all runs."""
+    found = {}
+    for run in runs:
+        base = run.folder / "spec" / bench
+        if not base.is_dir():
+            continue
+        for folder in sorted(base.iterdir()):
+            if not folder.is_dir() or not (folder.name == corner or folder.name.startswith(corner + "_")):
+                continue
+            words = folder.name[len(corner) + 1:].split("_") if folder.name != corner else []
+            if len(words) % 2 or "sample" in words:
+                continue
+            key = tuple((words[k], float(words[k + 1])) for k in range(0, len(words), 2))
+            if key in found:
+                raise DatasheetError(f"{bench} {folder.name} is in two runs: {found[key][1]} and {folder}")
+            found[key] = (run, folder)
+    return found
+
+
+def post_hits(folder):
+    """The hit times that the bench's post measured, from its command line in the run folder."""
+    command = folder / "post.log.cmd"
+    if not command.exists():
+        raise DatasheetError(f"{command}: no such file")
+    match = re.search(r"--hits ([0-9.eE,+-]+)", command.read_text())
+    if not match:
+        raise DatasheetError(f"{command}: no --hits")
+    return [float(word) for word in match.group(1).split(",")]
+
+
+# plots
+
+def new_figure(rows=1, columns=1, **options):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(rows, columns, figsize=(6, 4), dpi=100, **options)
+    return figure, axes
+
+
+def save_figure(figure, path, made):
+    """made names the runs or records behind the plot; it is printed under it."""
+    footer = textwrap.fill(f"Generated by {GENERATOR} from {made}", 150)
+    figure.text(0.01, 0.005, footer, fontsize=5.5, color="grey", va="bottom")
+    figure.tight_layout(rect=(0, 0.025 * (footer.count("\n") + 1) + 0.01, 1, 1))
+    figure.savefig(path)
+    import matplotlib.pyplot as plt
+    plt.close(figure)
+
+
+def made_by(runs):
+    unique = sorted({run.label: run for run in runs}.values(), key=lambda run: run.label)
+    return "; ".join(f"run {run.label}, {run.command}, commit {run.commit}" for run in unique)
+
+
+def label_of(conditions):
+    words = []
+    for name, value in conditions:
+        if name == "polarity":
+            words.append(f"POL {value:g}")
+        elif name == "range":
+            words.append(RANGE_NAMES.get(int(value), f"range {value:g}"))
+        elif name == "tauc":
+            words.append(f"tauc {value * 1e9:g} ns")
+        elif name == "cdet":
+            words.append(f"{value * 1e12:g} pF")
+        elif name == "leakage":
+            words.append(f"{value * 1e9:g} nA")
+        else:
+            words.append(f"{name} {value:g}")
+    return ", ".join(words)
+
+
+def post_widths(folder):
+    """The widths that the bench's post printed, in ns, in hit order."""
+    log = folder / "post.log"
+    if not log.exists():
+        raise DatasheetError(f"{log}: no such file")
+    found = dict(re.findall(r"(?m)^width_(\d+)_ns = (\S+)$", log.read_text()))
+    return [float(found[str(k)]) for k in range(1, len(found) + 1)]
+
+
+def linearity_curves(runs, vdd):
+    """Widths against charge at tt, from the linearity bench's raw files, by conditions.
+
+    The widths are measured again from the raw file as the post does, at VDD/2, and must agree with
+    the ones it printed, so that a wrong hit list or raw file cannot pass.
+    """
+    curves = {}
+    for key, (run, folder) in find_points(runs, "linearity").items():
+        conditions = dict(key)
+        t, v = measure.read_tran(folder / "linearity_out.raw", "v(out)")
+        hits = post_hits(folder)
+        widths = np.array(measure.hit_widths(t, v, vdd / 2, hits)) * 1e9
+        if not np.all(np.isfinite(widths)):
+            raise DatasheetError(f"{folder}: a hit gave no complete pulse")
+        printed = post_widths(folder)
+        if len(printed) != len(widths) or not np.allclose(widths, printed, atol=0.01, rtol=0):
+            raise DatasheetError(f"{folder}: widths {np.round(widths, 3)} differ from the post's {printed}")
+        charges = np.arange(1, len(hits) + 1) / len(hits) * FULL_SCALE_FC[int(conditions["range"])]
+        curves[key] = (run, charges, widths)
+    return curves
+
+
+def plot_linearity(runs, out, vdd):
+    curves = linearity_curves(runs, vdd)
+    if not curves:
+        return None
+    paths = []
+    for range_value in (0, 1):
+        chosen = {key: curve for key, curve in curves.items() if dict(key).get("range") == range_value}
+        if not chosen:
+            continue
+        figure, (top, bottom) = new_figure(2, 1, sharex=True)
+        for key, (_, charges, widths) in sorted(chosen.items()):
+            label = label_of([pair for pair in key if pair[0] != "range"])
+            slope, offset = np.polyfit(charges, widths, 1)
+            deviation = 100 * (widths - (slope * charges + offset)) / widths[np.argmax(charges)]
+            top.plot(charges, widths, marker="o", markersize=3, label=label)
+            bottom.plot(charges, deviation, marker="o", markersize=3)
+        bottom.axhline(3, color="grey", lw=0.8, ls=":")
+        bottom.axhline(-3, color="grey", lw=0.8, ls=":")
+        top.set_ylabel("ToT width (ns)")
+        bottom.set_ylabel("INL (% of FS width)")
+        bottom.set_xlabel("charge (fC)")
+        top.set_title(f"{RANGE_NAMES[range_value]} range, tt, extracted CSA core", fontsize=9)
+        top.legend(fontsize=7)
+        for axes in (top, bottom):
+            axes.grid(True, lw=0.3)
+        path = out / f"datasheet_linearity_{RANGE_NAMES[range_value]}.png"
+        save_figure(figure, path, made_by(curve[0] for curve in chosen.values()))
+        paths.append(path)
+    return paths
+
+
+def plot_noise(runs, out):
+    found = find_points(runs, "noise")
+    if not found:
+        return None
+    written = {key: item for key, item in found.items() if "noise_spectrum.raw" in (item[1] / "run.sp").read_text()}
+    if not written:
+        return "missing"
+    figure, axes = new_figure()
+    for key, (_, folder) in sorted(written.items()):
+        conditions = dict(key)
+        if conditions.get("cdet", 10e-12) != 10e-12:
+            continue
+        freq, (density,) = measure.read_raw(folder / "noise_spectrum.raw", ["noise1.onoise_spectrum"],
+                                            plot="Noise Spectral Density Curves")
+        axes.loglog(freq, np.abs(density) * 1e9, label=label_of([p for p in key if p[0] in ("polarity", "range")]))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise at TOTOUT (nV/sqrt(Hz))")
+    axes.set_title("Output noise density at TOTOUT, tt, 10 pF, 20 nA (.noise)", fontsize=9)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7)
+    path = out / "datasheet_noise.png"
+    save_figure(figure, path, made_by(item[0] for item in written.values()))
+    return path
+
+
+def read_enc_records(folder):
+    """ENC against Cdet from the records' CSV files: columns cdet (pF) and enc (e-), one curve a file."""
+    curves = {}
+    for path in sorted(Path(folder).glob("**/*.csv")):
+        with open(path, newline="") as stream:
+            table = list(csv.reader(stream))
+        if not table:
+            continue
+        header = [name.strip().lower() for name in table[0]]
+        cdet = [k for k, name in enumerate(header) if name.startswith("cdet")]
+        enc = [k for k, name in enumerate(header) if name.startswith("enc")]
+        if not cdet or not enc:
+            continue
+        try:
+            points = [(float(line[cdet[0]]), float(line[enc[0]])) for line in table[1:] if line]
+        except (ValueError, IndexError):
+            raise DatasheetError(f"{path}: unparsed row under {table[0]}") from None
+        if not points:
+            raise DatasheetError(f"{path}: no ENC values")
+        # a Cdet column in farads
+        if all(c < 1e-6 for c, _ in points):
+            points = [(c * 1e12, e) for c, e in points]
+        curves[path] = sorted(points)
+    return curves
+
+
+def plot_enc(records, out):
+    curves = read_enc_records(records) if Path(records).is_dir() else {}
+    if not curves:
+        return None
+    figure, axes = new_figure()
+    for path, points in curves.items():
+        cdet, enc = zip(*points)
+        axes.plot(cdet, enc, marker="o", markersize=3, label=path.stem)
+    axes.axhline(1000, color="grey", lw=0.8, ls=":")
+    axes.set_xlabel("Cdet (pF)")
+    axes.set_ylabel("ENC estimate (e- rms)")
+    axes.set_title("ENC estimate from .noise against detector capacitance", fontsize=9)
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    path = out / "datasheet_enc.png"
+    save_figure(figure, path, "the records " + ", ".join(shown_path(p) for p in curves))
+    return path, curves
+
+
+def plot_psrr(runs, out):
+    found = find_points(runs, "psrr")
+    if not found:
+        return None
+    figure, axes = new_figure()
+    for key, (_, folder) in sorted(found.items()):
+        freq, (gain,) = measure.read_ac(folder / "psrr_ac.raw", ["v(xdut.totout)"])
+        axes.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label_of(key) or "as configured")
+    axes.axhline(-20, color="grey", lw=0.8, ls=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VDD to TOTOUT (dB)")
+    axes.set_title("Supply rejection, tt, POL 0, extracted CSA core", fontsize=9)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7)
+    path = out / "datasheet_psrr.png"
+    save_figure(figure, path, made_by(item[0] for item in found.values()))
+    return path
+
+
+def plot_pulse(runs, out):
+    """OUT and TOTOUT through the function bench's first two hits, tt, POL 0, coarse."""
+    found = find_points(runs, "function")
+    key = (("polarity", 0.0), ("range", 0.0))
+    if key not in found:
+        return None
+    run, folder = found[key]
+    t, (out_v,) = measure.read_raw(folder / "function_out.raw", ["v(out)"], plot="Transient Analysis")
+    _, pairs = measure.read_raw(folder / "function_out.raw", plot="Transient Analysis")
+    names = [name.lower() for name, _ in pairs]
+    totout = dict((name.lower(), values) for name, values in pairs).get("v(xdut.totout)")
+    hits = post_hits(folder)[:2]
+    figure, panels = new_figure(1, 2, sharey=True)
+    for axes, hit, words in zip(panels, hits, ("10% of full scale", "full scale")):
+        window = (t >= hit - 50e-9) & (t <= hit + 500e-9)
+        time_ns = (t[window] - hit) * 1e9
+        if totout is not None:
+            axes.plot(time_ns, np.real(totout[window]), label="TOTOUT")
+        axes.plot(time_ns, np.real(out_v[window]), label="OUT")
+        axes.set_title(f"{words} at {hit * 1e6:g} us", fontsize=9)
+        axes.set_xlabel("time after the hit (ns)")
+        axes.grid(True, lw=0.3)
+    panels[0].set_ylabel("V")
+    panels[0].legend(fontsize=7)
+    path = out / "datasheet_pulse.png"
+    save_figure(figure, path, made_by([run]))
+    return path, totout is not None, names
+
+
+# sections
+
+def section_design():
+    return """baltot is a time-over-threshold readout channel for double-sided silicon microstrip sensors,
+on IHP SG13G2 with the 1.2 V MOS devices. A strip's charge of either polarity comes out as one
+pulse on OUT whose width grows linearly with the charge, for a TDC beside the channel. POL picks
+the sign of the charge and RANGE picks a coarse (38 fC) or a fine (9.5 fC) full scale, each ending
+within 400 ns. The main figure is an ENC under 1000 electrons at 10 pF for under 900 uW.
+
+The charge-sensitive amplifier integrates the strip current on a 300 fF feedback capacitor, and a
+current-mirror pole-zero network hands 20 times the strip current to a class-AB common-gate
+current buffer, which fixes the sign. The ToT stage is a second integrator with a
+Krummenacher-style feedback that removes the charge at a constant current once it saturates, so
+the width is linear in charge. A slow baseline holder cancels the strip's leakage, and a
+comparator with hysteresis makes OUT. The cells are described in the design notes of doc/.
+"""
+
+
+def section_pins():
+    return """## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| IN | analog | strip input, charge of either sign, at the input device's gate level (0.22 V at tt) |
+| OUT | digital out | high while TOTOUT is above VTH |
+| VTH | analog in | comparator threshold, VBL plus 11 mV (coarse) or 28 mV (fine) in the benches |
+| VBL | analog in | baseline of TOTOUT, 0.35 V |
+| POL | digital in | 0: positive charge (p-side), 1: negative charge (n-side) |
+| RANGE | digital in | 0: coarse, 38 fC full scale; 1: fine, 9.5 fC |
+| EN | digital in | 1: on; 0: standby, OUT held low |
+| VDD, VSS | supply | one supply, substrate on VSS |
+"""
+
+
+def section_conditions(config):
+    lines = ["## Operating conditions", "",
+             "The channel works from one supply of 1.14 to 1.26 V between 0 and 85 C, with 0 to 20 nA of strip",
+             "leakage of the signal's sign at a detector capacitance of 10 pF. Every figure below is taken at",
+             "the sign-off corners of the specification:", "",
+             "| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors |", "|---|---|---|---|---|"]
+    for corner in config.corners:
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            passives = f"{passives}, {corner['cap']}"
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
+    return "\n".join(lines) + "\n"
+
+
+def section_power(config, values):
+    rows = [row for row in config.rows if row.bench == "power"]
+    found = [item for item in values for row in rows if item.row == row.name]
+    lines = ["## Power", ""]
+    if not found:
+        return "\n".join(lines + ["The given runs hold no run of the power bench.", ""])
+    numbers = [item.value for item in found]
+    corners = sorted({item.corner for item in found})
+    spread = f"{min(numbers):.4g} to {max(numbers):.4g}" if len(set(numbers)) > 1 else f"{numbers[0]:.4g}"
+    lines.append(f"The idle supply power, taken from a transient with no hit, is {spread} uW at {', '.join(corners)} "
+                 f"over {len(found)} settings of POL and RANGE ({found[0].run.label}), against the specification's "
+                 f"{rows[0].limit()}.")
+    return "\n".join(lines) + "\n"
+
+
+def describe_where(item):
+    conditions = item.conditions()
+    text = label_of([(name, value) for name, value in conditions.items() if isinstance(value, float)])
+    statistic = item.where.partition(",")[2].strip()
+    return ", ".join(word for word in (text, statistic) if word)
+
+
+def section_results(config, values, runs, partial):
+    ran = {bench for run in runs for bench in run.benches()}
+    sources = {}
+    lines = ["## Results", "",
+             "Each table holds every row of the specification and of the project at one corner: its limit, the",
+             "worst figure at that corner with its conditions, and whether the row is met there. The column",
+             "From says whether the figure comes from the Verilog-A model (the rows of the model bench), the",
+             "schematic, or the extracted layout. The channel runs on the CSA core extracted from its layout and",
+             "every other cell as a schematic with estimated wire loads; signoff's values.csv and table.md call",
+             "that \"schematic\" (\"met on the schematic\"), because it marks a figure so whenever one cell of",
+             "the bench has no layout. Such figures are marked extracted here, since each run's netlist",
+             "(cells.spice in its folder) shows the extracted csa_core. ENC is an estimate from .noise.", ""]
+    for corner in [corner["name"] for corner in config.corners]:
+        lines += [f"### {corner}", "", "| Row | Limit | Worst | Spread | Status | From | Run |", "|---|---|---|---|---|---|---|"]
+        for result in corner_results(config.rows, values, corner):
+            row = result.row
+            name = row.name + " (stretch)" * row.stretch
+            if row.corners is not None and corner not in row.corners or row.samples and row.corners is None and corner != "tt":
+                lines.append(f"| {name} | {row.limit()} | | | not held at {corner} | | |")
+                continue
+            if not result.values:
+                if row.bench not in ran and not partial:
+                    raise DatasheetError(f"no run of bench {row.bench} for row {row.name}; give its run folder, or --partial")
+                measured = any(run.ran_at(row.bench, corner) for run in runs)
+                lines.append(f"| {name} | {row.limit()} | | | {'not measured' if measured else 'not run'} | | |")
+                continue
+            worst = result.worst
+            source = item_source(worst, row.bench, sources)
+            unit = f" {row.unit}" if row.unit else ""
+            numbers = [item.value for item in result.values]
+            spread = f"{min(numbers):.4g} to {max(numbers):.4g} in {len(numbers)}" if len(numbers) > 1 else ""
+            status = "met" if not result.missed else f"missed in {result.missed} of {len(numbers)}" if len(numbers) > 1 else "missed"
+            where = describe_where(worst)
+            lines.append(f"| {name} | {row.limit()} | {worst.value:.4g}{unit}" + f" ({where})" * bool(where)
+                         + f" | {spread} | {status} | {source} | {worst.run.label} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def item_source(item, bench, cache):
+    key = (id(item.run), bench, item.point)
+    if key not in cache:
+        folders = item.run.point_folders(bench, item.point)
+        if not folders:
+            raise DatasheetError(f"{item.run.folder}: no run folder for {bench} at {item.where}")
+        cache[key] = figure_source(bench, item.netlist, extracted_cells(folders[0] / "cells.spice"))
+    return cache[key]
+
+
+def section_verdict(runs):
+    """What signoff said of the rows that did not pass, from the report of a whole run."""
+    lines = []
+    for run in runs:
+        if run.report is None:
+            continue
+        items = run.report.get("checks", {}).get("spec", {}).get("items")
+        if items is None:
+            raise DatasheetError(f"{run.folder}/report.json: no items of the spec check")
+        missed = [item for item in items if item.get("status") != "pass"]
+        lines += [f"### Rows that did not pass in {run.label}", "",
+                  f"signoff's report of {run.label} ends in SIGNOFF {run.report.get('verdict')}. "
+                  + (f"{len(missed)} of {len(items)} items of its spec check did not pass:" if missed else "Every item of its spec check passed."), ""]
+        for item in missed:
+            pending = f" Open on the pending list: {item['pending']}" if "pending" in item else ""
+            lines.append(f"- {item['name']} ({item['status']}): {item['text']}.{pending}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def section_curves(config, runs, out, records, partial):
+    lines = ["## Curves", "", "The plots come from the raw files of the runs below, at tt.", ""]
+
+    def absent(what, bench):
+        if not partial:
+            raise DatasheetError(f"no {bench} run at tt for {what}; give its run folder, or --partial")
+        lines.extend([f"The given runs hold no {bench} run at tt, so {what} is left out.", ""])
+
+    typical = next(corner for corner in config.corners if corner["name"] == "tt")
+    linearity = plot_linearity(runs, out, typical["vdd"])
+    if linearity:
+        lines += ["### ToT width and INL", "",
+                  "Width of OUT against charge for hits of 10 to 100% of full scale, 4 us apart, from the linearity",
+                  "bench, with the deviation from the straight-line fit in % of the full-scale width below it.", ""]
+        lines += [f"![{path.stem}]({path.name})" for path in linearity] + [""]
+    else:
+        absent("the linearity plot", "linearity")
+
+    noise = plot_noise(runs, out)
+    if noise == "missing":
+        lines += ["### Noise", "", "The noise bench of these runs writes only the integrated noise, not its spectrum,",
+                  "so the spectrum at TOTOUT is left out.", ""]
+    elif noise:
+        lines += ["### Noise", "", "Output noise density at TOTOUT from .noise in the noise bench (10 pF, 20 nA).",
+                  "The ENC in the results is this noise integrated and divided by the linear peak response to",
+                  "1 fC, an estimate from .noise.", "", f"![noise]({noise.name})", ""]
+    else:
+        absent("the noise spectrum", "noise")
+
+    enc = plot_enc(records, out)
+    lines += ["### ENC against detector capacitance", ""]
+    if enc:
+        path, curves = enc
+        lines += ["ENC estimate from .noise against Cdet, from the records in " + ", ".join(map(shown_path, curves)) + ".",
+                  "", f"![enc]({path.name})", ""]
+    else:
+        lines += [f"There are no ENC records in {shown_path(records)}, so this plot is left out. The results give the ENC",
+                  "estimate at 10 pF (row enc) and 25 pF (row enc_25pf).", ""]
+
+    psrr = plot_psrr(runs, out)
+    if psrr:
+        lines += ["### Supply rejection", "", "Gain from a small signal on VDD to TOTOUT from the psrr bench (AC analysis",
+                  "after a 30 us transient operating point).", "", f"![psrr]({psrr.name})", ""]
+    else:
+        absent("the supply rejection", "psrr")
+
+    pulse = plot_pulse(runs, out)
+    if pulse:
+        path, with_totout, _ = pulse
+        lines += ["### A pulse", "", "OUT through the function bench's hits of 10% and 100% of full scale (tt, POL 0, coarse)."]
+        if not with_totout:
+            lines += ["The function bench writes only v(out), so the TOTOUT trace is missing."]
+        else:
+            lines += ["TOTOUT rises above VTH (VBL plus 11 mV) and OUT stays high until the ToT stage has removed the charge."]
+        lines += ["", f"![pulse]({path.name})", ""]
+    else:
+        absent("the pulse", "function")
+    return "\n".join(lines)
+
+
+def section_layout():
+    return """## Layout
+
+The CSA core (input device, feedback capacitor, pole-zero network and the feedback mirrors) is
+drawn by layout/csa_core.py, 153 um by 136 um, and is extracted back into every channel run.
+
+![CSA core layout](csa_core_layout.png)
+"""
+
+
+def section_runs(runs):
+    lines = ["## Runs", "", "| Run | Command | Commit | Ended | Folder | Extracted cells |", "|---|---|---|---|---|---|"]
+    for run in runs:
+        cells = sorted({cell for path in run.folder.glob("spec/*/*/cells.spice") for cell in extracted_cells(path)})
+        lines.append(f"| {run.label} | `{run.command}` | {run.commit}, {run.provenance} | {run.finished} | {shown_path(run.folder)} | {', '.join(cells) or 'none'} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_datasheet(folders, out, config_path, records, partial=False):
+    config = load_config(config_path)
+    runs, values = open_runs(folders, config)
+    out = Path(out)
+    plots = out.parent
+    head = git("rev-parse", "--short", "HEAD")
+    parts = ["# baltot datasheet", "",
+             f"Generated by {GENERATOR} on commit {head} from the runs " + ", ".join(f"{run.label} ({run.command})" for run in runs)
+             + ", listed at the end.", "",
+             section_design(), section_pins(), section_conditions(config), section_power(config, values),
+             section_results(config, values, runs, partial), section_verdict(runs), section_curves(config, runs, plots, records, partial),
+             section_layout(), section_runs(runs)]
+    out.write_text("\n".join(parts))
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", action="append", help="a signoff run folder (default build/signoff/baltot); give several to combine sim folders")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "baltot.toml"))
+    parser.add_argument("--records", default=str(ROOT / "build" / "records"))
+    parser.add_argument("--partial", action="store_true", help="write rows and plots whose bench no run holds as not run")
+    args = parser.parse_args(argv)
+    try:
+        path = write_datasheet(args.run or [str(ROOT / "build" / "signoff" / "baltot")], args.out, args.config, args.records, args.partial)
+    except (DatasheetError, OSError, measure.RawFileError) as err:
+        print(f"datasheet: {err}", file=sys.stderr)
+        return 2
+    print(f"datasheet: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
