@@ -22,7 +22,7 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 .control
 set filetype=binary
 tran 1n 67u 0 5n
-write function_out.raw v(out)
+write function_out.raw v(out) v(xdut.totout)
 * lowest and highest levels of IN, CSAOUT, PZOUT, TOTIN and TOTOUT against the rails, in mV
 * beyond them (negative inside), above all at the enable edges and at power-up
 let overshoot = 0

@@ -30,6 +30,7 @@ optran 0 0 0 5n 30u 0
 let threshold = @vvth[dc] - @vvbl[dc]
 print threshold > noise_threshold.txt
 noise v(xdut.totout) Iprobe dec 20 100 10g 1
+write noise_spectrum.raw noise1.onoise_spectrum
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = @n.xdut.xcore.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcore.xcsa_feedback.xtaila.nsg13_lv_nmos[vds]
