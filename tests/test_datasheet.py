@@ -173,3 +173,30 @@ def test_enc_records_in_farads_or_picofarads(tmp_path):
     (tmp_path / "enc_bad.csv").write_text("cdet_pf,enc_e\n10,lots\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_enc_records(tmp_path)
+
+
+def test_whole_run_names_its_commit_and_what_differs(tmp_path):
+    import hashlib
+    import json
+    import subprocess
+
+    committed = subprocess.run(["git", "cat-file", "blob", "HEAD:Makefile"], cwd=datasheet.ROOT,
+                               capture_output=True, check=True).stdout
+    run = fake_run(tmp_path / "run", ["power,tt polarity=0 range=0,861.2,uW,schematic"])
+    config = datasheet.load_config(datasheet.ROOT / "signoff" / "baltot.toml")
+    items = [{"name": "power", "status": "pass", "text": "861.2 uW"},
+             {"name": "startup", "status": "error", "text": "1 of 16 runs gave no value", "pending": "tool: a stop"}]
+    report = {"verdict": "OPEN", "checks": {"spec": {"items": items}},
+              "inputs": {"Makefile": hashlib.sha256(committed).hexdigest(), "build/gds/csa_core.gds": "0" * 64}}
+    (run / "report.json").write_text(json.dumps(report))
+    (opened,), _ = datasheet.open_runs([run], config)
+    assert opened.command == "signoff run signoff/baltot.toml"
+    assert "inputs are those of commit" in opened.provenance
+    text = datasheet.section_verdict([opened])
+    assert "- startup (error): 1 of 16 runs gave no value. Open on the pending list: tool: a stop" in text
+    assert "power (pass)" not in text
+
+    report["inputs"]["Makefile"] = "1" * 64
+    (run / "report.json").write_text(json.dumps(report))
+    (opened,), _ = datasheet.open_runs([run], config)
+    assert opened.provenance.endswith("differ from commit " + opened.commit + " in Makefile")

@@ -268,7 +268,12 @@ def open_run(folder, config):
         run.command = f"signoff run {config_name}"
         verdict = run.report.get("verdict", "without a verdict")
         head = git("rev-parse", "--short", "HEAD")
-        changed = [name for name, digest in run.report.get("inputs", {}).items() if not same_as_commit(name, digest)]
+        # build products such as the GDS are inputs too, but only committed files can name a commit
+        tracked = set(git("ls-files").splitlines())
+        inputs = run.report.get("inputs")
+        if not inputs:
+            raise DatasheetError(f"{report}: no input hashes")
+        changed = [name for name, digest in inputs.items() if name in tracked and not same_as_commit(name, digest)]
         run.commit = head
         run.provenance = f"SIGNOFF {verdict}; its inputs are those of commit {head}"
         if changed:
@@ -639,10 +644,10 @@ def section_results(config, values, runs, partial):
              "worst figure at that corner with its conditions, and whether the row is met there. The column",
              "From says whether the figure comes from the Verilog-A model (the rows of the model bench), the",
              "schematic, or the extracted layout. The channel runs on the CSA core extracted from its layout and",
-             "every other cell as a schematic with estimated wire loads; signoff's values.csv and table.md call",
-             "that \"schematic\" (\"met on the schematic\"), because it marks a figure so whenever one cell of",
-             "the bench has no layout. Such figures are marked extracted here, since each run's netlist",
-             "(cells.spice in its folder) shows the extracted csa_core. ENC is an estimate from .noise.", ""]
+             "every other cell as a schematic with estimated wire loads. signoff's values.csv and table.md call",
+             "that \"schematic\" (\"met on the schematic\"), because signoff marks a figure so whenever one",
+             "cell of the bench has no layout. Such figures are marked extracted here, because each run's",
+             "netlist (cells.spice in its folder) holds the extracted csa_core. ENC is an estimate from .noise.", ""]
     for corner in [corner["name"] for corner in config.corners]:
         lines += [f"### {corner}", "", "| Row | Limit | Worst | Spread | Status | From | Run |", "|---|---|---|---|---|---|---|"]
         for result in corner_results(config.rows, values, corner):
