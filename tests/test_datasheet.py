@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import datasheet
-from test_measure import ramped_pulses, write_tran
+from test_measure import ramped_pulses, write_raw, write_tran
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -107,8 +107,10 @@ def fake_run(folder, values, cells="* csa_core, extracted by Magic\n"):
     point = folder / "spec" / "power" / "tt_polarity_0_range_0"
     point.mkdir(parents=True)
     (point / "cells.spice").write_text(cells)
+    (folder / ".signoff").write_text("")
     old = time.time() - 60
-    os.utime(folder / "spec" / "values.csv", (old, old))
+    for path in (folder / ".signoff", folder / "spec" / "values.csv"):
+        os.utime(path, (old, old))
     return folder
 
 
@@ -200,3 +202,18 @@ def test_whole_run_names_its_commit_and_what_differs(tmp_path):
     (run / "report.json").write_text(json.dumps(report))
     (opened,), _ = datasheet.open_runs([run], config)
     assert opened.provenance.endswith("differ from commit " + opened.commit + " in Makefile")
+
+
+@pytest.mark.parametrize("printed, ok", [(31622.7, True), (2 * 31622.7, False), (31622.7 / 2, False)])
+def test_noise_spectrum_adds_up_to_the_printed_noise(tmp_path, printed, ok):
+    # 1 uV/sqrt(Hz) of white noise up to 1 GHz is 31.6 mV rms
+    freq = np.logspace(2, 9, 141)
+    write_raw(tmp_path / "noise_spectrum.raw", "Noise Spectral Density Curves",
+              [("frequency", "frequency", freq), ("noise1.onoise_spectrum", "notype", np.full_like(freq, 1e-6))])
+    (tmp_path / "post.log").write_text(f"vrms_uv = {printed}\nenc_e = 864.5\n")
+    if ok:
+        _, density = datasheet.noise_spectrum(tmp_path)
+        assert density == pytest.approx(1e-6)
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="adds up"):
+            datasheet.noise_spectrum(tmp_path)
