@@ -666,6 +666,8 @@ def describe_where(item):
 def section_results(config, values, runs, partial):
     ran = {bench for run in runs for bench in run.benches()}
     sources = {}
+    # signoff runs a samples row without corners at the typical one alone
+    typical = next(corner["name"] for corner in config.corners if corner["process"] == "tt")
     lines = ["## Results", "",
              "Each table holds every row of the specification and of the project at one corner: its limit, the",
              "worst figure at that corner with its conditions, and whether the row is met there. The column",
@@ -680,7 +682,7 @@ def section_results(config, values, runs, partial):
         for result in corner_results(config.rows, values, corner):
             row = result.row
             name = row.name + " (stretch)" * row.stretch
-            if row.corners is not None and corner not in row.corners or row.samples and row.corners is None and corner != "tt":
+            if row.corners is not None and corner not in row.corners or row.samples and row.corners is None and corner != typical:
                 lines.append(f"| {name} | {row.limit()} | | | not held at {corner} | | |")
                 continue
             if not result.values:
@@ -693,7 +695,9 @@ def section_results(config, values, runs, partial):
             source = item_source(worst, row.bench, sources)
             unit = f" {row.unit}" if row.unit else ""
             numbers = [item.value for item in result.values]
-            spread = f"{min(numbers):.4g} to {max(numbers):.4g} in {len(numbers)}" if len(numbers) > 1 else ""
+            spread = ""
+            if len(numbers) > 1:
+                spread = f"{min(numbers):.4g} to {max(numbers):.4g} in {len(numbers)}" if len(set(numbers)) > 1 else f"{numbers[0]:.4g} in all {len(numbers)}"
             status = "met" if not result.missed else f"missed in {result.missed} of {len(numbers)}" if len(numbers) > 1 else "missed"
             where = describe_where(worst)
             lines.append(f"| {name} | {row.limit()} | {worst.value:.4g}{unit}" + f" ({where})" * bool(where)

@@ -120,7 +120,8 @@ backward-Euler stand-ins of the stopped runs, and `make standin-crossings` the o
 
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
-the kit's PCells), `make psrr-plot` redraws doc/psrr.png, and `make sim BENCH=<bench> CORNER=<corner>` runs one
+the kit's PCells), `make psrr-plot` redraws doc/psrr.png, `make datasheet` writes doc/datasheet.md and its plots from the
+last sign-off run and the psrr run of `make psrr-plot` (it starts no simulation), and `make sim BENCH=<bench> CORNER=<corner>` runs one
 bench at one corner. The
 crossings beyond the four sign-off corners run with `signoff sim crossings/baltot.toml function
 --corner <crossing>` (see doc/crossings.rst).
