@@ -217,3 +217,17 @@ def test_noise_spectrum_adds_up_to_the_printed_noise(tmp_path, printed, ok):
     else:
         with pytest.raises(datasheet.DatasheetError, match="adds up"):
             datasheet.noise_spectrum(tmp_path)
+
+
+@pytest.mark.parametrize("with_totout", [True, False])
+def test_pulse_plot_says_whether_totout_was_written(tmp_path, with_totout):
+    run = fake_run(tmp_path / "run", ["function,tt polarity=0 range=0,3,,schematic"])
+    folder = run / "spec" / "function" / "tt_polarity_0_range_0"
+    folder.mkdir(parents=True)
+    t, v = ramped_pulses([25.03e-6, 30.03e-6], [100e-9, 300e-9], stop=31e-6)
+    vectors = {"v(out)": v} | ({"v(xdut.totout)": 0.35 + 0.5 * v} if with_totout else {})
+    write_tran(folder / "function_out.raw", t, vectors)
+    (folder / "post.log.cmd").write_text("python3 tools/measure.py pulses function_out.raw --hits 25e-6,30e-6,65e-6\n")
+    path, found, _ = datasheet.plot_pulse([datasheet.Run(run, label="R1", command="signoff sim", commit="0000000")], tmp_path)
+    assert found == with_totout
+    assert path.exists() and path.stat().st_size > 0

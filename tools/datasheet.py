@@ -607,7 +607,7 @@ current-mirror pole-zero network hands 20 times the strip current to a class-AB 
 current buffer, which fixes the sign. The ToT stage is a second integrator with a
 Krummenacher-style feedback that removes the charge at a constant current once it saturates, so
 the width is linear in charge. A slow baseline holder cancels the strip's leakage, and a
-comparator with hysteresis makes OUT. The cells are described in the design notes of doc/.
+comparator with hysteresis makes OUT. Each cell has a design note of its own.
 """
 
 
@@ -630,8 +630,8 @@ def section_pins():
 def section_conditions(config):
     lines = ["## Operating conditions", "",
              "The channel works from one supply of 1.14 to 1.26 V between 0 and 85 C, with 0 to 20 nA of strip",
-             "leakage of the signal's sign at a detector capacitance of 10 pF. Every figure below is taken at",
-             "the sign-off corners of the specification:", "",
+             "leakage of the signal's sign at a detector capacitance of 10 pF. The results are taken at the",
+             "sign-off corners of the specification, and the curves at tt:", "",
              "| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors |", "|---|---|---|---|---|"]
     for corner in config.corners:
         passives = corner.get("res", "typical")
@@ -668,15 +668,17 @@ def section_results(config, values, runs, partial):
     sources = {}
     # signoff runs a samples row without corners at the typical one alone
     typical = next(corner["name"] for corner in config.corners if corner["process"] == "tt")
+    extracted = ", ".join(run_extracted(runs)) or "none"
     lines = ["## Results", "",
              "Each table holds every row of the specification and of the project at one corner: its limit, the",
              "worst figure at that corner with its conditions, and whether the row is met there. The column",
              "From says whether the figure comes from the Verilog-A model (the rows of the model bench), the",
-             "schematic, or the extracted layout. The channel runs on the CSA core extracted from its layout and",
-             "every other cell as a schematic with estimated wire loads. signoff's values.csv and table.md call",
-             "that \"schematic\" (\"met on the schematic\"), because signoff marks a figure so whenever one",
-             "cell of the bench has no layout. Such figures are marked extracted here, because each run's",
-             "netlist (cells.spice in its folder) holds the extracted csa_core. ENC is an estimate from .noise.", ""]
+             "schematic, or the extracted layout. In these runs the cells taken from their layout are",
+             f"{extracted}, and every other cell is simulated as a schematic with estimated wire loads.",
+             "signoff's values.csv and table.md call such a run \"schematic\" (\"met on the schematic\"),",
+             "because signoff marks a figure so whenever one cell of the bench has no layout. Those figures are",
+             "marked extracted here when the run's netlist (cells.spice in its folder) holds an extracted cell.",
+             "ENC is an estimate from .noise.", ""]
     for corner in [corner["name"] for corner in config.corners]:
         lines += [f"### {corner}", "", "| Row | Limit | Worst | Spread | Status | From | Run |", "|---|---|---|---|---|---|---|"]
         for result in corner_results(config.rows, values, corner):
@@ -806,10 +808,14 @@ drawn by layout/csa_core.py, 153 um by 136 um, and is extracted back into every 
 """
 
 
+def run_extracted(runs):
+    return sorted({cell for run in runs for path in run.folder.glob("spec/*/*/cells.spice") for cell in extracted_cells(path)})
+
+
 def section_runs(runs):
     lines = ["## Runs", "", "| Run | Command | Commit | Ended | Folder | Extracted cells |", "|---|---|---|---|---|---|"]
     for run in runs:
-        cells = sorted({cell for path in run.folder.glob("spec/*/*/cells.spice") for cell in extracted_cells(path)})
+        cells = run_extracted([run])
         lines.append(f"| {run.label} | `{run.command}` | {run.commit}, {run.provenance} | {run.finished} | {shown_path(run.folder)} | {', '.join(cells) or 'none'} |")
     return "\n".join(lines) + "\n"
 
