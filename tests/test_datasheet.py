@@ -153,7 +153,7 @@ def linearity_folder(tmp_path, widths, printed):
 def test_linearity_curve_from_raw_file(tmp_path):
     widths = [60e-9 + 24e-9 * k for k in range(10)]
     run = linearity_folder(tmp_path, widths, [w * 1e9 for w in widths])
-    ((key, (_, charges, measured)),) = datasheet.linearity_curves([run], 1.2).items()
+    ((key, (_, charges, measured, _)),) = datasheet.linearity_curves([run], 1.2).items()
     assert dict(key) == {"polarity": 0.0, "range": 1.0, "tauc": 5e-9}
     assert charges == pytest.approx(np.arange(1, 11) * 0.95)
     assert measured == pytest.approx(np.array(widths) * 1e9, abs=0.01)
@@ -170,8 +170,13 @@ def test_enc_records_in_farads_or_picofarads(tmp_path):
     (tmp_path / "enc_pf.csv").write_text("cdet_pf,enc_e\n10,700\n1,300\n")
     (tmp_path / "enc_f.csv").write_text("cdet,enc_e\n1e-11,700\n")
     (tmp_path / "other.csv").write_text("rate_hz,lost\n1e5,0.01\n")
-    curves = {path.name: points for path, points in datasheet.read_enc_records(tmp_path).items()}
-    assert curves == {"enc_pf.csv": [(1.0, 300.0), (10.0, 700.0)], "enc_f.csv": [(10.0, 700.0)]}
+    (tmp_path / "enc_split.csv").write_text("polarity,range,cdet_pf,enc_e\n0,1,10,650\n1,1,10,640\n0,1,1,280\n")
+    curves = {(path.name, key): points for (path, key), points in datasheet.read_enc_records(tmp_path).items()}
+    assert curves == {("enc_pf.csv", ()): [(1.0, 300.0), (10.0, 700.0)], ("enc_f.csv", ()): [(10.0, 700.0)],
+                      ("enc_split.csv", (("polarity", 0.0), ("range", 1.0))): [(1.0, 280.0), (10.0, 650.0)],
+                      ("enc_split.csv", (("polarity", 1.0), ("range", 1.0))): [(10.0, 640.0)]}
+    path, files = datasheet.plot_enc(tmp_path, tmp_path)
+    assert path.exists() and files == sorted(str(p) for p in tmp_path.glob("enc_*.csv"))
     (tmp_path / "enc_bad.csv").write_text("cdet_pf,enc_e\n10,lots\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_enc_records(tmp_path)

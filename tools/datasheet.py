@@ -379,6 +379,12 @@ def save_figure(figure, path, made):
     plt.close(figure)
 
 
+def netlist_words(folders):
+    """How the runs in these folders took the channel, for a plot's title."""
+    cells = sorted({cell for folder in folders for cell in extracted_cells(folder / "cells.spice")})
+    return f"extracted {', '.join(cells)}" if cells else "schematic"
+
+
 def made_by(runs):
     unique = sorted({run.label: run for run in runs}.values(), key=lambda run: run.label)
     return "; ".join(f"run {run.label}, {run.command}, commit {run.commit}" for run in unique)
@@ -429,7 +435,7 @@ def linearity_curves(runs, vdd):
         if len(printed) != len(widths) or not np.allclose(widths, printed, atol=0.01, rtol=0):
             raise DatasheetError(f"{folder}: widths {np.round(widths, 3)} differ from the post's {printed}")
         charges = np.arange(1, len(hits) + 1) / len(hits) * FULL_SCALE_FC[int(conditions["range"])]
-        curves[key] = (run, charges, widths)
+        curves[key] = (run, charges, widths, folder)
     return curves
 
 
@@ -443,7 +449,7 @@ def plot_linearity(runs, out, vdd):
         if not chosen:
             continue
         figure, (top, bottom) = new_figure(2, 1, sharex=True)
-        for key, (_, charges, widths) in sorted(chosen.items()):
+        for key, (_, charges, widths, _) in sorted(chosen.items()):
             label = label_of([pair for pair in key if pair[0] != "range"])
             slope, offset = np.polyfit(charges, widths, 1)
             deviation = 100 * (widths - (slope * charges + offset)) / widths[np.argmax(charges)]
@@ -454,7 +460,7 @@ def plot_linearity(runs, out, vdd):
         top.set_ylabel("ToT width (ns)")
         bottom.set_ylabel("INL (% of FS width)")
         bottom.set_xlabel("charge (fC)")
-        top.set_title(f"{RANGE_NAMES[range_value]} range, tt, extracted CSA core", fontsize=9)
+        top.set_title(f"{RANGE_NAMES[range_value]} range, tt, {netlist_words(curve[3] for curve in chosen.values())}", fontsize=9)
         top.legend(fontsize=7)
         for axes in (top, bottom):
             axes.grid(True, lw=0.3)
@@ -492,7 +498,7 @@ def plot_noise(runs, out):
         axes.loglog(freq, np.abs(density) * 1e9, label=label_of([p for p in key if p[0] in ("polarity", "range")]))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise at TOTOUT (nV/sqrt(Hz))")
-    axes.set_title("Output noise density at TOTOUT, tt, 10 pF, 20 nA (.noise)", fontsize=9)
+    axes.set_title(f"Noise density at TOTOUT from .noise, tt, 10 pF, 20 nA, {netlist_words(item[1] for item in written.values())}", fontsize=8)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7)
     path = out / "datasheet_noise.png"
@@ -501,7 +507,10 @@ def plot_noise(runs, out):
 
 
 def read_enc_records(folder):
-    """ENC against Cdet from the records' CSV files: columns cdet (pF) and enc (e-), one curve a file."""
+    """ENC against Cdet from the records' CSV files with columns cdet (pF or F) and enc (e-).
+
+    Gives {(file, conditions): [(cdet_pf, enc)]}, one curve for each polarity and range column value.
+    """
     curves = {}
     for path in sorted(Path(folder).glob("**/*.csv")):
         with open(path, newline="") as stream:
@@ -513,16 +522,24 @@ def read_enc_records(folder):
         enc = [k for k, name in enumerate(header) if name.startswith("enc")]
         if not cdet or not enc:
             continue
-        try:
-            points = [(float(line[cdet[0]]), float(line[enc[0]])) for line in table[1:] if line]
-        except (ValueError, IndexError):
-            raise DatasheetError(f"{path}: unparsed row under {table[0]}") from None
-        if not points:
+        split = [k for k, name in enumerate(header) if name in ("polarity", "pol", "range")]
+        found = {}
+        for line in table[1:]:
+            if not line:
+                continue
+            try:
+                point = (float(line[cdet[0]]), float(line[enc[0]]))
+                key = tuple((header[k], float(line[k])) for k in split)
+            except (ValueError, IndexError):
+                raise DatasheetError(f"{path}: unparsed row {line} under {table[0]}") from None
+            found.setdefault(key, []).append(point)
+        if not found:
             raise DatasheetError(f"{path}: no ENC values")
-        # a Cdet column in farads
-        if all(c < 1e-6 for c, _ in points):
-            points = [(c * 1e12, e) for c, e in points]
-        curves[path] = sorted(points)
+        for key, points in found.items():
+            # a Cdet column in farads
+            if all(c < 1e-6 for c, _ in points):
+                points = [(c * 1e12, e) for c, e in points]
+            curves[(path, key)] = sorted(points)
     return curves
 
 
@@ -531,9 +548,10 @@ def plot_enc(records, out):
     if not curves:
         return None
     figure, axes = new_figure()
-    for path, points in curves.items():
+    for (path, key), points in curves.items():
         cdet, enc = zip(*points)
-        axes.plot(cdet, enc, marker="o", markersize=3, label=path.stem)
+        named = [("polarity" if name == "pol" else name, value) for name, value in key]
+        axes.plot(cdet, enc, marker="o", markersize=3, label=", ".join([path.stem] + [label_of(named)] * bool(named)))
     axes.axhline(1000, color="grey", lw=0.8, ls=":")
     axes.set_xlabel("Cdet (pF)")
     axes.set_ylabel("ENC estimate (e- rms)")
@@ -541,8 +559,9 @@ def plot_enc(records, out):
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7)
     path = out / "datasheet_enc.png"
-    save_figure(figure, path, "the records " + ", ".join(shown_path(p) for p in curves))
-    return path, curves
+    files = sorted({shown_path(file) for file, _ in curves})
+    save_figure(figure, path, "the records " + ", ".join(files))
+    return path, files
 
 
 def plot_psrr(runs, out):
@@ -556,7 +575,7 @@ def plot_psrr(runs, out):
     axes.axhline(-20, color="grey", lw=0.8, ls=":")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("VDD to TOTOUT (dB)")
-    axes.set_title("Supply rejection, tt, POL 0, extracted CSA core", fontsize=9)
+    axes.set_title(f"Supply rejection, tt, {netlist_words(item[1] for item in found.values())}", fontsize=9)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7)
     path = out / "datasheet_psrr.png"
@@ -770,8 +789,8 @@ def section_curves(config, runs, out, records, partial):
     enc = plot_enc(records, out)
     lines += ["### ENC against detector capacitance", ""]
     if enc:
-        path, curves = enc
-        lines += ["ENC estimate from .noise against Cdet, from the records in " + ", ".join(map(shown_path, curves)) + ".",
+        path, files = enc
+        lines += ["ENC estimate from .noise against Cdet, from the records in " + ", ".join(files) + ".",
                   "", f"![enc]({path.name})", ""]
     else:
         lines += [f"There are no ENC records in {shown_path(records)}, so this plot is left out. The results give the ENC",
@@ -780,7 +799,8 @@ def section_curves(config, runs, out, records, partial):
     psrr = plot_psrr(runs, out)
     if psrr:
         lines += ["### Supply rejection", "", "Gain from a small signal on VDD to TOTOUT from the psrr bench (AC analysis",
-                  "after a 30 us transient operating point).", "", f"![psrr]({psrr.name})", ""]
+                  "after a 30 us transient operating point), with POL at the bench's default of 0 unless the",
+                  "legend names it.", "", f"![psrr]({psrr.name})", ""]
     else:
         absent("the supply rejection", "psrr")
 
