@@ -71,11 +71,10 @@ class Config:
     path: Path
     rows: list
     corners: list
-    benches: dict
 
 
 def load_config(path):
-    """Rows, corners and benches of a signoff configuration and the files that it includes."""
+    """Rows and corners of a signoff configuration, those of the files that it includes first."""
     path = Path(path)
     tables = []
 
@@ -83,23 +82,22 @@ def load_config(path):
         if not file.exists():
             raise DatasheetError(f"{file}: no such configuration")
         table = tomllib.loads(file.read_text())
-        tables.append(table)
         included = table.get("include", [])
         for name in [included] if isinstance(included, str) else included:
             read(ROOT / name if not Path(name).is_absolute() else Path(name))
+        tables.append(table)
 
     read(path)
-    rows, corners, benches = [], [], {}
+    rows, corners = [], []
     for table in tables:
         for entry in table.get("spec", []):
             rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                             entry.get("unit", ""), entry.get("about", ""), entry.get("stretch", False),
                             entry.get("corners"), entry.get("samples", 0), entry.get("statistic", "worst")))
         corners += table.get("corner", [])
-        benches |= {entry["name"]: entry for entry in table.get("bench", [])}
     if not rows or not corners:
         raise DatasheetError(f"{path}: no [[spec]] rows or no [[corner]] entries")
-    return Config(path, rows, corners, benches)
+    return Config(path, rows, corners)
 
 
 # values.csv
@@ -697,7 +695,13 @@ def section_results(config, values, runs, partial):
              "signoff's values.csv and table.md call such a run \"schematic\" (\"met on the schematic\"),",
              "because signoff marks a figure so whenever one cell of the bench has no layout. Those figures are",
              "marked extracted here when the run's netlist (cells.spice in its folder) holds an extracted cell.",
-             "ENC is an estimate from .noise.", ""]
+             "ENC is an estimate from .noise.", "",
+             "| Row | Measured | Limit | Corners |", "|---|---|---|---|"]
+    for row in config.rows:
+        corners = ", ".join(row.corners) if row.corners else typical if row.samples else "every corner"
+        about = row.about + f", {row.samples} samples" * bool(row.samples)
+        lines.append(f"| {row.name}{' (stretch)' * row.stretch} | {about} | {row.limit()} | {corners} |")
+    lines.append("")
     for corner in [corner["name"] for corner in config.corners]:
         lines += [f"### {corner}", "", "| Row | Limit | Worst | Spread | Status | From | Run |", "|---|---|---|---|---|---|---|"]
         for result in corner_results(config.rows, values, corner):
@@ -718,7 +722,7 @@ def section_results(config, values, runs, partial):
             numbers = [item.value for item in result.values]
             spread = ""
             if len(numbers) > 1:
-                spread = f"{min(numbers):.4g} to {max(numbers):.4g} in {len(numbers)}" if len(set(numbers)) > 1 else f"{numbers[0]:.4g} in all {len(numbers)}"
+                spread = f"{min(numbers):.4g} to {max(numbers):.4g} in {len(numbers)}" if len(set(numbers)) > 1 else f"{numbers[0]:.4g} in " + ("both" if len(numbers) == 2 else f"all {len(numbers)}")
             status = "met" if not result.missed else f"missed in {result.missed} of {len(numbers)}" if len(numbers) > 1 else "missed"
             where = describe_where(worst)
             lines.append(f"| {name} | {row.limit()} | {worst.value:.4g}{unit}" + f" ({where})" * bool(where)
