@@ -31,6 +31,7 @@ module baltot(IN, OUT, VTH, VBL, POL, RANGE, EN, VDD, VSS);
     parameter real cftot_fine = 130e-15 from (0:inf);
     parameter real cin_coarse = 3.03e-12 from (0:inf);
     parameter real cin_fine = 0.78e-12 from (0:inf);
+    parameter real lag_coarse = 0 from [0:inf);
     parameter real lag_fine = 8e-9 from [0:inf);
     parameter real ota_gain = 1e3 from (1:inf);
     parameter real ota_gbw = 120e6 from (0:inf);
@@ -42,6 +43,7 @@ module baltot(IN, OUT, VTH, VBL, POL, RANGE, EN, VDD, VSS);
     parameter real blh_knee = 0.07 from (0:inf);
     parameter real blh_cap = 8e-12 from (0:inf);
     parameter real blh_gout = 18e-6 from (0:inf);
+    parameter real blh_offset = 0;
 
     // comparator
     parameter real cmp_offset = 0;
@@ -93,7 +95,7 @@ module baltot(IN, OUT, VTH, VBL, POL, RANGE, EN, VDD, VSS);
         knee = knee_coarse + (knee_fine - knee_coarse) * fine;
         cftot = cftot_coarse + (cftot_fine - cftot_coarse) * fine;
         cin = cin_coarse + (cin_fine - cin_coarse) * fine;
-        lag_tau = 1e-12 + lag_fine * fine;
+        lag_tau = 1e-12 + lag_coarse + (lag_fine - lag_coarse) * fine;
 
         // CSA: M1 transconductance into the output node, Cf and the Rf copy back to IN
         I(IN, VSS) <+ ddt(cgs * V(IN, VSS));
@@ -128,11 +130,11 @@ module baltot(IN, OUT, VTH, VBL, POL, RANGE, EN, VDD, VSS);
         // stiff output node, so that the Cf current does not move it
         I(totout, VSS) <+ V(totout, VBL) - target;
 
-        // pair gates, behind the fine range's lag
+        // pair gates, behind the range's lag
         I(lag, VSS) <+ V(lag, totout) * 1e-6 + ddt(lag_tau * 1e-6 * V(lag, VSS));
 
         // baseline holder: slow gm-C integrator, slew limited by its tail
-        I(hold, VSS) <+ -blh_tail * tanh(V(totout, VBL) / blh_knee) + ddt(blh_cap * V(hold, VSS));
+        I(hold, VSS) <+ -blh_tail * tanh((V(totout, VBL) - blh_offset) / blh_knee) + ddt(blh_cap * V(hold, VSS));
 
         // comparator with hysteresis; the decision node runs from -1 to +1
         x = V(totout, VTH) - cmp_offset + 0.5 * cmp_hysteresis * V(dec, VSS);

@@ -131,3 +131,39 @@ def test_garbled_output_fails(tmp_path):
     path.write_text("0 0\n1e-6 not-a-number\n")
     with pytest.raises(ValueError):
         pulse_widths(path, 1)
+
+
+def rest_level(osdi, folder, parameters):
+    deck = f"""model test, rest
+Vdd vdd 0 1.2
+Vbl vbl 0 0.35
+Vth vth 0 0.361
+Vpol pol 0 0
+Vrange rng 0 0
+Ven en 0 1.2
+Cdet in 0 10p
+N1 in out vth vbl pol rng en vdd 0 channel
+.model channel baltot {parameters}
+Cload out 0 20f
+.control
+pre_osdi {osdi}
+tran 1n 2u 0 10n
+wrdata {folder}/rest.txt v(out)
+.endc
+.end
+"""
+    path = folder / "rest.cir"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or "error" in log.lower():
+        pytest.fail(f"ngspice failed:\n{log[-3000:]}")
+    rows = [line.split() for line in (folder / "rest.txt").read_text().splitlines() if line.strip()]
+    return float(rows[-1][1])
+
+
+def test_holder_offset_moves_the_baseline_across_the_threshold(osdi, tmp_path):
+    # VTH is 11 mV above VBL: a holder zero 20 mV above VBL holds OUT high, one below keeps it low
+    assert rest_level(osdi, tmp_path, PARAMETERS + " blh_offset=0.02") > 1.1
+    assert rest_level(osdi, tmp_path, PARAMETERS + " blh_offset=-0.02") < 0.1
+    assert rest_level(osdi, tmp_path, PARAMETERS) < 0.1
