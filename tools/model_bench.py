@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -211,12 +212,15 @@ def run_ngspice(folder, name, deck, log_lines):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     start = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     elapsed = time.time() - start
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    log_lines.append(f"{name}: {elapsed:.1f} s")
-    print(f"ran {name} in {elapsed:.1f} s", flush=True)
+    log_lines.append(f"{name}: {cpu:.1f} s CPU, {elapsed:.1f} s")
+    print(f"ran {name} in {cpu:.1f} s CPU ({elapsed:.1f} s)", flush=True)
     lowered = log.lower()
     stopped = [s for s in STOPS if s in lowered]
     if result.returncode != 0 or stopped:
@@ -771,7 +775,11 @@ def main(argv=None):
             (folder / "model_times.txt").write_text("\n".join(log_lines) + "\n")
             return 0
 
-        # the same hits on the transistors and on the model
+        # The same hits on the transistors and on the model. The channel's ready delay can end
+        # before its holder has settled TOTOUT, and the slow integrator then needs far longer than
+        # the hits to remove the rest (3 to 6 mV at ss_cold). The model's holder settles exactly, so
+        # the model runs once on its own baseline and once with its holder's zero moved to the
+        # channel's standing baseline, which gives the agreement.
         transistor_gain = {}
         model_gain = {}
         own_gain = {}
@@ -828,6 +836,7 @@ def main(argv=None):
         (folder / "model_times.txt").write_text("\n".join(log_lines) + "\n")
         return 1
     (folder / "model_times.txt").write_text("\n".join(log_lines) + "\n")
+    print(f"cpu_s = {sum(float(line.split()[1]) for line in log_lines):.1f}")
     print(f"tot_gain_error_pct = {error:.3f}")
     print(f"tot_gain_error_own_baseline_pct = {own_error:.3f}")
     print(f"pair_change_pct = {change:.3f}")
