@@ -197,3 +197,11 @@ def test_levels_out_of_range_missing_or_garbled_fail(tmp_path):
         model_bench.read_levels(tmp_path / "garbled.txt")
     with pytest.raises(FileNotFoundError):
         model_bench.read_levels(tmp_path / "none.txt")
+
+
+def test_integral_runs_exactly_between_its_ends():
+    # samples every 1 s, ends between them: v is 1 until 4 s and rises to 3 at 6 s
+    t = np.arange(0.0, 9.0)
+    v = np.array([1.0, 1.0, 1.0, 1.0, 1.0, 2.0, 3.0, 3.0, 3.0])
+    assert model_bench.integral_between(t, v, 0.5, 4.5) == pytest.approx(3.5 + 0.5 * (1 + 1.5) / 2)
+    assert model_bench.integral_between(t, np.ones(9), 0.2, 7.7) == pytest.approx(7.5)

@@ -101,6 +101,9 @@ Eref ref 0 xtot.vref 0 1
 Vinj inj ref DC 0 AC 1
 Eloop sense inj totout vbl {loop_gain}
 
+* breakpoints every 0.5 ns for 40 ns after each FB step, so that the steps' charge is resolved
+* under the run's long maximum step
+{grids}
 Xtot totin sense totout fb vbl rng ibota ibid vdd 0 tot_stage
 Xcomparator cmp vth out rdy ibcmp vdd 0 comparator
 Xbias en pol rng eni enib rdyx rdyb boost vdd 0 inr ibamp ibfb ibstb ibcb ibota ibid ibblh ibcmp vdd 0 bias
@@ -275,6 +278,14 @@ def fb_wave(vbl):
                 (18e-6, vbl), (LAG_STEP, vbl), (LAG_STEP + EDGE, vbl + FB_STEP), (22e-6, vbl + FB_STEP)])
 
 
+def step_grids():
+    lines = []
+    for k, edge in enumerate((*SATURATED_STEP, LAG_STEP)):
+        lines.append(f"Vgrid{k} grid{k} 0 PULSE(0 1m {edge:.7g} 0.25n 0.25n 0 0.5n 80)")
+        lines.append(f"Rgrid{k} grid{k} 0 1meg")
+    return "\n".join(lines)
+
+
 def holder_wave(vbl):
     points = [(0, vbl)]
     level = vbl
@@ -344,10 +355,13 @@ def slope_between(t, v, start, stop):
 
 
 def integral_between(t, v, start, stop):
-    window = (t >= start) & (t <= stop)
-    if window.sum() < 3:
+    """Trapezoidal integral from start to stop exactly, with both ends interpolated."""
+    inside = (t > start) & (t < stop)
+    if inside.sum() < 3:
         raise ValueError(f"fewer than three samples between {start:.4g} and {stop:.4g} s")
-    return float(np.trapezoid(v[window], t[window]))
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.trapezoid(values, times))
 
 
 def cumulative(t, v):
@@ -708,7 +722,7 @@ def run_tot_blocks(folder, header, netlist, vdd, settle, log_lines):
         holder_saves = " i(Eholder) v(xholder.vi)" if with_holder else ""
         deck = TOT_DECK.format(
             header=header, netlist=netlist, range=range_, vbl=VBL, vth=vth, fb=fb_wave(VBL),
-            cmp_low=vth - 0.01, cmp_high=vth + 0.01, loop_gain=OTA_LOOP_GAIN, settle=f"{settle:.6g}", step="2n",
+            cmp_low=vth - 0.01, cmp_high=vth + 0.01, loop_gain=OTA_LOOP_GAIN, settle=f"{settle:.6g}", step="5n", grids=step_grids(),
             holder_title=", baseline holder" if with_holder else "",
             holder=HOLDER_BLOCK.format(vdd=vdd, holder_in=holder_wave(VBL)) if with_holder else HOLDER_LOAD,
             holder_saves=holder_saves, ac=OTA_AC if with_holder else "")
