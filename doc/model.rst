@@ -15,75 +15,169 @@ Cf and Rf currents, G·(Cf dV_csa/dt + (V_csa - V_rest)/Rf), which is exactly -G
 current when IN holds still. It passes one pole (``tau_buffer``) and POL then picks the sign that
 makes TOTOUT rise, so a hit of the wrong sign drives TOTOUT down and gives no pulse.
 
-The ToT stage is an OTA with one pole (``ota_gain``, ``ota_gbw``) holding TOTIN, Cf,tot from TOTOUT
-to TOTIN and C_in from TOTIN to ground. The Krummenacher pair returns
+The ToT stage is an OTA with one pole (DC gain ``ota_gain``, gain-bandwidth ``ota_gbw``) holding
+TOTIN, Cf,tot from TOTOUT to TOTIN and C_in from TOTIN to ground. The Krummenacher pair returns
 I_d·tanh((V_FB - VBL)/knee) into TOTIN, where knee stands for 2nUT and V_FB follows TOTOUT through
-the fine range's lag. TOTOUT clips between ``totout_floor`` above VSS and ``totout_headroom`` below
-VDD. The OTA's own state is pulled back to the clip level, so it does not wind up, and the charge
-that the clipped OTA cannot take sits on C_in until the pair has removed it. With the pair
-saturated the width is G·Q/I_d plus a constant.
+a first-order lag (``lag_coarse``, ``lag_fine``). In the fine range the lag is mostly the RC in
+front of the pair gates. In both ranges it also holds the pair's own delay, which comes from the
+tail node that has to follow FB near balance. TOTOUT clips between ``totout_floor`` above VSS and
+``totout_headroom`` below VDD. The OTA's own state is pulled back to the clip level, so it does not
+wind up, and the charge that the clipped OTA cannot take sits on C_in until the pair has removed it.
+With the pair saturated the width is G·Q/I_d plus a constant.
 
-The baseline holder integrates blh_tail·tanh((TOTOUT - VBL)/blh_knee) on blh_cap, so its slew is
-blh_tail/blh_cap, and sinks blh_gout times that voltage from TOTIN. The comparator is a decision
-node d between -1 and 1 that follows tanh(10·x/(h/2)) with x = TOTOUT - VTH - offset + d·h/2 and
-the time constant ``cmp_delay``, which gives a hysteresis h. OUT is VDD·EN·(1 + d)/2 through
-1 kOhm. RANGE switches I_d, knee, Cf,tot, C_in and the lag, and EN holds OUT low and stops the
-signal current.
+The baseline holder integrates blh_tail·tanh((TOTOUT - VBL - blh_offset)/blh_knee) on blh_cap and
+sinks blh_gout times that voltage from TOTIN, so TOTOUT settles at VBL + blh_offset and the holder's
+current slews at blh_gout·blh_tail/blh_cap. The comparator is a decision node d between -1 and 1
+that follows tanh(10·x/(h/2)) with x = TOTOUT - VTH - offset + d·h/2 and the time constant
+``cmp_delay``, which gives a hysteresis h. OUT is VDD·EN·(1 + d)/2 through 1 kOhm. RANGE switches
+I_d, knee, Cf,tot, C_in and the lag, and EN holds OUT low and stops the signal current.
 
 Parameters
 ----------
 
-The command bench ``model`` (``tools/model_bench.py``) takes the parameters from block runs at the
-corner through the sign-off header and netlist, and writes them to ``model_parameters.txt`` in its
-run folder.
+The command bench ``model`` (``tools/model_bench.py``) takes the parameters from four block runs
+at the corner through the sign-off header and netlist, and writes them to ``model_parameters.txt``
+in its run folder, one card for each POL and RANGE. The gain run (csa_core, csa_feedback, csa_amp,
+current_buffer and bias, with TOTIN held at 0.58 V) runs once for each polarity. The ToT run
+(tot_stage, comparator and bias, with TOTIN held at VREF) runs once for each range. In RANGE 0 it
+also carries the baseline holder and ends with an AC run of the OTA.
 
-==================  =========================================================  ==============
+==================  =========================================================  ====================
 Parameter           Block run                                                  tt value
-==================  =========================================================  ==============
-gain (G)            csa_core, csa_feedback, csa_amp, current_buffer and bias,  19.86 / 20.00
-                    TOTIN held at 0.58 V: charge into TOTIN over a 19 fC hit
+==================  =========================================================  ====================
+gain (G)            gain run: charge into TOTIN over a 19 fC hit, 2.8 us       19.86 / 20.00
                     (POL 0 / 1); a 4.75 fC hit gives G for the fine range
-cf, rf              same run: CSAOUT step and its decay from 0.4 to 1.6 us     315 fF, 1.84 MOhm
-csa_load            same run: 10-90% rise of CSAOUT at 10 pF                   53 ns rise
-tau_buffer          same run: delay of the TOTIN charge behind CSAOUT          14.8 / 12.1 ns
-id_coarse, id_fine  tot_stage and bias, TOTIN held at VREF: pair current at    2.952 / 0.738 uA
-                    FB = VBL + 0.3 V against FB = VBL
-knee                same run: tanh fitted from 10 to 280 mV                    103 / 104 mV
-cftot               same run: current of FB ramps up and down                  741 / 188 fF
-lag_fine            same run: mean delay of the pair after a 20 mV FB step     12.6 ns
-cmp_offset,         comparator in the same run, input ramped at 2 mV/us        0.20 mV, 2.06 mV
+cf, rf              gain run: CSAOUT step and its decay from 0.4 to 1.6 us     315 fF, 1.84 MOhm
+gm1                 gain run: M1's drain current (an ammeter between the       11.6 mS
+                    core's D1 and csa_amp) fitted to IN over 100 ns of a hit
+csa_load            gain run: the load that gives the 10-90% rise of CSAOUT    6.8 pF (53 ns rise)
+                    with gm1 at 10 pF
+in_level,           gain run: IN and CSAOUT before the hit                     0.219 V, 0.613 V
+csa_level
+tau_buffer          gain run: delay of the TOTIN charge behind CSAOUT          14.8 / 12.1 ns
+id_coarse, id_fine  ToT run: pair current at FB = VBL + 0.3 V against          2.952 / 0.738 uA
+                    FB = VBL
+knee                ToT run: tanh fitted from 20 to 280 mV                     104 / 104 mV
+cftot               ToT run: charge of a 20 mV FB step on the saturated        681 / 136 fF
+                    pair, up and down, 150 ns each
+lag_coarse,         ToT run: charge of a 20 mV FB step at VBL over 200 ns,     6.9 / 15.3 ns
+lag_fine            less Cf,tot's share, over the pair's current step
+ota_gain, ota_gbw   ToT run, RANGE 0, AC: TOTOUT over (SENSE - VREF) with      393, 223 MHz
+                    SENSE in a DC loop of 0.2 around VBL; gain at 100 Hz,
+                    gain-bandwidth 10·f where the gain falls through 10
+blh_gout,           ToT run, RANGE 0: holder output held at VREF, its TOTOUT   19.6 uS, 5.0 nA,
+blh_tail,           input 10 and 200 mV above and below VBL for 4 us each.     63 mV, -0.3 mV
+blh_knee,           Current slope over VI slope gives blh_gout, VI's slew on
+blh_offset          the 8 pF of blh_cap gives blh_tail, the small over the
+                    large steps' rate gives blh_knee, and the zero of the
+                    small steps' rate gives blh_offset
+cmp_offset,         ToT run: comparator input ramped at 2 mV/us                0.20 mV, 2.05 mV
 cmp_hysteresis
-==================  =========================================================  ==============
+==================  =========================================================  ====================
 
-tau_K = Cf,tot·knee/I_d comes out at 25.9 ns (coarse) and 26.5 ns (fine). The OTA's bandwidth, the
-holder and the CSA's gm1, cgs and gain keep their defaults and are not extracted yet.
+tau_K = Cf,tot·knee/I_d comes out at 24.0 ns (coarse) and 19.2 ns (fine) at tt. C_in, cgs, the
+CSA's DC gain, blh_cap (the 8 pF integrating capacitor), the clip levels and the comparator's delay
+keep their defaults. The tt values above come from the run on commit 88d807e named below.
+
+Cf,tot is read on the saturated pair because there the pair's current does not move with FB, so
+the step's charge is Cf,tot's alone. At VBL the step's charge falls short of Cf,tot·20 mV by the
+pair's current step times its lag. The spike through Cf,tot lasts several ns at the slow corners
+(its series switches are slower there), so the lag cannot be read from the shape of the current.
+An earlier version did that and gave a lag of -11 ns and Cf,tot of 464 fF at ss_cold. The up and
+down FB ramps give Cf,tot less gm·lag near VBL and Cf,tot alone on the saturated pair, which the
+bench prints as ``cftot_ramp`` and ``cftot_ramp_saturated`` to check both steps.
+
+Every block run checks that its block is in its working state and fails otherwise:
+
+==================  ===============================================  =================
+Run                 Level                                            Window
+==================  ===============================================  =================
+gain                IN, CSAOUT and M1's current before the hit       0.1-0.5 V,
+                                                                     0.4-0.85 V,
+                                                                     200-1000 uA
+ToT                 VREF, and TOTOUT less VBL in the OTA's DC loop   0.4-0.8 V,
+                                                                     ±100 mV
+ToT                 I_d (coarse, fine)                               1-6 uA, 0.2-1.6 uA
+ToT, holder         VI and the holder's rest current                 0.1-0.8 V, ±2 uA
+ToT, AC             TOTOUT, VREF and the OTA's tail current, from    0.25-0.45 V,
+                    the AC run's own operating point                 0.4-0.8 V, 4-20 uA
+==================  ===============================================  =================
+
+A run also fails when a current or voltage moves the wrong way: M1's drain current against IN,
+the pair's current against FB, the holder's current against TOTOUT, or an OTA that does not invert.
+
+Comparison with the transistors
+-------------------------------
 
 The bench then runs the transistor channel (``design/baltot.spice`` through the sign-off netlist,
 extracted CSA core) with hits of 10, 40, 70 and 100% of full scale at tauc = 10 ns, 4 us apart, one
 ngspice run for each range and polarity with a 5 ns maximum step, and the model on the same hits.
 Each ToT gain is the slope of a straight line fitted to width against charge. It prints
-``tot_gain_error_pct``, the largest |model / transistors - 1| in %, and ``pair_change_pct``, the
+``tot_gain_error_pct``, the largest ``|model / transistors - 1|`` in %, and ``pair_change_pct``, the
 change of a coarse 4 fC hit's width 1 us after a full-scale hit against the same hit alone, from
 the model in both polarities.
+
+The transistor channel is not quite settled when its hits come. Its ready delay can end while the
+holder's fast integrator still moves TOTOUT, and the slow integrator then needs far longer than
+the four hits to remove the rest. The channel's TOTOUT before the first hit is printed as
+``baseline_polP_rangeR_mv``. At ss_cold it sits 5.6 mV below VBL in POL 0 and 3.0 mV above it in
+POL 1 (coarse), and a baseline above VBL makes every pulse longer. The model's holder settles
+exactly, so the model runs twice on each set of hits: once with its holder's zero moved to the
+channel's standing baseline, which gives ``tot_gain_error_pct``, and once on its own baseline,
+which gives ``tot_gain_error_own_baseline_pct``. Every other parameter is the same in both.
 
 Results
 -------
 
-``signoff sim signoff/baltot.toml model --corner tt -j 2 --out build/model/tt2`` on commit
-12f39c4 (schematic channel with the extracted CSA core, 7.5 CPU minutes):
+The figures below come from ``signoff sim signoff/baltot.toml model --corner CORNER -j 1`` on
+commit 88d807e at each sign-off corner, with the schematic channel on the extracted CSA core. The
+gains are in ns/fC. The baseline is the channel's TOTOUT less VBL in the microsecond before the
+first hit, and the model column is the run on that baseline.
 
-=============  ==========================  ===================  =========
-Range, POL     Transistors (ns/fC)         Model (ns/fC)        Error
-=============  ==========================  ===================  =========
-coarse, 0      5.817                       5.930                1.94%
-coarse, 1      5.908                       6.008                1.69%
-fine, 0        25.676                      26.210               2.08%
-fine, 1        25.811                      25.967               0.60%
-=============  ==========================  ===================  =========
+=======  ======  ===  ==============  ===========  =========  ==============  ==============
+Corner   Range   POL  Baseline (mV)   Transistors  Model      Error           On its own
+                                                                              baseline
+=======  ======  ===  ==============  ===========  =========  ==============  ==============
+tt       coarse  0    +1.2            5.817        5.859      +0.71%          +0.50%
+tt       coarse  1    -0.3            5.908        5.949      +0.70%          +0.75%
+tt       fine    0    +1.9            25.676       26.219     +2.12%          +0.72%
+tt       fine    1    +1.7            25.811       26.060     +0.96%          -0.37%
+ss_hot   coarse  0    +1.5            5.858        5.968      +1.89%          +2.65%
+ss_hot   coarse  1    -1.2            6.058        6.157      +1.63%          +1.48%
+ss_hot   fine    0    +1.8            26.410       27.191     +2.96%          +1.05%
+ss_hot   fine    1    -4.3            26.799       26.582     -0.81%          -0.42%
+ss_cold  coarse  0    -5.6            6.586        6.600      +0.22%          +1.56%
+ss_cold  coarse  1    +2.9            7.073        6.929      -2.04%          -3.54%
+ss_cold  fine    0    -1.2            29.354       29.562     +0.71%          +0.60%
+ss_cold  fine    1    +1.5            31.067       30.118     -3.06%          -5.12%
+ff_cold  coarse  0    +2.2            5.591        5.576      -0.26%          +0.04%
+ff_cold  coarse  1    +0.5            5.578        5.608      +0.54%          +1.76%
+ff_cold  fine    0    +5.3            24.753       25.147     +1.59%          +0.60%
+ff_cold  fine    1    +3.5            24.349       24.584     +0.97%          +1.40%
+=======  ======  ===  ==============  ===========  =========  ==============  ==============
 
-``tot_gain_error_pct`` is 2.08% (limit 5%) and ``pair_change_pct`` 2.97% from the model (4 fC:
-98.9 ns alone and 96.4 ns after a full-scale hit, POL 0). The model's widths are within 6 ns of the
-transistors' from 40% to full scale, and its 10% fine widths are about 8 ns short. Note that the
-model runs store one point per 1 ns, so its widths carry up to 1 ns of rounding.
+=======  ======================  =================================  ================  ==========
+Corner   ``tot_gain_error_pct``  ``tot_gain_error_own_baseline``    ``pair_change``   CPU time
+=======  ======================  =================================  ================  ==========
+tt       2.115%                  0.752%                             1.515%            505 s
+ss_hot   2.955%                  2.650%                             1.873%            481 s
+ss_cold  3.056%                  5.117%                             1.519%            570 s
+ff_cold  1.592%                  1.759%                             1.394%            562 s
+=======  ======================  =================================  ================  ==========
 
-The ss_hot and ff_cold corners have not been run yet.
+``model_agreement`` (at most 5%) is met at every corner. On its own baseline the model misses it
+at ss_cold, POL 1 fine, where the channel sits 1.5 mV above VBL and the ready sequence left its
+holder far from settled. The CPU time is the sum over the bench's ngspice runs (``cpu_s``), taken
+while two other workers shared the machine. The four channel runs take 300 to 340 s of it, the two
+gain runs about 150 s and the two ToT runs 70 s.
+
+Before the block runs of the OTA, the holder and gm1 were added and the lag was read from the step
+charge (commit 14c055a), the same command gave 2.081% at tt, 3.756% at ss_hot, 4.568% at ss_cold
+and 1.342% at ff_cold. The ss_cold run then read a coarse Cf,tot of 464 fF (743 fF now), and the
+model's fine widths at 10% were 7 to 9 ns short at ss_hot and ff_cold. Note that the model runs
+store a point at least every 0.2 ns, so their widths carry under 0.2 ns of rounding.
+
+Planted fault: I_d tail device with half its fingers
+----------------------------------------------------
+
+FAULT_TEXT

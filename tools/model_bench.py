@@ -77,10 +77,10 @@ write gain_pol{polarity}.raw i(Vtotin) v(csaout) v(in) i(Vd1)
 # FB is swept slowly up and down around VBL with TOTIN held at VREF, so that the pair's current
 # gives I_d and its knee. A 20 mV step on the saturated pair at 6.5 us gives Cf,tot alone, and one
 # at VBL at 20 us gives the pair's lag. The comparator input is ramped across VTH in the same run
-# for its offset and hysteresis. The OTA's input SENSE closes a DC loop of 0.2 around VBL, so that
-# its output sits where it works in the channel; the AC run after the transient reads its open-loop
-# gain as TOTOUT over SENSE. In RANGE 0 the baseline holder runs beside it with its output held at
-# VREF and its input stepped around VBL.
+# for its offset and hysteresis. SENSE closes a DC loop of 0.2 around VBL, so that the OTA's output
+# sits where it works in the channel, and the AC run after the transient reads the open-loop gain
+# as TOTOUT over SENSE. In RANGE 0 the baseline holder runs beside it with its output held at VREF
+# and its input stepped around VBL.
 TOT_DECK = """baltot model bench: ToT stage, comparator{holder_title}, RANGE {range}
 .include {header}
 .include {netlist}
@@ -101,7 +101,7 @@ Eref ref 0 xtot.vref 0 1
 Vinj inj ref DC 0 AC 1
 Eloop sense inj totout vbl {loop_gain}
 
-* breakpoints every 0.5 ns for 40 ns after each FB step, so that the steps' charge is resolved
+* breakpoints every 0.25 ns for 40 ns after each FB step, so that the steps' charge is resolved
 * under the run's long maximum step
 {grids}
 Xtot totin sense totout fb vbl rng ibota ibid vdd 0 tot_stage
