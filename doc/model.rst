@@ -120,7 +120,7 @@ the model in both polarities.
 The transistor channel is not quite settled when its hits come. Its ready delay can end while the
 holder's fast integrator still moves TOTOUT, and the slow integrator then needs far longer than
 the four hits to remove the rest. The channel's TOTOUT before the first hit is printed as
-``baseline_polP_rangeR_mv``. At ss_cold it sits 5.6 mV below VBL in POL 0 and 3.0 mV above it in
+``baseline_polP_rangeR_mv``. At ss_cold it sits 5.6 mV below VBL in POL 0 and 2.9 mV above it in
 POL 1 (coarse), and a baseline above VBL makes every pulse longer. The model's holder settles
 exactly, so the model runs twice on each set of hits: once with its holder's zero moved to the
 channel's standing baseline, which gives ``tot_gain_error_pct``, and once on its own baseline,
@@ -168,12 +168,12 @@ ff_cold  1.592%                  1.759%                             1.394%      
 ``model_agreement`` (at most 5%) is met at every corner. On its own baseline the model misses it
 at ss_cold, POL 1 fine, where the channel sits 1.5 mV above VBL and the ready sequence left its
 holder far from settled. The CPU time is the sum over the bench's ngspice runs (``cpu_s``), taken
-while two other workers shared the machine. The four channel runs take 300 to 340 s of it, the two
-gain runs about 150 s and the two ToT runs 70 s.
+while two other workers shared the machine. The four channel runs take 266 to 340 s of it, the two
+gain runs 150 s, the two ToT runs 58 to 71 s and the 16 model runs about 10 s.
 
 Before the block runs of the OTA, the holder and gm1 were added and the lag was read from the step
 charge (commit 14c055a), the same command gave 2.081% at tt, 3.756% at ss_hot, 4.568% at ss_cold
-and 1.342% at ff_cold. The ss_cold run then read a coarse Cf,tot of 464 fF (743 fF now), and the
+and 1.342% at ff_cold. The ss_cold run then read a coarse Cf,tot of 464 fF (744 fF now), and the
 model's fine widths at 10% were 7 to 9 ns short at ss_hot and ff_cold. Note that the model runs
 store a point at least every 0.2 ns, so their widths carry under 0.2 ns of rounding.
 
