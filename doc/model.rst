@@ -180,4 +180,34 @@ store a point at least every 0.2 ns, so their widths carry under 0.2 ns of round
 Planted fault: I_d tail device with half its fingers
 ----------------------------------------------------
 
-FAULT_TEXT
+The fault removes XTB0, the second tail unit of slice 0, from ``design/tot_stage.spice``. It ran
+at tt on a copy of the project at commit 88d807e with ``signoff sim signoff/baltot.toml model
+--corner tt -j 1`` (schematic channel, extracted CSA core). Its gain runs passed (G 19.86 and 20.06,
+as without the fault), and then the RANGE 0 ToT run stopped in ngspice. Its transient operating
+point failed with 'timestep too small', trouble with node xbias.ng, both before the transient and
+before the AC run. The same deck ran without the fault at every corner, and the RANGE 0 deck without
+the holder and the AC run went through with the fault, so the stop is listed here and not worked
+around. The figures below come from the remaining runs of that copy, made one by one with the bench's
+own decks: both ToT runs without the holder, and the channel runs of POL 0.
+
+===================  ==============  =========================
+Figure (tt, POL 0)   Without fault   With fault
+===================  ==============  =========================
+I_d, coarse          2.952 uA        2.584 uA
+I_d, fine            0.738 uA        0.370 uA
+knee, coarse         104 mV          154 mV
+knee, fine           104 mV          at the fit's 400 mV limit
+transistors, coarse  5.817 ns/fC     6.823 ns/fC
+transistors, fine    25.68 ns/fC     51.22 ns/fC
+model, coarse        5.859 ns/fC     6.757 ns/fC
+model, fine          26.22 ns/fC     55.81 ns/fC
+fine full-scale      281 ns          532 ns
+width, transistors
+===================  ==============  =========================
+
+The fine I_d halves, and both ToT gains move with it, the transistors' by 99% and the model's by
+113%, so the fault moves the model's figure. Its fine full-scale width of 532 ns misses
+``width_fs`` (400 ns). In coarse the other three slices carry on and I_d falls by 12%. The model's
+fault runs used the OTA and holder parameters of the run without the fault. The faulted fine pair
+is no longer a tanh around VBL, so its knee fit ran to the end of its range, and the bench now fails
+a ToT run whose knee fit ends there.

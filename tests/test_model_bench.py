@@ -116,7 +116,7 @@ def pwl_points(text):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-def tot_signals(id_=2.9e-6, knee=0.1, cf=0.7e-12, lag=8e-9, sign=1):
+def tot_signals(id_=2.9e-6, knee=0.1, cf=0.7e-12, lag=8e-9, sign=1, shift=0.0):
     """A pair I_d tanh(v / knee) behind a first-order lag, Cf,tot, and a comparator of 2 mV hysteresis."""
     t = np.arange(0, 22e-6, 0.1e-9)
     fb = np.interp(t, *pwl_points(model_bench.fb_wave(model_bench.VBL)))
@@ -125,7 +125,7 @@ def tot_signals(id_=2.9e-6, knee=0.1, cf=0.7e-12, lag=8e-9, sign=1):
     decay = np.exp(-np.diff(t) / lag)
     for k in range(1, len(t)):
         lagged[k] = fb[k] + (lagged[k - 1] - fb[k]) * decay[k - 1]
-    current = sign * id_ * np.tanh((lagged - model_bench.VBL) / knee) + cf * np.gradient(fb, t)
+    current = sign * id_ * np.tanh((lagged - model_bench.VBL - shift) / knee) + cf * np.gradient(fb, t)
     vth = model_bench.VBL + 0.011
     cmp = np.interp(t, [0, 2e-6, 12e-6, 22e-6], [vth - 0.01, vth - 0.01, vth + 0.01, vth - 0.01])
     out = np.zeros_like(t)
@@ -147,6 +147,13 @@ def test_tot_pair_of_known_id_knee_cf_and_lag():
     assert result["cftot_ramp_saturated"] == pytest.approx(0.7e-12, rel=0.05)
     assert result["cmp_offset"] == pytest.approx(0.0, abs=0.05e-3)
     assert result["cmp_hysteresis"] == pytest.approx(2e-3, abs=0.05e-3)
+
+
+def test_tot_pair_far_from_a_tanh_fails():
+    # a pair balanced 150 mV below VBL, as with a tail unit missing
+    t, current, fb, cmp, out, vth = tot_signals(shift=-0.15)
+    with pytest.raises(ValueError, match="no tanh"):
+        model_bench.extract_tot(t, current, fb, cmp, out, 1.2, vth)
 
 
 def test_tot_pair_of_the_wrong_sign_fails():

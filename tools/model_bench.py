@@ -488,7 +488,10 @@ def extract_tot(t, current, fb, cmp, out, vdd, vth):
     static = 0.5 * (i_up + i_down)
     knees = np.linspace(0.03, 0.4, 371)
     misfit = [np.sum((static - id_high * np.tanh(grid / k)) ** 2) for k in knees]
-    knee = float(knees[int(np.argmin(misfit))])
+    best = int(np.argmin(misfit))
+    if best in (0, len(knees) - 1):
+        raise ValueError(f"the pair's current is no tanh of FB (knee fit ends at {knees[best]:.3g} V)")
+    knee = float(knees[best])
 
     # Cf,tot alone from the step on the saturated pair, up and down
     up_edge, down_edge = SATURATED_STEP
