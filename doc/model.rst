@@ -205,9 +205,9 @@ fine full-scale      281 ns          532 ns
 width, transistors
 ===================  ==============  =========================
 
-The fine I_d halves, and both ToT gains move with it, the transistors' by 99% and the model's by
+The fine I_d halves, and both ToT gains move with it, the transistors' by 99.5% and the model's by
 113%, so the fault moves the model's figure. Its fine full-scale width of 532 ns misses
-``width_fs`` (400 ns). In coarse the other three slices carry on and I_d falls by 12%. The model's
+``width_fs`` (400 ns). In coarse the other three slices carry on and I_d falls by 12.5%. The model's
 fault runs used the OTA and holder parameters of the run without the fault. The faulted fine pair
 is no longer a tanh around VBL, so its knee fit ran to the end of its range, and the bench now fails
 a ToT run whose knee fit ends there.
