@@ -6,7 +6,8 @@ CORNERS := tt ss_hot ss_cold ff_cold
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep layout model sim psrr-plot test check standin standin-crossings clean
+.PHONY: all gmid sweep layout model sim psrr-plot test check standin standin-crossings clean \
+	records record-linearity record-pair record-train record-enc record-overload
 
 all: check
 
@@ -83,6 +84,48 @@ check: test layout model
 	$(MAKE) --no-print-directory -k $(filter-out signoff-baltot,$(SIGNOFF_RUNS)) || status=1; \
 	echo "== signoff/pending: open items"; cat signoff/pending; \
 	exit $$status
+
+# Long records at tt, outside CI (doc/records.rst). The model records read the parameters of one
+# model bench run; the transistor runs come from records/baltot.toml and are kept once made, so
+# delete their folders under build/records to run them again.
+RECORDS_OUT := build/records
+PARAMS := $(RECORDS_OUT)/params/spec/model/tt/model_parameters.txt
+RECORD := $(PYTHON) tools/records.py
+RECORD_SIM := signoff sim records/baltot.toml
+ENC_CDET := 1e-12,2e-12,5e-12,10e-12,15e-12,20e-12,25e-12,30e-12
+
+$(PARAMS): model/baltot.va tools/model_bench.py | $(GDS)
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(RECORDS_OUT)/params
+	test -s $@
+
+records: record-linearity record-pair record-train record-enc record-overload
+
+record-linearity: $(PARAMS)
+	$(RECORD) linearity --params $(PARAMS) --out $(RECORDS_OUT)/linearity --plot doc/records_linearity.png
+
+$(RECORDS_OUT)/pair_tr/spec/pair: records/pair.spice | $(GDS)
+	$(RECORD_SIM) pair --corner tt --at polarity=0 --at range=0 -j 1 --out $(RECORDS_OUT)/pair_tr
+
+record-pair: $(PARAMS) $(RECORDS_OUT)/pair_tr/spec/pair
+	$(RECORD) pair --params $(PARAMS) --transistors $(RECORDS_OUT)/pair_tr --out $(RECORDS_OUT)/pair --plot doc/records_pair.png
+
+record-train: $(PARAMS)
+	$(RECORD) train --params $(PARAMS) --out $(RECORDS_OUT)/train --plot doc/records_train.png
+
+# one POL and RANGE setting at a time, two ngspice runs at once
+record-enc: | $(GDS)
+	@for setting in 0,0 0,1 1,0 1,1; do \
+	  pol=$${setting%,*}; rng=$${setting#*,}; folder=$(RECORDS_OUT)/enc/pol$${pol}_range$${rng}; \
+	  test -d $$folder/spec/noise || $(RECORD_SIM) noise --corner tt --at polarity=$$pol --at range=$$rng \
+	    --at cdet=$(ENC_CDET) -j 2 --out $$folder; \
+	done
+	$(RECORD) enc --runs $(RECORDS_OUT)/enc --out $(RECORDS_OUT)/enc_record --plot doc/records_enc.png
+
+$(RECORDS_OUT)/overload_tr/spec/overload: records/overload.spice | $(GDS)
+	$(RECORD_SIM) overload --corner tt --at polarity=0 --at range=0 -j 1 --out $(RECORDS_OUT)/overload_tr
+
+record-overload: $(PARAMS) $(RECORDS_OUT)/overload_tr/spec/overload
+	$(RECORD) overload --params $(PARAMS) --transistors $(RECORDS_OUT)/overload_tr --out $(RECORDS_OUT)/overload --plot doc/records_overload.png
 
 clean:
 	rm -rf build
