@@ -1,4 +1,4 @@
-baltot record: overload, a 4 fC hit alone, then 4 fC at 2 to 40 us after a 10x full-scale hit
+baltot record: overload, a 4 fC hit alone, then 4 fC at 2 to 100 us after a 10x full-scale hit
 .param polarity=0 range=0 cdet=10p leakage=20n tauc=10n
 .include benches/strip.spice
 .include benches/pins.spice
@@ -20,11 +20,14 @@ Xsmall2 in 0 hit charge={0.4*fullscale/3.8} tauc={tauc} t0={t_start + 10u} sign=
 Xsmall3 in 0 hit charge={0.4*fullscale/3.8} tauc={tauc} t0={t_start + 15u} sign={sign}
 Xsmall4 in 0 hit charge={0.4*fullscale/3.8} tauc={tauc} t0={t_start + 25u} sign={sign}
 Xsmall5 in 0 hit charge={0.4*fullscale/3.8} tauc={tauc} t0={t_start + 45u} sign={sign}
+Xsmall6 in 0 hit charge={0.4*fullscale/3.8} tauc={tauc} t0={t_start + 65u} sign={sign}
+Xsmall7 in 0 hit charge={0.4*fullscale/3.8} tauc={tauc} t0={t_start + 85u} sign={sign}
+Xsmall8 in 0 hit charge={0.4*fullscale/3.8} tauc={tauc} t0={t_start + 105u} sign={sign}
 
 .save v(out) v(in) v(xdut.csaout) v(xdut.totin) v(xdut.totout)
 .control
 set filetype=binary
-tran 0.5n 67u 0 5n
+tran 0.5n 127u 0 5n
 write overload_out.raw v(out) v(in) v(xdut.csaout) v(xdut.totin) v(xdut.totout)
 .endc
 .end

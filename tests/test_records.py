@@ -114,14 +114,6 @@ def test_inl_deviation_of_a_known_bump():
     assert inl == pytest.approx(100 * 3.0 * (1 - 1 / 46) / widths[-1], rel=0.02)
 
 
-def test_grid_sources_have_width():
-    lines = records.grid_lines([1e-6, 2e-6], 0.5e-6, 0.5e-9).splitlines()
-    assert len(lines) == 3 and lines[-1].startswith("Rgrid")
-    fields = lines[0].split("PULSE(")[1].rstrip(")").split()
-    assert float(fields[4]) > 0 and float(fields[6]) == pytest.approx(2e-9)
-    assert int(fields[7]) * float(fields[6]) >= 0.5e-6
-
-
 # inputs
 
 CARD = "gain=19.9 id_coarse=2.95e-06 id_fine=7.4e-07 knee_coarse=0.103"

@@ -22,7 +22,12 @@ RANGE_NAMES = {0: "coarse", 1: "fine"}
 REQUIRED = ("gain", "id_coarse", "id_fine")
 HIT_START = 2e-6
 WITHIN = 5.0
-GRID_LENGTH = 0.5e-6
+
+# A train of 2000 hits cannot run at a 0.2 ns maximum step. Tight tolerances let the solver find
+# the comparator's edges on its own: against a 0.1 ns step, widths at a 10 ns step are within
+# 0.13 ns rms (0.9 ns at most) over 200 hits at 1 MHz, at a fifteenth of the time.
+TRAIN_STEP = "10n"
+TRAIN_OPTIONS = "trtol=0.1 reltol=1e-6 abstol=1e-15 vntol=1e-7"
 
 MODEL_DECK = """baltot record: Verilog-A model, {title}
 .include {root}/benches/strip.spice
@@ -36,10 +41,10 @@ Vrange rng 0 {range_level}
 Ven en 0 {vdd}
 Xstrip in 0 strip cdet=10p leakage=20n sign={{sign}}
 {hits}
-{grid}
 N1 in out vth vbl pol rng en vdd 0 channel
 .model channel baltot {parameters}
 Cload out 0 25f
+{options}
 
 .control
 pre_osdi {osdi}
@@ -107,26 +112,10 @@ def hit_lines(hits, sign, tauc=TAUC):
     """Strip hits as the hit subcircuit of the strip model makes them, without its grid source.
 
     The subcircuit's grid is a voltage source, one more unknown for every hit, which makes a
-    train of 2000 hits slow; its breakpoints come from grid_lines here.
+    train of 2000 hits slow.
     """
     return "\n".join(f"Ihit{k} 0 in EXP(0 {sign * q / (tauc + 0.15e-9):.6g} {t:.9g} 0.05n {t + 0.2e-9:.9g} {tauc:.6g})"
                       for k, (t, q) in enumerate(hits, 1))
-
-
-def grid_lines(times, length, step=0.5e-9):
-    """Current sources whose edges fall every step for length after each hit.
-
-    Each edge is a breakpoint, so the solver steps at most that far near the hits and their
-    pulses, and the quiet time between the hits of a long train runs at the transient's own
-    maximum step. A pulse with zero width sets no breakpoints in ngspice 45, so each source
-    has rise, width and fall of one step each. They all feed one resistor, off the circuit.
-    """
-    if len(times) == 0:
-        return ""
-    periods = int(math.ceil(length / (4 * step)))
-    lines = [f"Igrid{k} grid 0 PULSE(0 1n {t - step:.9g} {step:.6g} {step:.6g} {step:.6g} {4 * step:.6g} {periods})"
-             for k, t in enumerate(times, 1)]
-    return "\n".join(lines + ["Rgrid grid 0 1"])
 
 
 class Model:
@@ -140,11 +129,12 @@ class Model:
         write_spiceinit(self.folder, self.osdi)
         self.log = []
 
-    def run(self, name, polarity, range_, hits, stop, step="0.2n", grid=""):
+    def run(self, name, polarity, range_, hits, stop, step="0.2n", tauc=TAUC, options=""):
         deck = MODEL_DECK.format(
             root=ROOT, title=name, sign=1 - 2 * polarity, vdd=VDD, vbl=VBL, vth=VBL + THRESHOLD[range_],
-            pol_level=VDD * polarity, range_level=VDD * range_, hits=hit_lines(hits, 1 - 2 * polarity), grid=grid,
+            pol_level=VDD * polarity, range_level=VDD * range_, hits=hit_lines(hits, 1 - 2 * polarity, tauc),
             parameters=card_text(self.cards[(polarity, range_)]), osdi=self.osdi, stop=f"{stop:.9g}",
+            options=f".options {options}" if options else "",
             step=step, name=name)
         run_ngspice(self.folder, name, deck, self.log)
         return read_tran(self.folder / f"{name}.raw", "v(out)")
@@ -212,36 +202,42 @@ def record_linearity(args, model):
     fractions = np.round(np.arange(args.lowest, 1.0 + 1e-9, args.step), 4)
     if len(fractions) < 40:
         raise RecordError(f"{len(fractions)} charges per setting, the record needs 40 or more")
+    collections = [float(x) for x in args.tauc.split(",")]
+    if TAUC not in collections:
+        raise RecordError(f"the collection times must include {TAUC * 1e9:g} ns, which the plot shows")
     rows = []
-    summary = [f"Full linearity, Verilog-A model at {CORNER}, tauc = {TAUC * 1e9:g} ns, "
-               f"{len(fractions)} charges per setting from {fractions[0] * 100:g}% to 100% of full scale",
-               "INL: straight line from 10% to 100% of full scale, largest deviation in % of the full-scale width",
-               ""]
+    summary = [f"Full linearity, Verilog-A model at {CORNER}, {len(fractions)} charges per setting from "
+               f"{fractions[0] * 100:g}% to 100% of full scale",
+               "INL: straight line from 10% to 100% of full scale, largest deviation in % of the full-scale width"]
     results = {}
-    for polarity, range_ in SETTINGS:
-        charges = fractions * FULL_SCALE[range_]
-        widths = []
-        for k, charge in enumerate(charges):
-            name = f"lin_pol{polarity}_range{range_}_{k:02d}"
-            widths.append(model.widths(name, polarity, range_, [(HIT_START, charge)], HIT_START + 1.5e-6)[0])
-        widths = np.array(widths)
-        span = fractions >= 0.1 - 1e-9
-        if np.any(np.isnan(widths[span])):
-            lost = ", ".join(f"{f * 100:g}%" for f in fractions[span][np.isnan(widths[span])])
-            raise RecordError(f"{label(polarity, range_)}: no pulse at {lost} of full scale")
-        deviation, slope, offset, inl = inl_deviation(charges[span] * 1e15, widths[span] * 1e9)
-        below = fractions[np.isnan(widths)]
-        lowest = fractions[~np.isnan(widths)].min()
-        results[(polarity, range_)] = (fractions, widths, span, deviation)
-        full = dict(zip(fractions[span], deviation))
-        for f, q, w in zip(fractions, charges, widths):
-            rows.append([polarity, range_, f"{f:.2f}", q * 1e15, w * 1e9, full.get(f, math.nan)])
-        summary.append(f"{label(polarity, range_)}: INL {inl:.2f}%, gain {slope:.3f} ns/fC, offset {offset:.1f} ns, "
-                       f"full-scale width {widths[-1] * 1e9:.1f} ns, lowest charge with a pulse "
-                       f"{lowest * 100:g}% ({lowest * FULL_SCALE[range_] * 1e15:.2f} fC)"
-                       + (f", none at {', '.join(f'{b * 100:g}%' for b in below)}" if len(below) else ""))
-    write_csv(args.out / "linearity.csv", ["polarity", "range", "fraction", "charge_fc", "width_ns", "deviation_pct"],
-              rows)
+    for tauc in collections:
+        summary += ["", f"tauc = {tauc * 1e9:g} ns"]
+        for polarity, range_ in SETTINGS:
+            charges = fractions * FULL_SCALE[range_]
+            widths = []
+            for k, charge in enumerate(charges):
+                name = f"lin_pol{polarity}_range{range_}_{tauc * 1e9:g}ns_{k:02d}"
+                widths.append(model.widths(name, polarity, range_, [(HIT_START, charge)], HIT_START + 1.5e-6,
+                                           tauc=tauc)[0])
+            widths = np.array(widths)
+            span = fractions >= 0.1 - 1e-9
+            if np.any(np.isnan(widths[span])):
+                lost = ", ".join(f"{f * 100:g}%" for f in fractions[span][np.isnan(widths[span])])
+                raise RecordError(f"{label(polarity, range_)}, {tauc * 1e9:g} ns: no pulse at {lost} of full scale")
+            deviation, slope, offset, inl = inl_deviation(charges[span] * 1e15, widths[span] * 1e9)
+            below = fractions[np.isnan(widths)]
+            lowest = fractions[~np.isnan(widths)].min()
+            if tauc == TAUC:
+                results[(polarity, range_)] = (fractions, widths, span, deviation)
+            full = dict(zip(fractions[span], deviation))
+            for f, q, w in zip(fractions, charges, widths):
+                rows.append([tauc * 1e9, polarity, range_, f"{f:.2f}", q * 1e15, w * 1e9, full.get(f, math.nan)])
+            summary.append(f"{label(polarity, range_)}: INL {inl:.2f}%, gain {slope:.3f} ns/fC, offset {offset:.1f} ns, "
+                           f"full-scale width {widths[-1] * 1e9:.1f} ns, lowest charge with a pulse "
+                           f"{lowest * 100:g}% ({lowest * FULL_SCALE[range_] * 1e15:.2f} fC)"
+                           + (f", none at {', '.join(f'{b * 100:g}%' for b in below)}" if len(below) else ""))
+    write_csv(args.out / "linearity.csv", ["tauc_ns", "polarity", "range", "fraction", "charge_fc", "width_ns",
+                                           "deviation_pct"], rows)
     write_summary(args.out, summary)
 
     if args.plot:
@@ -258,7 +254,7 @@ def record_linearity(args, model):
         bottom.set_ylabel("deviation from line (% of FS width)")
         bottom.set_xlabel("charge (% of full scale: 38 fC coarse, 9.5 fC fine)")
         bottom.grid(alpha=0.3)
-        top.set_title(f"ToT width and INL, Verilog-A model, {CORNER}", fontsize=9)
+        top.set_title(f"ToT width and INL, tauc = {TAUC * 1e9:g} ns, Verilog-A model, {CORNER}", fontsize=9)
         footer(figure, "make record-linearity", "model")
         figure.tight_layout(rect=(0, 0.02, 1, 1))
         save_plot(figure, args.plot, "make record-linearity")
@@ -438,13 +434,13 @@ def classify_hits(hits, rises, falls, window):
     return status, owner, len(rises) - len(taken)
 
 
-def alone_table(model, range_, polarity, fractions, grid_step):
+def alone_table(model, range_, polarity, fractions):
     """Widths and rise delays of single hits at these fractions of full scale, as the train runs them."""
     widths, delays = [], []
     for k, fraction in enumerate(fractions):
         hit = (HIT_START, fraction * FULL_SCALE[range_])
         t, v = model.run(f"train_alone_range{range_}_{k:02d}", polarity, range_, [hit], HIT_START + 2e-6,
-                         step="100n", grid=grid_lines([HIT_START], GRID_LENGTH, grid_step))
+                         step=TRAIN_STEP, options=TRAIN_OPTIONS)
         rises, falls = pulses(t, v, VDD / 2)
         if len(rises) != 1:
             raise RecordError(f"range {range_}: a single hit of {fraction * 100:g}% gave {len(rises)} pulses")
@@ -456,7 +452,6 @@ def alone_table(model, range_, polarity, fractions, grid_step):
 def record_train(args, model):
     rates = [float(x) for x in args.rates.split(",")]
     polarity = args.polarity
-    grid_step = 0.5e-9
     table_fractions = np.linspace(0.1, 1.0, 46)
     rows = []
     hit_rows = []
@@ -468,7 +463,7 @@ def record_train(args, model):
                ""]
     results = {}
     for range_ in (0, 1):
-        alone, delay = alone_table(model, range_, polarity, table_fractions, grid_step)
+        alone, delay = alone_table(model, range_, polarity, table_fractions)
         window = 2 * float(delay.max())
         summary.append(f"{RANGE_NAMES[range_]}: single hits {alone.min() * 1e9:.1f} to {alone.max() * 1e9:.1f} ns wide, "
                        f"rising {delay.min() * 1e9:.1f} to {delay.max() * 1e9:.1f} ns after the hit; "
@@ -478,16 +473,10 @@ def record_train(args, model):
             stop = times[-1] + 3e-6
             name = f"train_range{range_}_{rate / 1e3:g}k"
             hits = list(zip(times, fractions * FULL_SCALE[range_]))
-            t, v = model.run(name, polarity, range_, hits, stop, step="100n",
-                             grid=grid_lines(times, GRID_LENGTH, grid_step))
+            t, v = model.run(name, polarity, range_, hits, stop, step=TRAIN_STEP, options=TRAIN_OPTIONS)
             rises, falls = pulses(t, v, VDD / 2)
             status, owner, spurious = classify_hits(times, rises, falls, window)
 
-            # edges outside the fine grid carry the coarse step's error
-            dense = np.zeros(len(rises) * 2, dtype=bool)
-            for k, edge in enumerate(np.concatenate([rises, falls])):
-                j = np.searchsorted(times, edge) - 1
-                dense[k] = j >= 0 and edge - times[j] <= GRID_LENGTH
             errors = []
             for i, (time, fraction) in enumerate(zip(times, fractions)):
                 error = math.nan
@@ -505,19 +494,17 @@ def record_train(args, model):
             results[(range_, rate)] = (lost / count, errors)
             rows.append([range_, rate, count, measured_rate, lost, merged, none, spurious, 100 * lost / count,
                          float(np.mean(errors)), float(np.sqrt(np.mean(errors ** 2))),
-                         float(np.percentile(np.abs(errors), 95)), 100 * float(np.mean(np.abs(errors) > WITHIN)),
-                         int(np.sum(~dense))])
+                         float(np.percentile(np.abs(errors), 95)), 100 * float(np.mean(np.abs(errors) > WITHIN))])
             summary.append(f"  {rate / 1e3:6g} kHz ({count} hits, {measured_rate / 1e3:.1f} kHz drawn): "
                            f"lost {lost} ({100 * lost / count:.2f}%: {merged} merged, {none} none), "
                            f"{spurious} spurious; width error mean {np.mean(errors):+.2f}%, "
                            f"rms {np.sqrt(np.mean(errors ** 2)):.2f}%, 95% within {np.percentile(np.abs(errors), 95):.2f}%, "
-                           f"beyond 5%: {100 * np.mean(np.abs(errors) > WITHIN):.2f}% of the answered hits"
-                           + (f"; {int(np.sum(~dense))} edges outside the fine grid" if np.any(~dense) else ""))
+                           f"beyond 5%: {100 * np.mean(np.abs(errors) > WITHIN):.2f}% of the answered hits")
             if spurious:
                 summary.append(f"  note: {spurious} pulses answer no hit at {rate / 1e3:g} kHz")
     write_csv(args.out / "train.csv", ["range", "rate_hz", "hits", "drawn_rate_hz", "lost", "merged", "none",
                                        "spurious", "lost_pct", "error_mean_pct", "error_rms_pct", "error_p95_pct",
-                                       "beyond_5pct_pct", "edges_off_grid"], rows)
+                                       "beyond_5pct_pct"], rows)
     write_csv(args.out / "train_hits.csv", ["range", "rate_hz", "hit", "time_us", "fraction", "status", "error_pct"],
               hit_rows)
     write_summary(args.out, summary)
@@ -641,7 +628,7 @@ def record_enc(args):
 # overload
 
 OVERLOAD = {0: (380e-15, 4e-15), 1: (95e-15, 1e-15)}
-SEQUENCE = (2e-6, 5e-6, 10e-6, 20e-6, 40e-6)
+SEQUENCE = (2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 60e-6, 80e-6, 100e-6)
 
 
 def recovery(delays, changes, within=WITHIN):
@@ -669,7 +656,7 @@ def record_overload(args, model):
                              HIT_START + 1.5e-6)[0]
         if math.isnan(alone):
             raise RecordError(f"{label(polarity, range_)}: the {small * 1e15:g} fC hit alone gave no pulse")
-        # the transistor run's sequence: small hits at 2, 5, 10, 20 and 40 us in one transient
+        # the transistor run's sequence, its small hits in one transient
         hits = [(HIT_START, large)] + [(HIT_START + d, small) for d in SEQUENCE]
         widths = model.widths(f"overload_seq_pol{polarity}_range{range_}", polarity, range_, hits,
                               HIT_START + SEQUENCE[-1] + 1.5e-6, window=1e-6)
@@ -696,22 +683,39 @@ def record_overload(args, model):
     if args.transistors:
         folder = run_folder(args.transistors, "overload")
         hits, widths = read_widths(folder)
-        if len(hits) != 2 + len(SEQUENCE):
-            raise ValueError(f"{folder}: expected {2 + len(SEQUENCE)} hits, found {len(hits)}")
+        rises, falls = read_edges(folder)
+        levels = read_levels(folder)
+        if len(hits) != 2 + len(SEQUENCE) or len(levels) != len(hits):
+            raise ValueError(f"{folder}: expected {2 + len(SEQUENCE)} hits with their levels, found {len(hits)}")
         alone = widths[0]
         if math.isnan(alone):
             raise RecordError("transistors: the 4 fC hit alone gave no pulse")
         delays = [h - hits[1] for h in hits[2:]]
         changes = [100 * (w / alone - 1) for w in widths[2:]]
-        transistor = (delays, changes)
         for delay, width, change in zip(delays, widths[2:], changes):
             rows.append(["transistors", 0, 0, delay * 1e6, widths[1] * 1e9, alone * 1e9, width * 1e9, change])
         back = recovery(delays, changes)
-        overload = "no pulse" if math.isnan(widths[1]) else f"{widths[1] * 1e9:.0f} ns"
+
+        # the overload pulse, which may outlast the run
+        start = [r for r in rises if hits[1] <= r <= hits[1] + 1e-6]
+        if not start:
+            overload = "no pulse"
+        else:
+            end = [f for f in falls if f > start[0]]
+            overload = (f"{(end[0] - start[0]) * 1e9:.0f} ns" if end else
+                        f"OUT high from {(start[0] - hits[1]) * 1e9:.0f} ns after the hit to the end of the run "
+                        f"({(hits[-1] - hits[1]) * 1e6 + 2:g} us after it)")
+        high = [any(r < h < f for r, f in zip(rises, falls)) or (len(rises) > len(falls) and h > rises[-1])
+                for h in hits[2:]]
         summary += ["", f"Transistors (schematic channel, extracted CSA core), {CORNER}, POL 0 coarse, "
                         f"records/baltot.toml bench overload: 380 fC gives {overload}; 4 fC alone {alone * 1e9:.1f} ns; "
-                        "within 5% from " + (f"{back * 1e6:g} us" if not math.isnan(back) else "no spacing of the run")
-                        + "; " + ", ".join(f"{d * 1e6:g} us {percent(c)}" for d, c in zip(delays, changes))]
+                        "within 5% from " + (f"{back * 1e6:g} us" if not math.isnan(back) else "no spacing of the run"),
+                    "TOTOUT ahead of each small hit, against VTH = VBL + 11 mV: "
+                    + ", ".join(f"{d * 1e6:g} us {1e3 * (x - VBL):+.1f} mV" for d, x in zip(delays, levels[2:])),
+                    "small hits: " + ", ".join(f"{d * 1e6:g} us " + ("OUT already high" if h else percent(c))
+                                                for d, c, h in zip(delays, changes, high))]
+        transistor = (delays, changes, high)
+
     write_csv(args.out / "overload.csv", ["source", "polarity", "range", "delay_us", "overload_width_ns", "alone_ns",
                                           "width_ns", "change_pct"], rows)
     write_summary(args.out, summary)
@@ -723,15 +727,19 @@ def record_overload(args, model):
             axis.plot([d * 1e6 for d in delays], changes, marker=".", color=f"C{range_}",
                       linestyle="-" if polarity == 0 else "--", label=f"model, {label(polarity, range_)}")
         if transistor:
-            delays, changes = transistor
+            delays, changes, high = transistor
             shown = [(d, c) for d, c in zip(delays, changes) if not math.isnan(c)]
-            axis.plot([d * 1e6 for d, _ in shown], [c for _, c in shown], "ks", markersize=5,
-                      label="transistors, POL 0 coarse")
-            for d, c in zip(delays, changes):
-                if math.isnan(c):
-                    axis.annotate("no pulse", (d * 1e6, 0), fontsize=6, rotation=90, va="bottom")
+            if shown:
+                axis.plot([d * 1e6 for d, _ in shown], [c for _, c in shown], "ks", markersize=5,
+                          label="transistors, POL 0 coarse")
+            stuck = [d * 1e6 for d, h in zip(delays, high) if h]
+            if stuck:
+                axis.plot(stuck, [2.5] * len(stuck), "kx", markersize=6,
+                          label="transistors, POL 0 coarse: OUT still high")
         axis.axhspan(-WITHIN, WITHIN, color="0.9", zorder=0)
         axis.set_xscale("log")
+        axis.set_xticks([1, 2, 5, 10, 20, 50, 100], ["1", "2", "5", "10", "20", "50", "100"])
+        axis.minorticks_off()
         axis.set_xlabel("spacing after the 10x full-scale hit (us)")
         axis.set_ylabel("width change of the small hit (%)")
         axis.set_title(f"Overload recovery, 380 fC / 4 fC coarse, 95 fC / 1 fC fine, {CORNER}", fontsize=9)
@@ -751,13 +759,56 @@ def post(args):
     t, v = read_tran(folder / args.file, args.vector)
     widths = hit_widths(t, v, vdd / 2, hits)
     rises = crossings(t, v, vdd / 2)
+    falls = crossings(t, v, vdd / 2, rising=False)
     write_csv(folder / "widths.csv", ["hit_s", "width_ns"], [[f"{h:.9g}", w * 1e9] for h, w in zip(hits, widths)])
+    write_csv(folder / "edges.csv", ["edge", "time_s"],
+              sorted([["rise", f"{x:.9g}"] for x in rises] + [["fall", f"{x:.9g}"] for x in falls],
+                     key=lambda row: float(row[1])))
+    if args.level:
+        # the level just ahead of each hit
+        _, level = read_tran(folder / args.file, args.level)
+        write_csv(folder / "levels.csv", ["hit_s", "level_v"],
+                  [[f"{h:.9g}", float(np.interp(h - 10e-9, t, level))] for h in hits])
     print(f"rising_edges = {len(rises)}")
     print(f"answered = {sum(not math.isnan(w) for w in widths)}")
     for index, width in enumerate(widths, 1):
         if not math.isnan(width):
             print(f"width_{index}_ns = {width * 1e9:.3f}")
     return 0
+
+
+def read_edges(folder):
+    """OUT's rising and falling edges that the post of a transistor run wrote."""
+    path = Path(folder) / "edges.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no such file (the transistor run or its post did not finish)")
+    rises, falls = [], []
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != ["edge", "time_s"]:
+            raise ValueError(f"{path}: header is not edge,time_s")
+        for row in reader:
+            if len(row) != 2 or row[0] not in ("rise", "fall"):
+                raise ValueError(f"{path}: unparsed row {row}")
+            try:
+                (rises if row[0] == "rise" else falls).append(float(row[1]))
+            except ValueError:
+                raise ValueError(f"{path}: unparsed row {row}") from None
+    return rises, falls
+
+
+def read_levels(folder):
+    path = Path(folder) / "levels.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["hit_s", "level_v"]:
+        raise ValueError(f"{path}: header is not hit_s,level_v")
+    try:
+        return [float(level) for _, level in rows[1:]]
+    except ValueError:
+        raise ValueError(f"{path}: unparsed row") from None
 
 
 def main(argv=None):
@@ -776,6 +827,7 @@ def main(argv=None):
     linearity = record("linearity", "width and INL against charge, model")
     linearity.add_argument("--lowest", type=float, default=0.02, help="lowest charge, fraction of full scale")
     linearity.add_argument("--step", type=float, default=0.02, help="charge step, fraction of full scale")
+    linearity.add_argument("--tauc", default="5e-9,10e-9,25e-9", help="collection times in s, comma-separated")
     pair = record("pair", "a 4 fC hit after a full-scale coarse hit, model",
                   "0.5,0.75,1,1.25,1.5,2,2.5,3,3.5,4,4.5,5")
     pair.add_argument("--charge", type=float, default=4e-15, help="charge of the second hit, C")
@@ -788,7 +840,7 @@ def main(argv=None):
     train.add_argument("--control-rate", type=float, default=1e4, help="rate of the low-rate control train, Hz")
     train.add_argument("--control-count", type=int, default=200, help="hits of the control train")
     overload = record("overload", "small hits after a 10x full-scale hit, model",
-                      "1,1.5,2,2.5,3,4,5,7,10,15,20,30,40")
+                      "1,1.5,2,2.5,3,4,5,7,10,15,20,30,40,60,80,100")
     overload.add_argument("--transistors", type=Path, help="signoff sim folder of the transistor overload run")
     enc = sub.add_parser("enc", help="ENC against Cdet from the noise runs")
     enc.add_argument("--runs", type=Path, required=True, help="folder of the four signoff sim runs")
@@ -798,6 +850,7 @@ def main(argv=None):
     posting.add_argument("file")
     posting.add_argument("--hits", required=True, help="comma-separated hit times in seconds")
     posting.add_argument("--vector", default="v(out)")
+    posting.add_argument("--level", help="a vector whose level ahead of each hit is written to levels.csv")
     args = parser.parse_args(argv)
 
     try:
