@@ -601,6 +601,7 @@ def record_enc(args):
         summary.append(f"{label(polarity, range_)}: {text}")
     if failures:
         summary += ["", "runs without a figure:"] + [f"  {f}" for f in failures]
+    rows.sort(key=lambda row: row[:3])
     write_csv(args.out / "enc.csv", ["polarity", "range", "cdet_pf", "enc_e", "threshold_sigma", "failure"], rows)
     write_summary(args.out, summary)
 

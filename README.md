@@ -121,7 +121,9 @@ backward-Euler stand-ins of the stopped runs, and `make standin-crossings` the o
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
 the kit's PCells), `make psrr-plot` redraws doc/psrr.png, and `make sim BENCH=<bench> CORNER=<corner>` runs one
-bench at one corner. The
+bench at one corner. `make records` runs the long records at tt outside CI (full linearity, pulse
+pair, hit trains, ENC against Cdet and overload, doc/records.rst), most of them on the Verilog-A
+model, and `make record-<name>` runs one of them. The
 crossings beyond the four sign-off corners run with `signoff sim crossings/baltot.toml function
 --corner <crossing>` (see doc/crossings.rst).
 
@@ -132,6 +134,7 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 | design/ | one SPICE subcircuit per cell, and the top level baltot.spice |
 | layout/ | the KLayout script that draws the CSA core |
 | crossings/ | the configuration of the crossing corners, outside CI |
+| records/ | the configuration and decks of the records' transistor runs, outside CI |
 | benches/ | ngspice testbenches, the strip model and the pin drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | standin/ | the backward-Euler configuration of the runs that ngspice stops, outside sign-off |
