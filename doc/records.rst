@@ -20,15 +20,16 @@ does not run it.
 =============  ======================================  ===================  =====================================
 Record         What is run                             Source               Result at tt
 =============  ======================================  ===================  =====================================
-linearity      50 charges from 2% to 100% of full      model                INL 1.61 to 2.28% at 10 ns
-               scale, each range and polarity
+linearity      50 charges from 2% to 100% of full      model                INL 1.3 to 2.3% at 5 and 10 ns,
+               scale, each range and polarity                               2.6 to 5.6% at 25 ns
 pair           4 fC at 0.5 to 5 us after 38 fC,        model; transistors   1.93% at 1 us (model), 2.73%
                coarse, both polarities                 at 1 and 3 us        (transistors)
-train          2000 Poisson hits at 100 kHz, 300 kHz   model                see below
-               and 1 MHz, 10 to 100% of full scale
-enc            Cdet from 1 to 30 pF, .noise            transistors          see below
-overload       380 fC (95 fC fine), then small hits    model; transistors   see below
-               at 1 to 100 us                          coarse POL 0
+train          2000 Poisson hits at 100 kHz, 300 kHz   model                1.4 to 17% of the hits lost,
+               and 1 MHz, 10 to 100% of full scale                          median width -1 to -15%
+enc            Cdet from 1 to 30 pF, .noise            transistors          30 to 33 e/pF, 1165 to 1374 e
+                                                                            at 25 pF; one run stopped
+overload       380 fC (95 fC fine), then small hits    model; transistors   model back within 5% after 30 us
+               at 1 to 100 us                          coarse POL 0         (coarse); transistors blind 70 us
 =============  ======================================  ===================  =====================================
 
 Model parameters
@@ -57,14 +58,29 @@ Full linearity
 largest deviation from a least-squares line through the widths from 10% to 100% of full scale, in
 % of the full-scale width, as the linearity bench takes it (``inl_percent`` in tools/measure.py).
 
-LINEARITY_TABLE
+=============  ==============  ==============  ==============  =====================
+Range, POL     INL at 5 ns     INL at 10 ns    INL at 25 ns    Gain at 10 ns (ns/fC)
+=============  ==============  ==============  ==============  =====================
+coarse, 0      2.18%           2.28%           3.08%           5.722
+coarse, 1      2.01%           2.14%           2.59%           5.868
+fine, 0        1.53%           2.17%           5.61%           25.50
+fine, 1        1.26%           1.61%           4.82%           25.46
+=============  ==============  ==============  ==============  =====================
+
+The full-scale widths are 300 to 304 ns coarse and 279 to 283 ns fine. The smallest charge that
+gives a pulse at 10 ns is 4% of full scale in the coarse range (1.5 fC) and 8% in the fine range
+(0.76 fC).
 
 .. image:: records_linearity.png
 
 The widths rise steeply below about 15% of full scale, where the pair is not yet saturated, and
 bend up again towards full scale in the coarse range. The straight line through 10% to 100%
-therefore leaves the largest deviations at 10%, near 20% and at full scale. The sign-off
-linearity bench (ten charges, transistors) gave 0.57 to 3.17% over all corners.
+therefore leaves the largest deviations at 10%, near 20% and at full scale. At 25 ns the model's
+fine range misses the 3% of the ``tot_inl`` row (5.61% and 4.82%) and its coarse range reaches
+3.08% at POL 0, all at the 10% point. The sign-off linearity bench on the transistors (ten charges)
+gave 0.57 to 3.17% over every corner and both collection times, so the model overstates the
+nonlinearity of slow, small hits. Its ToT gain is within 2.1% of the transistors' (doc/model.rst),
+so this is the shape of the small-signal response, not the gain.
 
 Pulse pair
 ----------
@@ -73,7 +89,22 @@ Pulse pair
 run, and compares its width with the same 4 fC hit alone. Both polarities run on the model. The
 stretch row ``pulse_pair`` of the specification is the value at 1 us, and its limit is 5%.
 
-PAIR_TABLE
+==========  ============  ============  =================================
+Spacing     POL 0 model   POL 1 model   POL 0 transistors
+==========  ============  ============  =================================
+0.5 us      -3.73%        -3.46%
+0.75 us     -2.65%        -2.48%
+1 us        -1.93%        -1.85%        -2.73% (model less: +0.80 points)
+1.5 us      -1.18%        -1.17%
+2 us        -0.89%        -0.85%
+3 us        -0.69%        -0.69%        -2.28% (model less: +1.59 points)
+4 us        -0.65%        -0.66%
+5 us        -0.64%        -0.65%
+==========  ============  ============  =================================
+
+The record also holds 1.25, 2.5, 3.5 and 4.5 us. The 4 fC hit alone is 98.7 ns (POL 0) and
+96.5 ns (POL 1) wide on the model and 101.2 ns on the transistors. The stretch row is met on the
+model at 1.93% (worst polarity), and the transistors give 2.73% at the same spacing.
 
 .. image:: records_pair.png
 
@@ -81,13 +112,54 @@ The transistor run is the bench ``pair`` of ``records/baltot.toml`` (``records/p
 channel at tt, POL 0, coarse, with a 4 fC hit alone, then the two pairs at 1 us and 3 us in one
 transient. The transistors shorten the 4 fC hit more than the model at both spacings, and their
 shortening stays at -2.3% at 3 us where the model's has fallen to -0.7%. The model's residual of
--0.65% from 3 to 5 us comes from its baseline holder, which the 300 ns of the large pulse moves by
-about 0.3 mV and which recovers with a time constant of about 110 us.
+-0.65% from 3 to 5 us comes from its baseline holder: with the holder's tail set to 1 fA the same
+model gives -1.25% at 1 us and 0.0% at 3 and 5 us.
 
 Hit train
 ---------
 
-TRAIN_TEXT
+``make record-train`` drives the model with Poisson trains at mean rates of 100 kHz, 300 kHz and
+1 MHz, 2000 hits each, from one fixed seed (numpy's default generator, seed 1). The charges are
+uniform from 10% to 100% of full scale, and the same train is used at every rate, only scaled in
+time. Both ranges run at POL 0 with tauc = 10 ns. A train of 200 hits at 10 kHz runs first as a
+control of the method.
+
+Each hit is given the first pulse that rises within a window after it, twice the longest delay of
+a single hit (58 ns coarse, 82 ns fine). A hit is lost when it gets no pulse of its own: its charge
+went into the pulse of the hit before it (merged), or nothing rose (none). The width error of each
+hit that got a pulse is taken against the width of the same charge alone, interpolated in 46
+single-hit runs from 10% to 100% of full scale that run with the train's own solver settings.
+
+A train of 2000 hit sources cannot run at the 0.2 ns step of the other records, so the trains run
+at a 10 ns maximum step with tight tolerances (trtol 0.1, reltol 1e-6), which find the
+comparator's edges on their own. On 200 hits at 1 MHz these widths lie within 0.13 ns rms (0.9 ns
+at most) of a run at 0.1 ns. The control train gives no lost hit and a median error of -0.16%
+(coarse) and -0.06% (fine), which is the floor of the method.
+
+=======  =======  ==========  ============  ================  ===========================
+Range    Rate     Hits lost   Median width  Within 5% of      Run time (one ngspice run)
+                              error         alone
+=======  =======  ==========  ============  ================  ===========================
+coarse   100 kHz  1.65%       -1.9%         97.6%             447 s
+coarse   300 kHz  5.75%       -5.3%         35.1%             272 s
+coarse   1 MHz    17.3%       -14.7%        2.4%              194 s
+fine     100 kHz  1.40%       -1.2%         98.0%             465 s
+fine     300 kHz  5.00%       -3.6%         77.3%             275 s
+fine     1 MHz    16.2%       -11.3%        1.0%              about 200 s
+=======  =======  ==========  ============  ================  ===========================
+
+Every lost hit was merged into the pulse before it, and no pulse rose without a hit. The lost
+fraction follows the dead time of a pulse of about 200 ns on average, as pile-up in a train of
+this rate should. The widths of the hits that do get a pulse are shorter as the rate rises, by a
+median of 5% at 300 kHz in the coarse range and 15% at 1 MHz. That shortening comes from the
+model's baseline holder, which sees the pulses as a shift of TOTOUT above VBL and pulls the
+baseline down: with the holder's tail set to 1 fA, 300 hits of the same train at 300 kHz give a
+median error of -0.02% against -4.9% with the extracted holder, and 6% of the hits beyond 5%
+(pile-up alone) against 53%. The transistor holder has not been run with a train, so the
+shortening on the transistors is not known. The pulse pair below suggests that their holder moves
+at least as much.
+
+.. image:: records_train.png
 
 ENC against Cdet
 ----------------
@@ -134,9 +206,75 @@ node of ngspice's list), and the record lists it as stopped. The other 31 runs f
 Overload
 --------
 
-OVERLOAD_TEXT
+``make record-overload`` gives the model a 10 times full-scale hit (380 fC coarse, 95 fC fine)
+and then one small hit (4 fC coarse, 1 fC fine) at 1 to 100 us after it, one pair a run, for each
+range and polarity. A recovery time is the first spacing from which every small hit is within 5%
+of its width alone. The transistor run is the bench ``overload`` of ``records/baltot.toml``
+(``records/overload.spice``): the channel at tt, POL 0, coarse, with a 4 fC hit alone, then 380 fC
+and 4 fC hits at 2, 5, 10, 20, 40, 60, 80 and 100 us after it in one transient of 127 us (about
+5 CPU minutes). The model runs the same sequence as well.
+
+=============  ==============  =============  =================================================
+Case           Overload pulse  Within 5% from  Small hit at 5, 20, 40 and 100 us
+=============  ==============  =============  =================================================
+model, coarse  2.60 us         30 us           -6.2%, -5.6%, -4.8%, -3.0% (POL 0)
+model, fine    2.55 us         60 us           -20.6%, -12.4%, -6.2%, -1.0% (POL 0)
+transistors,   70.3 us         not within      OUT high until 70.3 us; +57.6% at 80 us,
+coarse POL 0                   100 us          +33.7% at 100 us
+=============  ==============  =============  =================================================
+
+POL 1 gives the same on the model within 2 points.
+
+.. image:: records_overload.png
+
+The transistor channel is blind for 70 us after a 10 times full-scale coarse hit. CSAOUT sits near
+0.06 V for about 1.5 us while IN takes the charge, and is back at its level about 5 us after the
+hit. TOTOUT returns from its clip but then stays above VTH: it is 22.9 mV above VBL at 5 us,
+14.0 mV at 40 us and 11.4 mV at 60 us, against a threshold of 11 mV, so OUT stays high until
+95.4 us (70.3 us after the hit) and swallows the small hits up to 60 us. After that TOTOUT is still
+9.3 mV (80 us) and 7.6 mV (100 us) above VBL, so the small hits come out 58% and 34% too long.
+While the CSA is out of range the holder's integrators are cut from VI and VI is tied to its preset
+level (doc/baseline_holder.rst), so after the overload the holder has to take up the leakage
+compensation again through its slow integrator. The slow return of TOTOUT fits that, but the
+cause has not been traced on this run.
+
+The model does the opposite. Its TOTOUT clips, the pair removes the excess charge from C_in in
+2.6 us, and the small hits come out short, because the model's baseline holder integrates all the
+while TOTOUT is clipped and pulls the baseline down. With the holder's tail set to 1 fA the small
+hits are within 0.01% of their width alone at 5 and 20 us in both ranges. The model's CSA has no
+output limit and its holder no hold during clipping, so the model cannot stand in for the
+transistors after an overload.
 
 Model and transistors
 ---------------------
 
-DIFFERENCES_TEXT
+The records show four places where the model and the transistors differ at tt:
+
+- Overload: the transistors are blind for 70 us after 380 fC, the model for 2.6 us. The model's
+  small hits then come out 6% (coarse) to 21% (fine) short, the transistors' 34 to 58% long.
+- Baseline holder: the model's holder integrates while TOTOUT is clipped or above VBL in a pulse,
+  and sets the model's pulse-pair residual (-0.65% from 3 us on), its overload shortening and its
+  rate shortening. The transistors' pulse pair recovers more slowly (-2.3% at 3 us against -0.7%).
+- Linearity at 25 ns: the model's fine INL is 4.8 to 5.6% where the transistors stay at or below
+  3.17% at every corner.
+- The model bench's ``pair_change_pct`` (2.97%) carries the rounding of its 1 ns step; at 0.2 ns
+  the model gives 1.93%.
+
+Running the records
+-------------------
+
+``make records`` needs the extracted CSA core (``make layout``) and ``make model``. The model bench
+run takes about 8.5 CPU minutes, the linearity record about 2.5 minutes, the pulse pair and
+overload records under a minute of model runs each, and the trains about 45 minutes in all. The
+transistor runs are kept once they are made (``build/records/pair_tr``, ``overload_tr`` and
+``enc``), so delete their folders to run them again. ``tools/records.py <record> --reuse`` reads
+a model run again when its deck is unchanged, which redoes a record's analysis without its
+simulations. ``make record-enc`` exits with an error while a Cdet value gives no figure, after it
+has written the table and the plot.
+
+The figures on this page come from ``make record-linearity``, ``record-pair``, ``record-train``,
+``record-enc`` and ``record-overload`` at tt with the model parameters of the run above. The
+transistor runs and the trains' simulations ran with ``tools/records.py`` and ``records/`` of
+commit 3683a75, and every record was analysed again with the code of the commit that added this
+page (the trains with ``--reuse``). The post of the overload transistor run was run again on the
+same raw file after its vector argument was quoted in ``records/baltot.toml``.

@@ -71,6 +71,13 @@ def test_known_losses():
     assert spurious == 1
 
 
+def test_hit_late_in_a_pulse_raises_its_own():
+    # the 1.29 us hit comes 10 ns before the fall and lifts TOTOUT again 20 ns after it
+    hits = [1e-6, 1.29e-6, 1.305e-6]
+    status, owner, spurious = classify(hits, [(1.02e-6, 1.3e-6), (1.32e-6, 1.4e-6)], 2e-6)
+    assert status == ["ok", "ok", "merged"] and list(owner) == [0, 1, -1] and spurious == 0
+
+
 def test_pulse_beyond_the_window_is_no_answer():
     status, owner, spurious = classify([1e-6], [(1.1e-6, 1.2e-6)], 2e-6, window=60e-9)
     assert status == ["none"] and spurious == 1

@@ -121,7 +121,8 @@ def hit_lines(hits, sign, tauc=TAUC):
 class Model:
     """The compiled model in one run folder, with the extracted cards."""
 
-    def __init__(self, folder, cards):
+    def __init__(self, folder, cards, reuse=False):
+        self.reuse = reuse
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cards = cards
@@ -136,8 +137,12 @@ class Model:
             parameters=card_text(self.cards[(polarity, range_)]), osdi=self.osdi, stop=f"{stop:.9g}",
             options=f".options {options}" if options else "",
             step=step, name=name)
-        run_ngspice(self.folder, name, deck, self.log)
-        return read_tran(self.folder / f"{name}.raw", "v(out)")
+        # a run whose deck is unchanged is read again, not simulated, when asked to
+        deck_file, raw = self.folder / f"{name}.spice", self.folder / f"{name}.raw"
+        if not (self.reuse and deck_file.exists() and raw.exists() and deck_file.read_text() == deck):
+            raw.unlink(missing_ok=True)
+            run_ngspice(self.folder, name, deck, self.log)
+        return read_tran(raw, "v(out)")
 
     def widths(self, name, polarity, range_, hits, stop, window=1e-6, **options):
         t, v = self.run(name, polarity, range_, hits, stop, **options)
@@ -401,9 +406,10 @@ def pulses(t, v, level):
 def classify_hits(hits, rises, falls, window):
     """Which pulse answers each hit.
 
-    A hit answers with the first pulse that rises within the window after it. A hit that comes
-    while OUT is high, or whose pulse an earlier hit already took (it had not risen yet), is
-    merged with the one before. Returns the status of each hit ('ok', 'merged' or 'none'), the
+    A hit answers with the first pulse that rises within the window after it, even when OUT was
+    high at the hit (a hit late in a pulse can raise TOTOUT again just after the fall). A hit
+    whose pulse an earlier hit already took, or that comes while OUT is high and raises no pulse
+    of its own, is merged with the one before. Returns the status of each hit ('ok', 'merged' or 'none'), the
     index of its pulse (-1 without one) and the number of pulses that answer no hit.
     """
     hits = np.asarray(hits, dtype=float)
@@ -417,11 +423,7 @@ def classify_hits(hits, rises, falls, window):
     owner = np.full(len(hits), -1)
     taken = set()
     for i, hit in enumerate(hits):
-        before = np.searchsorted(rises, hit, side="left") - 1
-        if before >= 0 and falls[before] > hit:
-            status.append("merged")
-            continue
-        k = before + 1
+        k = np.searchsorted(rises, hit, side="left")
         if k < len(rises) and rises[k] - hit <= window:
             if k in taken:
                 status.append("merged")
@@ -429,6 +431,8 @@ def classify_hits(hits, rises, falls, window):
                 taken.add(k)
                 owner[i] = k
                 status.append("ok")
+        elif k > 0 and falls[k - 1] > hit:
+            status.append("merged")
         else:
             status.append("none")
     return status, owner, len(rises) - len(taken)
@@ -457,8 +461,8 @@ def record_train(args, model):
     hit_rows = []
     summary = [f"Hit train, Verilog-A model at {CORNER}, POL {polarity}: Poisson hits, seed {args.seed}, "
                f"{args.count} hits a train, charges uniform from 10% to 100% of full scale, tauc = {TAUC * 1e9:g} ns",
-               "lost: no separate pulse (merged: the hit came while OUT was high or before the pulse of the hit "
-               "before it rose; none: no pulse rose within the window)",
+               "lost: no pulse of its own (merged: the hit's charge went into the pulse of the hit before it; "
+               "none: no pulse rose within the window after it)",
                "width error of the answered hits against the same charge alone (interpolated in 46 single-hit runs)",
                ""]
     results = {}
@@ -493,17 +497,17 @@ def record_train(args, model):
             measured_rate = (count - 1) / (times[-1] - times[0])
             results[(range_, rate)] = (lost / count, errors)
             rows.append([range_, rate, count, measured_rate, lost, merged, none, spurious, 100 * lost / count,
-                         float(np.mean(errors)), float(np.sqrt(np.mean(errors ** 2))),
+                         float(np.mean(errors)), float(np.median(errors)), float(np.sqrt(np.mean(errors ** 2))),
                          float(np.percentile(np.abs(errors), 95)), 100 * float(np.mean(np.abs(errors) > WITHIN))])
             summary.append(f"  {rate / 1e3:6g} kHz ({count} hits, {measured_rate / 1e3:.1f} kHz drawn): "
                            f"lost {lost} ({100 * lost / count:.2f}%: {merged} merged, {none} none), "
-                           f"{spurious} spurious; width error mean {np.mean(errors):+.2f}%, "
+                           f"{spurious} spurious; width error mean {np.mean(errors):+.2f}%, median {np.median(errors):+.2f}%, "
                            f"rms {np.sqrt(np.mean(errors ** 2)):.2f}%, 95% within {np.percentile(np.abs(errors), 95):.2f}%, "
                            f"beyond 5%: {100 * np.mean(np.abs(errors) > WITHIN):.2f}% of the answered hits")
             if spurious:
                 summary.append(f"  note: {spurious} pulses answer no hit at {rate / 1e3:g} kHz")
     write_csv(args.out / "train.csv", ["range", "rate_hz", "hits", "drawn_rate_hz", "lost", "merged", "none",
-                                       "spurious", "lost_pct", "error_mean_pct", "error_rms_pct", "error_p95_pct",
+                                       "spurious", "lost_pct", "error_mean_pct", "error_median_pct", "error_rms_pct", "error_p95_pct",
                                        "beyond_5pct_pct"], rows)
     write_csv(args.out / "train_hits.csv", ["range", "rate_hz", "hit", "time_us", "fraction", "status", "error_pct"],
               hit_rows)
@@ -514,16 +518,19 @@ def record_train(args, model):
         figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
         for range_ in (0, 1):
             lost = [100 * results[(range_, r)][0] for r in rates]
-            rms = [float(np.percentile(np.abs(results[(range_, r)][1]), 95)) for r in rates]
+            median = [float(np.median(results[(range_, r)][1])) for r in rates]
             left.plot([r / 1e3 for r in rates], lost, marker="o", label=RANGE_NAMES[range_])
-            right.plot([r / 1e3 for r in rates], rms, marker="o", label=RANGE_NAMES[range_])
+            right.plot([r / 1e3 for r in rates], median, marker="o", label=RANGE_NAMES[range_])
         for axis in (left, right):
             axis.set_xscale("log")
+            axis.set_xticks([r / 1e3 for r in rates], [f"{r / 1e3:g}" for r in rates])
+            axis.minorticks_off()
             axis.set_xlabel("mean hit rate (kHz)")
             axis.grid(alpha=0.3, which="both")
             axis.legend(fontsize=7)
         left.set_ylabel("hits lost (%)")
-        right.set_ylabel("|width error|, 95th percentile (%)")
+        right.axhspan(-WITHIN, WITHIN, color="0.9", zorder=0)
+        right.set_ylabel("median width error (%)")
         figure.suptitle(f"Poisson hit train, {args.count} hits, 10-100% of full scale, POL {polarity}, model, {CORNER}",
                         fontsize=9)
         footer(figure, "make record-train", "model")
@@ -821,6 +828,7 @@ def main(argv=None):
         command.add_argument("--params", type=Path, help="model_parameters.txt of the model bench's run")
         command.add_argument("--out", type=Path, required=True, help="folder for the tables and the summary")
         command.add_argument("--plot", type=Path, help="PNG to draw")
+        command.add_argument("--reuse", action="store_true", help="read the runs whose deck is unchanged again")
         if delays:
             command.add_argument("--delays", default=delays, help="spacings in us, comma-separated")
         return command
@@ -866,7 +874,7 @@ def main(argv=None):
         corner, cards = read_parameters(args.params)
         if corner != CORNER:
             raise RecordError(f"{args.params}: parameters of corner {corner}, the records run at {CORNER}")
-        model = Model(args.out / "runs", cards)
+        model = Model(args.out / "runs", cards, args.reuse)
         {"linearity": record_linearity, "pair": record_pair, "train": record_train,
          "overload": record_overload}[args.command](args, model)
     except (RecordError, SimulationError, ValueError, OSError) as error:
