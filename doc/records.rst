@@ -75,11 +75,12 @@ gives a pulse at 10 ns is 4% of full scale in the coarse range (1.5 fC) and 8% i
 
 The widths rise steeply below about 15% of full scale, where the pair is not yet saturated, and
 bend up again towards full scale in the coarse range. The straight line through 10% to 100%
-therefore leaves the largest deviations at 10%, near 20% and at full scale. At 25 ns the model's
-fine range misses the 3% of the ``tot_inl`` row (5.61% and 4.82%) and its coarse range reaches
-3.08% at POL 0, all at the 10% point. The sign-off linearity bench on the transistors (ten charges)
-gave 0.57 to 3.17% over every corner and both collection times, so the model overstates the
-nonlinearity of slow, small hits. Its ToT gain is within 2.1% of the transistors' (doc/model.rst),
+therefore leaves deviations of either sign at 10%, near 20%, near 50% and at full scale. The
+largest one is at full scale in the coarse range and at 10% in the fine range. At 25 ns the
+model's fine range misses the 3% of the ``tot_inl`` row (5.61% and 4.82%, at 10% of full scale,
+where the 10% hit comes out short) and its coarse range reaches 3.08% at POL 0. The sign-off
+linearity bench on the transistors (ten charges) gave 0.57 to 3.17% over every corner and both
+collection times, so the model overstates the nonlinearity of slow, small hits. Its ToT gain is within 2.1% of the transistors' (doc/model.rst),
 so this is the shape of the small-signal response, not the gain.
 
 Pulse pair
@@ -89,18 +90,18 @@ Pulse pair
 run, and compares its width with the same 4 fC hit alone. Both polarities run on the model. The
 stretch row ``pulse_pair`` of the specification is the value at 1 us, and its limit is 5%.
 
-==========  ============  ============  =================================
+==========  ============  ============  =================
 Spacing     POL 0 model   POL 1 model   POL 0 transistors
-==========  ============  ============  =================================
+==========  ============  ============  =================
 0.5 us      -3.73%        -3.46%
 0.75 us     -2.65%        -2.48%
-1 us        -1.93%        -1.85%        -2.73% (model less: +0.80 points)
+1 us        -1.93%        -1.85%        -2.73%
 1.5 us      -1.18%        -1.17%
 2 us        -0.89%        -0.85%
-3 us        -0.69%        -0.69%        -2.28% (model less: +1.59 points)
+3 us        -0.69%        -0.69%        -2.28%
 4 us        -0.65%        -0.66%
 5 us        -0.64%        -0.65%
-==========  ============  ============  =================================
+==========  ============  ============  =================
 
 The record also holds 1.25, 2.5, 3.5 and 4.5 us. The 4 fC hit alone is 98.7 ns (POL 0) and
 96.5 ns (POL 1) wide on the model and 101.2 ns on the transistors. The stretch row is met on the
@@ -110,8 +111,9 @@ model at 1.93% (worst polarity), and the transistors give 2.73% at the same spac
 
 The transistor run is the bench ``pair`` of ``records/baltot.toml`` (``records/pair.spice``): the
 channel at tt, POL 0, coarse, with a 4 fC hit alone, then the two pairs at 1 us and 3 us in one
-transient. The transistors shorten the 4 fC hit more than the model at both spacings, and their
-shortening stays at -2.3% at 3 us where the model's has fallen to -0.7%. The model's residual of
+transient. The transistors shorten the 4 fC hit more than the model at both spacings, by 0.80
+points at 1 us and 1.59 points at 3 us, and their shortening stays at -2.3% at 3 us where the
+model's has fallen to -0.7%. The model's residual of
 -0.65% from 3 to 5 us comes from its baseline holder: with the holder's tail set to 1 fA the same
 model gives -1.25% at 1 us and 0.0% at 3 and 5 us.
 
@@ -145,19 +147,18 @@ coarse   300 kHz  5.75%       -5.3%         35.1%             272 s
 coarse   1 MHz    17.3%       -14.7%        2.4%              194 s
 fine     100 kHz  1.40%       -1.2%         98.0%             465 s
 fine     300 kHz  5.00%       -3.6%         77.3%             275 s
-fine     1 MHz    16.2%       -11.3%        1.0%              about 200 s
+fine     1 MHz    16.2%       -11.3%        1.0%              202 s
 =======  =======  ==========  ============  ================  ===========================
 
 Every lost hit was merged into the pulse before it, and no pulse rose without a hit. The lost
-fraction follows the dead time of a pulse of about 200 ns on average, as pile-up in a train of
-this rate should. The widths of the hits that do get a pulse are shorter as the rate rises, by a
+fraction lies a little below the chance that a Poisson train puts a hit within the 220 ns or so
+that a pulse of this charge spread lasts with its delay (2.2%, 6.4% and 20% at the three rates). The widths of the hits that do get a pulse are shorter as the rate rises, by a
 median of 5% at 300 kHz in the coarse range and 15% at 1 MHz. That shortening comes from the
 model's baseline holder, which sees the pulses as a shift of TOTOUT above VBL and pulls the
 baseline down: with the holder's tail set to 1 fA, 300 hits of the same train at 300 kHz give a
 median error of -0.02% against -4.9% with the extracted holder, and 6% of the hits beyond 5%
-(pile-up alone) against 53%. The transistor holder has not been run with a train, so the
-shortening on the transistors is not known. The pulse pair below suggests that their holder moves
-at least as much.
+(pile-up alone) against 53%. The transistor channel has not been run with a train, so its
+shortening at these rates is not known.
 
 .. image:: records_train.png
 
@@ -273,8 +274,7 @@ simulations. ``make record-enc`` exits with an error while a Cdet value gives no
 has written the table and the plot.
 
 The figures on this page come from ``make record-linearity``, ``record-pair``, ``record-train``,
-``record-enc`` and ``record-overload`` at tt with the model parameters of the run above. The
-transistor runs and the trains' simulations ran with ``tools/records.py`` and ``records/`` of
-commit 3683a75, and every record was analysed again with the code of the commit that added this
-page (the trains with ``--reuse``). The post of the overload transistor run was run again on the
-same raw file after its vector argument was quoted in ``records/baltot.toml``.
+``record-enc`` and ``record-overload`` at tt with the model parameters of the run above. The ENC
+runs are the ``signoff sim`` commands of ``make record-enc``, run with ``-j 1``. The trains'
+simulations ran with the records code of commit 3683a75 and were analysed again with the code of
+the commit that added this page (``--reuse``), which changed the lost-hit rule only.

@@ -25,7 +25,7 @@ WITHIN = 5.0
 
 # A train of 2000 hits cannot run at a 0.2 ns maximum step. Tight tolerances let the solver find
 # the comparator's edges on its own: against a 0.1 ns step, widths at a 10 ns step are within
-# 0.13 ns rms (0.9 ns at most) over 200 hits at 1 MHz, at a fifteenth of the time.
+# 0.13 ns rms (0.9 ns at most) over 200 hits at 1 MHz, in a thirteenth of the time.
 TRAIN_STEP = "10n"
 TRAIN_OPTIONS = "trtol=0.1 reltol=1e-6 abstol=1e-15 vntol=1e-7"
 
