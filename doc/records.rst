@@ -215,14 +215,14 @@ of its width alone. The transistor run is the bench ``overload`` of ``records/ba
 and 4 fC hits at 2, 5, 10, 20, 40, 60, 80 and 100 us after it in one transient of 127 us (about
 5 CPU minutes). The model runs the same sequence as well.
 
-=============  ==============  =============  =================================================
-Case           Overload pulse  Within 5% from  Small hit at 5, 20, 40 and 100 us
-=============  ==============  =============  =================================================
-model, coarse  2.60 us         30 us           -6.2%, -5.6%, -4.8%, -3.0% (POL 0)
-model, fine    2.55 us         60 us           -20.6%, -12.4%, -6.2%, -1.0% (POL 0)
-transistors,   70.3 us         not within      OUT high until 70.3 us; +57.6% at 80 us,
-coarse POL 0                   100 us          +33.7% at 100 us
-=============  ==============  =============  =================================================
+=============  ==============  ===============  ================================================
+Case           Overload pulse  Within 5% from   Small hit at 5, 20, 40 and 100 us
+=============  ==============  ===============  ================================================
+model, coarse  2.60 us         30 us            -6.2%, -5.6%, -4.8%, -3.0% (POL 0)
+model, fine    2.55 us         60 us            -20.6%, -12.4%, -6.2%, -1.0% (POL 0)
+transistors,   70.3 us         not by 100 us    swallowed up to 60 us; +57.6% at 80 us,
+coarse POL 0                                    +33.7% at 100 us
+=============  ==============  ===============  ================================================
 
 POL 1 gives the same on the model within 2 points.
 
@@ -277,4 +277,4 @@ The figures on this page come from ``make record-linearity``, ``record-pair``, `
 ``record-enc`` and ``record-overload`` at tt with the model parameters of the run above. The ENC
 runs are the ``signoff sim`` commands of ``make record-enc``, run with ``-j 1``. The trains'
 simulations ran with the records code of commit 3683a75 and were analysed again with the code of
-the commit that added this page (``--reuse``), which changed the lost-hit rule only.
+the commit that added this page (``--reuse``), which changed the lost-hit rule and added the median.
