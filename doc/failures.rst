@@ -490,3 +490,40 @@ following, the first two in diagnostic decks made from the ``signoff sim`` deck 
   (``build/loop4_ffcold_fine``), against 62.43 deg with 15 kOhm and XCL and 63.7 deg without the
   lag, because the shorter lag puts its pole nearer the crossover (11.8 MHz). The ``baseline``
   run at tt POL 0 fine completes with 10 kOhm (0.82 mV, ``build/base4_tt_p0_fine``).
+
+Blind after an overload
+-----------------------
+
+The overload record (``make record-overload``, transistor channel at tt, POL 0 coarse, 20 nA
+leakage, commit bdeff88 on the records branch) sent a 380 fC hit followed by 4 fC hits. OUT
+stayed high for 70.3 us and swallowed the small hits up to 60 us. The hits at 80 and 100 us came
+out 58% and 34% too wide, because TOTOUT still sat 7.6 to 9.3 mV above VBL. The holder presets VI
+to its no-leakage level whenever the CSA leaves its range, also after ready, so every overload
+throws the leakage compensation away and the slow integrator has to find it again. The fix is to
+preset only within the ready sequence and, after ready, only hold VI while the CSA is out of
+range. It is not built yet and stands in ``signoff/pending`` under ``overload``. The Verilog-A
+model recovers in 2.6 us on the same hits, because its holder has no preset and no hold, so it
+cannot stand in for the transistors after an overload (doc/records.rst).
+
+Baseline at the first hit
+-------------------------
+
+The model bench measures TOTOUT less VBL in the microsecond before its first hit, 20 us after
+enable (``signoff sim signoff/baltot.toml model``, commit 88d807e). At ss_cold the channel sits
+5.6 mV below VBL with POL 0 coarse and 2.9 mV above it with POL 1, with 20 nA leakage. The other
+corners stay within 1.2 to 5.3 mV (ff_cold POL 0 fine is the largest). The ready delay ends while
+the holder's slow integrator is still settling. The function and linearity rows still pass, but a
+5 mV baseline moves the coarse threshold by half of its 11 mV. No row judges the baseline at the
+first hit, so it stands in ``signoff/pending`` under ``settled_baseline`` until the ready sequence
+waits for the holder or the hits come later.
+
+Model parameters at the slow corners
+------------------------------------
+
+The first model bench read Cf,tot from the current of the FB ramps and the fine lag from the
+spike after a 20 mV FB step. At ss_cold the slow switches stretched that spike over several ns,
+which gave a lag of -11 ns and a coarse Cf,tot of 464 fF, so ``tot_gain_error_pct`` came out at
+4.57% (3.76% at ss_hot). Cf,tot now comes from a 20 mV FB step with the pair saturated, where only
+Cf,tot carries charge (744 fF at ss_cold), and the lag from the charge of a step at VBL less the
+Cf,tot share. The same command then gave 2.12, 2.96, 3.06 and 1.59% at tt, ss_hot, ss_cold and
+ff_cold (doc/model.rst).

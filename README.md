@@ -76,6 +76,18 @@ faulted run stopped in ngspice, so signoff could not count the fault as caught a
 | fault pol_select | caught | 1, 2 and 1 pulses at tt; the fourth faulted run stops in ngspice | open |
 | model_agreement | at most 5% | model not built yet | open |
 
+## Model, records and datasheet
+
+`model/baltot.va` is a continuous-time Verilog-A model of the whole channel with the same pins,
+compiled by OpenVAF (`make model`). The command bench `model` (tools/model_bench.py) takes its
+parameters from block runs at each sign-off corner (G, Cf, Rf, gm1, the buffer pole, I_d and the
+knee of each range, Cf,tot, the lag, the OTA, the holder and the comparator), then runs the
+transistor channel and the model on the same hits and prints `model_agreement`, the worst
+difference of their ToT gains (doc/model.rst). The long records (`make records`, outside CI) run
+mostly on that model: full linearity, the pulse pair, Poisson hit trains, ENC against Cdet and an
+overload, with their results and failures in doc/records.rst. `make datasheet` writes
+doc/datasheet.md and its plots from the last sign-off run.
+
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
 sign-off corners are in doc/crossings.rst.
 
@@ -135,11 +147,12 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 |---|---|
 | design/ | one SPICE subcircuit per cell, and the top level baltot.spice |
 | layout/ | the KLayout script that draws the CSA core |
+| model/ | the Verilog-A model of the channel |
 | crossings/ | the configuration of the crossing corners, outside CI |
-| records/ | the configuration and decks of the records' transistor runs, outside CI |
+| records/ | the configuration and decks of the long records' transistor runs, outside CI |
 | benches/ | ngspice testbenches, the strip model and the pin drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | standin/ | the backward-Euler configuration of the runs that ngspice stops, outside sign-off |
-| tools/ | gm/ID tables, the ToT sweep, and the measurements that the benches take from their raw files |
-| tests/ | tests of the tools |
-| doc/ | design notes, the review table and bench run times |
+| tools/ | gm/ID tables, the ToT sweep, the measurements that the benches take from their raw files, the model bench, the records, the datasheet and the bench times |
+| tests/ | tests of the tools and the model, and the planted faults (tests/faults/) |
+| doc/ | design notes, the review table, the model, the records, the datasheet and bench run times |
