@@ -177,6 +177,11 @@ def test_enc_records_in_farads_or_picofarads(tmp_path):
                       ("enc_split.csv", (("polarity", 1.0), ("range", 1.0))): [(10.0, 640.0)]}
     path, files = datasheet.plot_enc(tmp_path, tmp_path)
     assert path.exists() and files == sorted(str(p) for p in tmp_path.glob("enc_*.csv"))
+    (tmp_path / "enc_failed.csv").write_text("polarity,range,cdet_pf,enc_e,failure\n1,1,1,,stopped\n1,1,10,640,\n")
+    assert datasheet.enc_record_failures(tmp_path) == ["polarity 1, range 1, cdet_pf 1: stopped"]
+    assert [(path.name, points) for (path, _), points in datasheet.read_enc_records(tmp_path).items()
+            if path.name == "enc_failed.csv"] == [("enc_failed.csv", [(10.0, 640.0)])]
+    (tmp_path / "enc_failed.csv").unlink()
     (tmp_path / "enc_bad.csv").write_text("cdet_pf,enc_e\n10,lots\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_enc_records(tmp_path)

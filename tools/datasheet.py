@@ -521,9 +521,13 @@ def read_enc_records(folder):
         if not cdet or not enc:
             continue
         split = [k for k, name in enumerate(header) if name in ("polarity", "pol", "range")]
+        failure = [k for k, name in enumerate(header) if name == "failure"]
         found = {}
         for line in table[1:]:
             if not line:
+                continue
+            # a run that the record lists as failed has no figure to plot
+            if failure and len(line) > failure[0] and line[failure[0]].strip() and not line[enc[0]].strip():
                 continue
             try:
                 point = (float(line[cdet[0]]), float(line[enc[0]]))
@@ -539,6 +543,20 @@ def read_enc_records(folder):
                 points = [(c * 1e12, e) for c, e in points]
             curves[(path, key)] = sorted(points)
     return curves
+
+
+def enc_record_failures(folder):
+    """Rows of the ENC records that name a failure in place of a figure, as short texts."""
+    failed = []
+    for path in sorted(Path(folder).glob("**/*.csv")):
+        with open(path, newline="") as stream:
+            table = list(csv.DictReader(stream))
+        for line in table:
+            row = {key.strip().lower(): (value or "").strip() for key, value in line.items() if key}
+            if row.get("failure") and not any(row.get(k) for k in row if k.startswith("enc")):
+                where = ", ".join(f"{k} {row[k]}" for k in ("polarity", "range", "cdet_pf", "cdet") if row.get(k))
+                failed.append(f"{where}: {row['failure']}")
+    return failed
 
 
 def plot_enc(records, out):
@@ -796,6 +814,9 @@ def section_curves(config, runs, out, records, partial):
         path, files = enc
         lines += ["ENC estimate from .noise against Cdet, from the records in " + ", ".join(files) + ".",
                   "", f"![enc]({path.name})", ""]
+        failed = enc_record_failures(records)
+        if failed:
+            lines += ["These record runs gave no figure and are missing from the plot: " + "; ".join(failed) + ".", ""]
     else:
         lines += [f"There are no ENC records in {shown_path(records)}, so this plot is left out. The results give the ENC",
                   "estimate at 10 pF (row enc) and 25 pF (row enc_25pf).", ""]

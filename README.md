@@ -40,16 +40,12 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 ## Results
 
-The channel figures below come from `signoff run signoff/baltot.toml` on commit bc2a7dc (8 cores),
-with the transient rows function, startup, mode_change and power taken from `signoff sim` of those
-benches at every corner after their time steps were bounded (commit e94c97b). Every channel row
-ran with the CSA core extracted from its layout and every other cell as a schematic with
-estimated wire loads. The csa_core figures come from `signoff run signoff/csa_core.toml` on commit
-2bcf0cf, with the core extracted. Rows that miss stand in `signoff/pending` with their reasons.
-The CI run on a fresh clone of commit 4c81ff8 (49.5 min on 8 cores) gave the same spec misses and
-SIGNOFF PASS for csa_core. Its planted POL fault gave 1, 2 and 1 pulses at tt, but the fourth
-faulted run stopped in ngspice, so signoff could not count the fault as caught and it is listed in
-`signoff/pending` (doc/failures.rst).
+The figures below come from the CI run on a fresh clone of commit 556e4e6 (`.ci/run`, 8 cores,
+80.6 min), which ran `signoff run signoff/baltot.toml` and `signoff run signoff/csa_core.toml`.
+Every channel row ran with the CSA core extracted from its layout and every other cell as a
+schematic with estimated wire loads; the model rows come from the Verilog-A model against that
+channel. baltot ended SIGNOFF OPEN and csa_core SIGNOFF PASS. Rows that miss stand in
+`signoff/pending` with their reasons, and doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -57,36 +53,33 @@ faulted run stopped in ngspice, so signoff could not count the fault as caught a
 | function | 3 pulses | 3 in all 16 runs | met |
 | startup | 2 pulses | 2 in 15 of 16 runs; the one that stops in ngspice gives 2 with backward Euler | open (tool) |
 | mode_change (own row) | 2 pulses | 2 in 15 of 16 runs; the one that stops gives 2 with backward Euler | open (tool) |
-| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 20 mV and 20 mV (the stopped startup run: 16.6 mV with backward Euler) | met, open (tool) |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 19.7 mV in the function runs; the stopped startup run gives 16.6 mV with backward Euler | met, open (tool) |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
 | tot_inl | at most 3% | 0.57 to 3.17%, ss_hot POL 1 fine at 25 ns misses | open |
 | width_fs | at most 400 ns | 268 to 357 ns | met |
 | enc | at most 1000 e | 663 to 958 e, an estimate from .noise | met |
 | threshold_sigma (own row) | at least 5 | coarse 5.6 to 7.4, fine 3.0 to 4.4 | open |
-| baseline_shift | at most 5 mV | 0.04 to 0.82 mV; ss_cold POL 1 fine, whose operating point stops in ngspice, gives 0.15 mV with backward Euler | open (tool) |
+| baseline_shift | at most 5 mV | 0.04 to 0.82 mV in 15 runs; ss_cold POL 1 fine, whose operating point stops in ngspice, gives 0.15 mV with backward Euler | open (tool) |
 | tot_sigma | at most 5% | 3.1% in both polarities, 30 samples each | met |
 | power | at most 900 uW | 861 uW in all four runs at tt | met |
 | csa_stability | at least 60 deg | 95 to 114 deg | met |
 | tot_stability | at least 60 deg | 61 to 83 deg | met |
 | blh_stability | at least 60 deg | 87 to 91 deg | met |
 | pz_tail (own row) | at most 1% | 0.01 to 0.96% | met |
-| pz_tail_core (csa_core) | at most 1% | 0.23 to 0.93% | met |
-| csa_core drc, lvs, pex | zero errors, match | zero errors, match, 500 fF of wiring | met |
-| fault cpz_unit (csa_core) | caught | lvs fails with 77 of 78 Cpz units (and the trim) | met |
-| fault pol_select | caught | 1, 2 and 1 pulses at tt; the fourth faulted run stops in ngspice | open |
-| model_agreement | at most 5% | model not built yet | open |
+| model_agreement | at most 5% | 1.59 to 3.06% (model against the transistors) | met |
+| pulse_pair (stretch) | at most 5% | 1.39 to 1.87% (model) | met |
+| enc_25pf (stretch) | at most 1800 e | 1165 to 1374 e at tt | met |
+| pz_tail_core (csa_core) | at most 1% | met at every corner | met |
+| csa_core drc, lvs, pex | zero errors, match | zero errors, match | met |
+| fault cpz_unit (csa_core) | caught | lvs fails | met |
+| fault id_tail | caught | width_fs fails, up to 642 ns in 9 of 16 runs | met |
+| fault pol_select | caught | the POL 1 fine faulted run stops in ngspice at 5.3 us, so function_tt is an error, not a fail | open |
 
-## Model, records and datasheet
-
-`model/baltot.va` is a continuous-time Verilog-A model of the whole channel with the same pins,
-compiled by OpenVAF (`make model`). The command bench `model` (tools/model_bench.py) takes its
-parameters from block runs at each sign-off corner (G, Cf, Rf, gm1, the buffer pole, I_d and the
-knee of each range, Cf,tot, the lag, the OTA, the holder and the comparator), then runs the
-transistor channel and the model on the same hits and prints `model_agreement`, the worst
-difference of their ToT gains (doc/model.rst). The long records (`make records`, outside CI) run
-mostly on that model: full linearity, the pulse pair, Poisson hit trains, ENC against Cdet and an
-overload, with their results and failures in doc/records.rst. `make datasheet` writes
-doc/datasheet.md and its plots from the last sign-off run.
+Some findings have no row of their own and stand in `signoff/pending` under keys of the project:
+the channel is blind for 70 us after a 10 times full-scale coarse hit (overload record), its
+baseline is up to 5.6 mV off VBL at the first hit 20 us after enable at ss_cold, the fine
+range's supply gain peaks at +12.9 dB near 7 MHz, and the model matches only when it starts from
+the channel's own baseline (doc/failures.rst, doc/model.rst).
 
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
 sign-off corners are in doc/crossings.rst.
@@ -100,16 +93,28 @@ Three open rows lose a run to ngspice, which stops about 3% of the transients wi
 small' after a runaway Newton iterate at a logic edge (doc/failures.rst). These stops are the
 simulator's, so each stands in `signoff/pending` as a 'tool:' row, and the same run with backward
 Euler from `standin/baltot.toml` stands in for it. CI runs those stand-ins beside the sign-off and
-prints their figures (the "Backward Euler" column above comes from `make standin` on commit aa5335b,
-schematic channel with the extracted core). The fine range's noise
-against its 28 mV threshold (doc/noise.rst) and one fine INL point at ss_hot set the rest. The bench run times are in doc/benches.rst. The design notes are in doc/: one
-page per cell, the review table (doc/design_review.rst), the channel-level failures
-(doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst) and the
-first-order ToT sweep (doc/tot_sweep.rst).
+prints their figures (the backward-Euler figures above come from that CI run, schematic channel
+with the extracted core). The fine range's noise against its 28 mV threshold (doc/noise.rst) and
+one fine INL point at ss_hot set the rest. The bench run times are in doc/benches.rst. The design
+notes are in doc/: one page per cell, the review table (doc/design_review.rst), the channel-level
+failures (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst)
+and the first-order ToT sweep (doc/tot_sweep.rst).
+
+## Model, records and datasheet
+
+`model/baltot.va` is a continuous-time Verilog-A model of the whole channel with the same pins,
+compiled by OpenVAF (`make model`). The command bench `model` (tools/model_bench.py) takes its
+parameters from block runs at each sign-off corner (G, Cf, Rf, gm1, the buffer pole, I_d and the
+knee of each range, Cf,tot, the lag, the OTA, the holder and the comparator), then runs the
+transistor channel and the model on the same hits and prints `model_agreement`, the worst
+difference of their ToT gains (doc/model.rst). The long records (`make records`, outside CI) run
+mostly on that model: full linearity, the pulse pair, Poisson hit trains, ENC against Cdet and an
+overload, with their results and failures in doc/records.rst. `make datasheet` writes
+doc/datasheet.md and its plots from the last sign-off run.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with NumPy and spicelib (requirements.txt), and
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, OpenVAF, KLayout, Python 3 with NumPy, matplotlib and spicelib (requirements.txt), and
 `signoff`, the sign-off command installed on the design machines, which runs every bench at every
 corner and holds each figure to the specification. Only a run that ends in `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
