@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import hit_widths, read_ac, read_raw, read_tran
+from measure import read_levels as measure_levels
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "baltot.va"
@@ -189,6 +190,7 @@ Xstrip in 0 strip cdet=10p leakage=20n sign={{sign}}
 N1 in out vth vbl pol rng en vdd 0 channel
 .model channel baltot {parameters}
 Cload out 0 25f
+{options}
 
 .control
 pre_osdi {osdi}
@@ -318,27 +320,12 @@ def check_live(label, levels, windows):
 
 
 def read_levels(path):
-    """The 'name = value' lines that ngspice printed."""
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path}: no such file")
-    levels = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        key, sep, value = line.partition("=")
-        if not sep:
-            raise ValueError(f"{path}: unparsed line {line!r}")
-        try:
-            levels[key.strip()] = float(value)
-        except ValueError:
-            raise ValueError(f"{path}: unparsed line {line!r}") from None
+    """The 'name = value' lines that ngspice printed; a file without any fails."""
+    levels = measure_levels(path)
     if not levels:
         raise ValueError(f"{path}: no levels")
     return levels
 
-
-# extraction
 
 def mean_between(t, v, start, stop):
     window = (t > start) & (t < stop)
@@ -666,7 +653,7 @@ def run_model(folder, osdi, name, card, polarity, range_, charges, times, stop, 
     deck = MODEL_DECK.format(
         root=ROOT, title=name, sign=1 - 2 * polarity, vdd=vdd, vbl=VBL, vth=VBL + THRESHOLD[range_],
         pol_level=vdd * polarity, range_level=vdd * range_, hits=hit_lines(charges, times),
-        parameters=card_text(card), osdi=osdi, stop=f"{stop:.6g}", step="0.2n", name=name)
+        parameters=card_text(card), osdi=osdi, stop=f"{stop:.6g}", step="0.2n", name=name, options="")
     run_ngspice(folder, name, deck, log_lines)
     t, v = read_tran(folder / f"{name}.raw", "v(out)")
     return hit_widths(t, v, vdd / 2, times)

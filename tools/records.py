@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import crossings, hit_widths, inl_percent, read_tran
-from model_bench import FULL_SCALE, TAUC, THRESHOLD, VBL, SimulationError, card_text, compile_model, run_ngspice, \
+from model_bench import MODEL_DECK, FULL_SCALE, TAUC, THRESHOLD, VBL, SimulationError, card_text, compile_model, run_ngspice, \
     write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,32 +28,6 @@ WITHIN = 5.0
 # 0.13 ns rms (0.9 ns at most) over 200 hits at 1 MHz, in a thirteenth of the time.
 TRAIN_STEP = "10n"
 TRAIN_OPTIONS = "trtol=0.1 reltol=1e-6 abstol=1e-15 vntol=1e-7"
-
-MODEL_DECK = """baltot record: Verilog-A model, {title}
-.include {root}/benches/strip.spice
-.param sign={sign}
-
-Vdd vdd 0 {vdd}
-Vvbl vbl 0 {vbl}
-Vvth vth 0 {vth}
-Vpol pol 0 {pol_level}
-Vrange rng 0 {range_level}
-Ven en 0 {vdd}
-Xstrip in 0 strip cdet=10p leakage=20n sign={{sign}}
-{hits}
-N1 in out vth vbl pol rng en vdd 0 channel
-.model channel baltot {parameters}
-Cload out 0 25f
-{options}
-
-.control
-pre_osdi {osdi}
-set filetype=binary
-tran 0.5n {stop} 0 {step}
-write {name}.raw v(out)
-.endc
-.end
-"""
 
 
 class RecordError(RuntimeError):
