@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/baltot.toml
 BENCHES := function startup modes linearity fullscale noise baseline matching power csa_loop tot_loop blh_loop pz
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ff_hot_high
 BENCH ?= function
 CORNER ?= tt
 
@@ -57,16 +57,21 @@ test:
 # Runs that ngspice 45 stops with the sign-off options, again with backward Euler (the 'tool:' rows
 # of signoff/pending). Each is one run: bench, corner and the POL and RANGE setting that stopped.
 STANDIN := standin/baltot.toml
-STANDIN_RUNS := standin-startup standin-modes standin-baseline
+STANDIN_RUNS := standin-linearity-ffcold standin-linearity-fflow-coarse5 standin-linearity-fflow-coarse25 \
+	standin-linearity-sshot
+LINEARITY_STANDIN := signoff sim $(STANDIN) linearity -j 1
 
-standin-startup: $(GDS)
-	signoff sim $(STANDIN) startup --corner tt --at polarity=1 --at range=0 -j 1 --out build/standin/startup
+standin-linearity-ffcold: $(GDS)
+	$(LINEARITY_STANDIN) --corner ff_cold --at polarity=0 --at range=1 --at tauc=25e-9 --out build/standin/linearity_ffcold
 
-standin-modes: $(GDS)
-	signoff sim $(STANDIN) modes --corner tt --at polarity=0 --at range=1 -j 1 --out build/standin/modes
+standin-linearity-fflow-coarse5: $(GDS)
+	$(LINEARITY_STANDIN) --corner ff_hot_low --at polarity=0 --at range=0 --at tauc=5e-9 --out build/standin/linearity_fflow_coarse5
 
-standin-baseline: $(GDS)
-	signoff sim $(STANDIN) baseline --corner ss_cold --at polarity=1 --at range=1 -j 1 --out build/standin/baseline
+standin-linearity-fflow-coarse25: $(GDS)
+	$(LINEARITY_STANDIN) --corner ff_hot_low --at polarity=1 --at range=0 --at tauc=25e-9 --out build/standin/linearity_fflow_coarse25
+
+standin-linearity-sshot: $(GDS)
+	$(LINEARITY_STANDIN) --corner ss_hot --at polarity=0 --at range=0 --at tauc=25e-9 --out build/standin/linearity_sshot
 
 standin: $(STANDIN_RUNS)
 

@@ -14,14 +14,15 @@ XPC IBBLH VDD cap_cmim w=41u l=41u $ 2.5 pF on the line, MIM because a MOS gate 
 * slow integrator, always on
 XPT TAIL IBBLH SD VDD sg13_lv_pmos w=0.3u l=90u ng=1 $ 8 nA, sets the 10 kHz crossover in the fine range
 
-* The nA mirror sits in deep weak inversion with VDS near 3 UT, so its
-* cascodes keep both bottom drains at the same voltage.
+* The nA mirror sits in deep weak inversion, and at ff and 85 C its diode drops only about
+* 2.5 UT, so its current still depends on VDS. The cascodes keep both bottom drains at the
+* same voltage, which needs their own VGS near 4 UT at that corner.
 XM1 VIP TOTOUT TAIL VDD sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 0.5 mV pair sigma, gm/ID 33
 XM2 DM VBL TAIL VDD sg13_lv_pmos w=10u l=4u ng=2 $ as XM1
-XN1 X1 DM2 VSS VSS sg13_lv_nmos w=4u l=12u ng=1 $ 48 um2 for matching, gm/ID 31
-XN2 DM2 DM2 VSS VSS sg13_lv_nmos w=4u l=12u ng=1 $ as XN1
-XN1B VIP DM X1 VSS sg13_lv_nmos w=1u l=20u ng=1 $ narrow so its VGS exceeds 4 UT at 4 nA
-XN2B DM DM DM2 VSS sg13_lv_nmos w=1u l=20u ng=1 $ as XN1B
+XN1 X1 DM2 VSS VSS sg13_lv_nmos w=1u l=25u ng=1 $ VGS 75 mV at ff and 85 C to 185 mV at ss_cold, 25 um2 for matching
+XN2 DM2 DM2 VSS VSS sg13_lv_nmos w=1u l=25u ng=1 $ as XN1
+XN1B VIP DM X1 VSS sg13_lv_nmos w=0.5u l=40u ng=1 $ W/L 1/80 for a VGS of 120 mV at ff and 85 C
+XN2B DM DM DM2 VSS sg13_lv_nmos w=0.5u l=40u ng=1 $ as XN1B
 
 * start of the slow integrator
 * Its nA nodes take tens of us to come up after power-up or EN, so its tail is
@@ -57,13 +58,19 @@ XN1F X1F DM2F VSS VSS sg13_lv_nmos w=40u l=4u ng=8 $ weak inversion at 1 uA for 
 XN2F DM2F DM2F VSS VSS sg13_lv_nmos w=40u l=4u ng=8 $ as XN1F
 XN1FB VF DMF X1F VSS sg13_lv_nmos w=20u l=2u ng=4 $ cascode for gain, VGS about 0.2 V
 XN2FB DMF DMF DM2F VSS sg13_lv_nmos w=20u l=2u ng=4 $ as XN1FB
-XSF VF RDYB VFH VSS sg13_lv_nmos w=0.15u l=5u ng=1 $ output switch, W/L 1/33 so it leaks little at 85 C when off
-XSFH VFH INR VI VSS sg13_lv_nmos w=0.15u l=5u ng=1 $ opens while the CSA is out of range
+
+* Every switch on VI has a minimum gate, because the slow pair corrects only about 0.13 nA
+* per mV, and a 0.15/5 switch driven from INR tunnels 0.66 nA into VI at ff_cold. An open XSF
+* with VF at VSS would draw about 2 nA out of VI at ff and 85 C, so in normal mode XFP parks VF
+* at VR, a few tens of mV from VI, and the open XSF sees almost no drain-source voltage.
+XSF VF RDYB VFH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ output switch, 6 pA of gate current at ff and 85 C
+XSFH VFH INR VI VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ opens while the CSA is out of range
+XFP VF RDYI VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ parks VF in normal mode
 
 * hold while the CSA is out of range
 * An overload or the power-up leaves CSAOUT at a rail and TOTOUT clipped, which would wind
 * the integrator up, so both integrators are cut from VI until the CSA is back in range.
-XSH VIP INR VI VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ hold switch of the slow integrator
+XSH VIP INR VI VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ hold switch of the slow integrator, minimum gate
 
 * integrating capacitor
 XCI VI VSS cap_cmim w=73u l=73u $ 8 pF, a full-scale pulse moves the output by under 15 nA
@@ -79,7 +86,7 @@ XNR VR VR SNR VSS sg13_lv_nmos w=10u l=4u ng=2 $ quarter of XNO
 XRNR SNR VSS VSS rppd w=0.5u l=230u b=0 $ 120 kOhm, so VR sits where XNO sinks the 3.5 uA of XPO
 XHN HOLD INR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic
 XHP HOLD INR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic
-XPS VR HOLD VI VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ preset switch, as XSH
+XPS VR HOLD VI VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ preset switch, as XSH
 
 * output: fixed source and a sink set by VI
 XRP VDD SP VSS rppd w=1.75u l=385u b=0 $ 57 kOhm, 0.2 V at 3.5 uA
