@@ -59,19 +59,25 @@ test:
 STANDIN := standin/baltot.toml
 STANDIN_RUNS := standin-linearity-ffcold standin-linearity-fflow-coarse5 standin-linearity-fflow-coarse25 \
 	standin-linearity-sshot
-LINEARITY_STANDIN := signoff sim $(STANDIN) linearity -j 1
+
+# tot_inl is pending for its misses too, so a stand-in that misses 3% is printed and goes on; one
+# whose run gives no INL fails
+define linearity_standin
+	-signoff sim $(STANDIN) linearity -j 1 $(1) --out build/standin/$(2)
+	@grep -qs '^inl_pct = ' build/standin/$(2)/spec/linearity/*/post.log || { echo "stand-in $(2): the run gave no INL"; exit 1; }
+endef
 
 standin-linearity-ffcold: $(GDS)
-	$(LINEARITY_STANDIN) --corner ff_cold --at polarity=0 --at range=1 --at tauc=25e-9 --out build/standin/linearity_ffcold
+	$(call linearity_standin,--corner ff_cold --at polarity=0 --at range=1 --at tauc=25e-9,linearity_ffcold)
 
 standin-linearity-fflow-coarse5: $(GDS)
-	$(LINEARITY_STANDIN) --corner ff_hot_low --at polarity=0 --at range=0 --at tauc=5e-9 --out build/standin/linearity_fflow_coarse5
+	$(call linearity_standin,--corner ff_hot_low --at polarity=0 --at range=0 --at tauc=5e-9,linearity_fflow_coarse5)
 
 standin-linearity-fflow-coarse25: $(GDS)
-	$(LINEARITY_STANDIN) --corner ff_hot_low --at polarity=1 --at range=0 --at tauc=25e-9 --out build/standin/linearity_fflow_coarse25
+	$(call linearity_standin,--corner ff_hot_low --at polarity=1 --at range=0 --at tauc=25e-9,linearity_fflow_coarse25)
 
 standin-linearity-sshot: $(GDS)
-	$(LINEARITY_STANDIN) --corner ss_hot --at polarity=0 --at range=0 --at tauc=25e-9 --out build/standin/linearity_sshot
+	$(call linearity_standin,--corner ss_hot --at polarity=0 --at range=0 --at tauc=25e-9,linearity_sshot)
 
 standin: $(STANDIN_RUNS)
 

@@ -12,9 +12,20 @@ the ToT stage between TOTIN and TOTOUT (31 kOhm coarse, 125 kOhm fine) the loop 
 2 kHz in the coarse range and 4 to 9 kHz in the fine range with about 90 degrees of phase
 margin. A full-scale pulse slews VI by under 1 mV and moves the output by under 15 nA.
 
-At 4 nA a side the mirror of the slow integrator sits in deep weak inversion with its diode at
-about 3 UT, so a cascode (XN1B, XN2B) keeps both bottom drains at the same voltage. Without it
-the systematic offset was 2 to 6 mV.
+At 4 to 5 nA a side the mirror of the slow integrator sits in deep weak inversion. At ff and
+85 C its diode XN2 drops only about 75 mV (2.4 UT), so its current still depends on VDS, and a
+cascode (XN1B, XN2B) keeps both bottom drains at the same voltage. The cascodes are long and
+narrow (W/L 1/80), so that their own VGS is still about 120 mV at that corner and XN2B stays
+saturated.
+
+The slow pair corrects only about 0.13 nA per mV of TOTOUT, so every stray current into VI moves
+the settled baseline. The switches on VI (XSH, XSFH, XSF and the preset switch XPS) have minimum
+gates, because their gates sit at VDD while they are on and a thin gate tunnels. A 0.15/5 um switch
+passes 0.66 nA at ff_cold and 1.2 nA at ff and 85 C, a minimum one about 6 pA. In normal mode XSF
+is open, and XFP ties the fast integrator's output VF to VR, a few tens of mV from VI. The open XSF
+then sees almost no drain-source voltage and a negative VGS. With VF at VSS the open switch would
+draw 2.3 nA out of VI at ff and 85 C. The largest stray left is the gate current of the output
+sink XNO, about 20 pA at ff and 85 C.
 
 While RDYB is high a second, fast integrator is connected to VI through XSF. It has its own
 40 um2 pair and a wide cascoded mirror on a 2 uA tail, which raises the loop crossover about 100
@@ -62,8 +73,13 @@ Device   W/L (um)           I (uA)    gm/ID  Role
 XPD      0.9/2, 2 fingers   1.0       8.7    IBBLH diode, 200 kOhm degeneration
 XPT      0.3/90             0.008     8.6    slow tail
 XM1/2    10/4, 2 fingers    0.004     33     slow pair
-XN1/2    4/12               0.004     31     slow mirror, VDS 75 mV
-XN1B/2B  1/20               0.004     29     slow mirror cascodes
+XN1/2    1/25               0.004     30     slow mirror, VDS 141 mV
+XN1B/2B  0.5/40             0.004     29     slow mirror cascodes
+XSH      0.3/0.13                            hold switch of the slow integrator
+XSF      0.3/0.13                            fast integrator's switch, open in normal mode
+XSFH     0.3/0.13                            hold switch of the fast integrator
+XFP      0.3/0.13                            ties VF to VR in normal mode
+XPS      0.3/0.13                            preset switch
 XPB      1.8/2, 4 fingers   2.0       7.6    fast tail, steered
 XM1F/2F  10/4, 2 fingers    0.97      16     fast pair (fast mode)
 XN1F/2F  40/4, 8 fingers    0.97      29     fast mirror (fast mode)
@@ -101,13 +117,12 @@ The output range at TOTIN = 0.45 and 0.65 V is at least 3.3 uA of source and 3.2
 at every corner (3.27 uA sink at ss_hot with TOTIN at 0.45 V). Over 24 mismatch samples at tt
 the offset is 0.95 mV rms in normal mode and 0.85 mV rms in fast mode.
 
-In the channel (schematic channel with the extracted CSA core) the ``baseline`` bench gives a
-shift of at most 0.82 mV for 0 to 20 nA in all 16 settings, with TOTOUT between 0.345 and 0.354 V
-at the end of the 30 us transient operating point. The coarse runs and the fine runs at ss_hot and
-ss_cold are from ``build/base2_all`` (commit 613b2f6), the fine runs at tt and ff_cold from
-``build/base3_fine`` (commit with XCL in the ToT stage, where ``build/base2_all`` had stopped in
-the operating point). At ss_cold POL 0 fine, which was refused as a dead state before the
-preset, TOTOUT is 0.350 V and the shift 0.056 mV.
+In the channel (schematic channel with the extracted CSA core, ``signoff run`` on the files of
+commit 3db76e6) the ``baseline`` bench gives a shift of at most 1.00 mV for 0 to 20 nA in all 24
+settings of the six sign-off corners. Its operating points are 30 us transients from zero, so they
+show the shift, not where TOTOUT finally rests. The ``linearity`` bench waits 300 us, and there
+TOTOUT rests 0.81 mV below to 0.72 mV above VBL before the first hit at every corner, with at most
+0.31 mV of drift over the 40 us before it (ss_cold coarse, the slowest loop).
 
 Design notes
 ------------
@@ -121,5 +136,3 @@ Design notes
   current is steered to VSS instead (2 uA more in normal mode).
 - The timer and start currents first came from the degeneration node of the IBBLH diode, and
   their mode-dependent load moved the output source by 0.2 uA.
-- The fast integrator's switch XSF leaked about 0.2 nA into VI at 85 C, a 2 mV offset, until it
-  was made 0.15/5.

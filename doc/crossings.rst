@@ -1,13 +1,14 @@
 Crossings
 =========
 
-The sign-off corners are tt, ss_hot, ss_cold and ff_cold. The specification's ranges allow further
-crossings, and each of them gets the function bench once before the corners count as closed:
+The sign-off corners are tt, ss_hot, ss_cold and ff_cold, and ff at 85 C with bcs passives at
+1.14 V (ff_hot_low) and at 1.26 V (ff_hot_high), where every row runs in CI. The specification's
+ranges allow further crossings, and each of them gets the function bench once before the corners
+count as closed:
 
 ============  =======  ======  ======  =============
 Crossing      process  VDD     temp    passives
 ============  =======  ======  ======  =============
-ff_hot_low    ff       1.14 V  85 C    bcs
 sf            sf       1.2 V   27 C    typical
 fs            fs       1.2 V   27 C    typical
 tt, wcs       tt       1.2 V   27 C    res and cap wcs
@@ -30,7 +31,6 @@ configuration gives the core no layout key; run folders
 ===============  =================================================================
 Crossing         Result
 ===============  =================================================================
-ff_hot_low       3 pulses in all four POL and RANGE settings
 sf               3 pulses in all four settings
 fs               3 pulses in three runs; POL 1 coarse stops in ngspice at 65.2 us, and gives 3
                  pulses with backward Euler
@@ -38,7 +38,8 @@ tt, wcs          3 pulses in all four settings
 tt, bcs          3 pulses in all four settings
 ===============  =================================================================
 
-No block stopped working or missed the row at a crossing where its run completed. The run that
+ff_hot_low was a crossing in that run too and gave 3 pulses in all four settings; it is a sign-off
+corner now. No block stopped working or missed the row at a crossing where its run completed. The run that
 stops in ngspice is one of the simulator stops described in the failure notes. It stands in
 ``signoff/pending`` as a 'tool:' row, and the same run with backward Euler stands in for it:
 ``make standin-crossings`` runs it from ``crossings/standin.toml``, which differs from

@@ -174,6 +174,11 @@ eases a limit.
      - ``pz_tail``; the layout fault, caught by ``lvs`` of ``signoff/csa_core.toml``
    * - V5: an optran of 100 us on every analysis would push CI past its aim.
      - medium
-     - The optran is 30 us, so CI stays near its aim; ``doc/benches.rst`` gives the times of the
-       final run.
+     - The optran is 30 us. Only the linearity bench settles for 300 us before its hits. CI is
+       still over its aim, and ``doc/benches.rst`` gives the times of the last run.
      - CI's wall time
+   * - Holder settled at ff_cold and at ff with 85 C: stray currents into VI put TOTOUT 4.5 to 14 mV
+       off VBL.
+     - high
+     - Minimum-gate switches on VI, VF parked at VR, a narrower nA mirror and cascodes.
+     - ``tot_inl`` on the settled bench, ff_hot corners

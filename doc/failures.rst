@@ -159,7 +159,7 @@ regenerative loop out of a single Newton solve, and is the next step in the comp
 The CI run on commit 4c81ff8 showed the cost of a stop to a planted fault. With the POL select
 swapped, function_tt gave 1, 2 and 1 pulses in three runs at tt, but the POL 1 fine run stopped at
 5.3 us. signoff then judges the row an error under the fault, not a fail, and does not count the
-fault as caught. The fault stays listed until the stops end.
+fault as caught. On commit 3db76e6 all four faulted runs complete and the fault is caught.
 
 Stops that stay with the simulator
 ----------------------------------
@@ -173,27 +173,33 @@ it. The stand-in configurations are ``standin/baltot.toml`` for the sign-off row
 not sign off on them. CI runs the three sign-off stand-ins beside the sign-off runs and prints their
 figures before the pending list.
 
-On commit aa5335b the stopped runs were reproduced with ``signoff sim`` and run again with more nodes
-saved, which stopped at the same times. Their stand-ins gave these figures:
+On commit 1dc5bcf the stopped runs were startup tt POL 1 coarse (100.18 us), modes tt POL 0 fine
+(2.91 us) and one baseline operating point at ss_cold POL 1 fine. With the holder change of commit
+3db76e6 all three run through, and the stops have moved to the settled ``linearity`` bench, each
+during a hit (``signoff run`` on the files of that commit):
 
-==============================  ======================================================  ========================
-Run                             Stop and the edge it traces to                          Backward Euler
-==============================  ======================================================  ========================
-startup tt POL 1 coarse         100.18 us, the comparator's decision as TOTOUT          2 pulses, 16.6 mV
-                                falls through VTH at the end of the first hit           beyond a rail at most
-modes tt POL 0 fine             2.91 us, the comparator's decision as TOTOUT rises      2 pulses
-                                through VTH while OUT is held by the ready delay
-baseline ss_cold POL 1 fine     the 30 us transient operating point at 10 nA;           0.147 mV
-                                ngspice gives no time, and a plain transient of the
-                                same power-up ran through, so the edge is not traced
-function fs POL 1 coarse        65.2 us (crossing run)                                  3 pulses
-==============================  ======================================================  ========================
+==============================  ===========  ======================================
+Run                             Stop         Backward Euler (``make standin``)
+==============================  ===========  ======================================
+linearity ff_cold POL 0 fine,   274.03 us    1.59%
+25 ns
+linearity ff_hot_low POL 0      270.12 us    2.35%
+coarse, 5 ns
+linearity ff_hot_low POL 1      270.14 us    4.33%
+coarse, 25 ns
+linearity ss_hot POL 0 coarse,  278.21 us    3.20%
+25 ns
+function fs POL 1 coarse        65.2 us      3 pulses (crossing run, outside CI)
+==============================  ===========  ======================================
 
-In both traced runs node C of the comparator is mid-swing and X has just begun to move when the
-step is cut, which is the regenerative flip through the hysteresis switches seen before. A
-hysteresis that engages a few ns after the decision is the circuit remedy still open for the
-comparator. The planted POL fault's stopped run is not covered by a stand-in, since signoff applies
-the patch to its own copy of the project.
+Three of the four linearity stops come within the first 150 ns of a hit, where the hit's own
+breakpoints hold the step under 0.25 ns, so the larger 20 ns bound elsewhere in that bench is not
+what stops them. Backward Euler damps the ToT stage and lengthens the low-end widths. The ss_hot
+run gave 2.31% with trapezoidal steps bounded at 10 ns, against 3.20% with backward Euler, so the
+stand-in reads that setting high. The planted I_d fault's faulted fullscale run at tt POL 0
+coarse stops at 2.25 us, during power-up, so that fault is judged an error and listed, as the POL
+fault was before. A hysteresis that engages a few ns after the comparator's decision is the circuit
+remedy still open.
 
 Supply ripple
 -------------
@@ -527,3 +533,74 @@ which gave a lag of -11 ns and a coarse Cf,tot of 464 fF, so ``tot_gain_error_pc
 Cf,tot carries charge (744 fF at ss_cold), and the lag from the charge of a step at VBL less the
 Cf,tot share. The same command then gave 2.12, 2.96, 3.06 and 1.59% at tt, ss_hot, ss_cold and
 ff_cold (doc/model.rst).
+
+Settled baseline at ff and 85 C
+-------------------------------
+
+The ``linearity`` bench used to put its hits 20 to 56 us after enable, while the holder's slow
+integrator was still moving TOTOUT, and no row ran at ff with 85 C. A 300 us transient operating
+point (20 ns steps, diagnostic deck, schematic channel with the extracted core, commit 1dc5bcf,
+run folder ``build/exp/r5``) showed where TOTOUT settles with 20 nA of leakage, against VBL:
+
+================  ====================
+Corner            TOTOUT - VBL (mV)
+================  ====================
+tt                +1.0 to +1.2
+ss_hot            -0.6 to -1.0
+ss_cold           -0.5 to +0.6
+ff_cold           +4.1 to +4.7
+ff, 1.14 V, 85 C  -12.0 to -14.4
+ff, 1.26 V, 85 C  -6.6 to -8.6
+================  ====================
+
+With VTH set 11 mV above VBL, the real threshold moved from about 6.5 to 25 mV, and the coarse
+INL at 25 ns reached 3.35% at ff_cold and 9.1% at ff, 1.14 V, 85 C. The slow pair carries 4 to
+5 nA a side and corrects only about 0.13 nA per mV, so any stray current into VI shows as an
+offset. Device currents printed from the settled operating point (``build/exp/r6``) found three
+causes.
+
+* Gate tunnelling. The on switches XSFH (0.15/5 um) and XSH (0.3/1 um) have their gates at INR,
+  that is at VDD, and put about 0.66 and 0.18 nA into VI at ff_cold (single devices at 1.26 V and
+  0 C). The slow pair ran 16% out of balance to sink it.
+* The open fast switch. In normal mode the fast tail is steered away, so VF sank to 1 mV, and the
+  open XSF passed 2.3 nA out of VI at ff, 1.14 V, 85 C.
+* The slow mirror. At ff and 85 C its diode dropped 17 mV and its cascode 64 mV, both under about
+  2 UT, so X1 sat 3 mV above DM2 and the mirror copied 12% high.
+
+The fixes went in one at a time (settled operating point as above, POL 0 coarse):
+
+================================================  ======  =======  =======  ==========  ===========
+Change                                            tt      ss_hot   ss_cold  ff_cold     ff 85 C
+================================================  ======  =======  =======  ==========  ===========
+as before (``build/exp/r5``)                      +1.13   -0.60    -0.49    +4.50       -13.5 / -8.0
+switches on VI at 0.3/0.13 um, XFP parks VF at    -0.12   -0.64    -0.77    -0.10       -4.2 / -4.0
+VR (``build/exp/r7``)
+and the slow mirror at 1/25 um (``build/exp/r8``)  0.00   +0.05    -0.77    -0.01       -0.78 / -0.71
+and its cascodes at 0.5/40 um (``build/exp/r9``)  +0.02   +0.10    -0.82    (stopped)   -0.31 / -0.27
+================================================  ======  =======  =======  ==========  ===========
+
+The last column gives 1.14 V and 1.26 V. With all three, 270 us of settling gave TOTOUT within
+-1.03 to +0.89 mV of VBL in the 20 settings whose operating points completed over the six corners
+(``build/exp/r12``). ss_cold coarse keeps the largest part, about 80 pA more in XM1 than its mirror
+takes, which we did not trace.
+
+With the baseline at VBL the coarse INL at 25 ns at ff, 1.14 V, 85 C is still 4.49% (POL 0,
+``build/exp/r13``, baseline -0.31 mV). The widths step by 10 ns between 40 and 60% of full scale
+and by 19 ns at the top, so that miss does not come from the threshold. It stays on the pending
+list with the front's loss of gain at that corner.
+
+The ``linearity`` bench now takes a 30 us transient operating point in 5 ns steps and runs 270 us
+more before its first hit, so its hits come 300 us after power-up. It prints TOTOUT - VBL before
+the first hit (``baseline_mv``) and how far it moved in the 40 us before (``baseline_drift_mv``).
+A single 300 us transient operating point stalled at the first time point in 4 of 24 settings with
+50 ns steps and in one of six with 20 ns steps, so the settling runs in the transient. There the
+step is bounded at 20 ns, since 5 ns made a run take about 13 minutes. With 5, 10 and 20 ns the
+widths agreed within 0.6 ns and the INL within 0.15 points (tt and ff, 1.14 V, 85 C, POL 0, both
+ranges, 25 ns, ``build/exp/r13``). The fast and hot corners at 1.14 and 1.26 V are now sign-off
+corners of ``signoff/baltot.toml``, so every row runs there.
+
+The baseline early on is not settled yet. 30 us after power-up TOTOUT still sits up to 6.4 mV
+below and 5.4 mV above VBL at ss_cold, and 8.2 mV below and 4.6 mV above at ff and 85 C
+(``build/exp/r12``). The ready delay ends a few us after the CSA's boost, and the front is still
+moving then, by about 4 mV at ff, 1.14 V, 85 C in the 5 us after RDY rises (``build/exp/r14``).
+The slow integrator then needs about 100 us to take it up. This stands on the pending list.

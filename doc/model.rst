@@ -117,59 +117,40 @@ Each ToT gain is the slope of a straight line fitted to width against charge. It
 change of a coarse 4 fC hit's width 1 us after a full-scale hit against the same hit alone, from
 the model in both polarities.
 
-The transistor channel is not quite settled when its hits come. Its ready delay can end while the
-holder's fast integrator still moves TOTOUT, and the slow integrator then needs far longer than
-the four hits to remove the rest. The channel's TOTOUT before the first hit is printed as
-``baseline_polP_rangeR_mv``. At ss_cold it sits 5.6 mV below VBL in POL 0 and 2.9 mV above it in
-POL 1 (coarse), and a baseline above VBL makes every pulse longer. The model's holder settles
-exactly, so the model runs twice on each set of hits: once with its holder's zero moved to the
-channel's standing baseline, which gives ``tot_gain_error_pct``, and once on its own baseline,
-which gives ``tot_gain_error_own_baseline_pct``. Every other parameter is the same in both.
+The transistor channel is not settled when its hits come, 20 us after enable. Its ready delay ends
+while the front is still moving, and the slow integrator of the holder then needs about 100 us to
+bring TOTOUT back to VBL, where it settles within 1 mV. The channel's TOTOUT before the first hit is
+printed as ``baseline_polP_rangeR_mv``. It is 6.7 mV below VBL at ss_cold POL 0 coarse and up to
+11.6 mV above it at ff_hot_low POL 0 fine, and a baseline above VBL makes every pulse longer. The
+model's holder settles exactly, so the model runs twice on each set of hits: once with its
+holder's zero moved to the channel's standing baseline, which gives ``tot_gain_error_pct``, and once
+on its own baseline, which gives ``tot_gain_error_own_baseline_pct``. Every other parameter is the
+same in both.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/baltot.toml model --corner CORNER -j 1`` on
-commit 88d807e at each sign-off corner, with the schematic channel on the extracted CSA core. The
-gains are in ns/fC. The baseline is the channel's TOTOUT less VBL in the microsecond before the
-first hit, and the model column is the run on that baseline.
+The figures below come from the ``model`` bench of ``signoff run signoff/baltot.toml`` on the files
+of commit 3db76e6, at each of the six sign-off corners, with the schematic channel on the extracted
+CSA core.
 
-=======  ======  ===  ==============  ===========  =========  ==============  ==============
-Corner   Range   POL  Baseline (mV)   Transistors  Model      Error           On its own
-                                                                              baseline
-=======  ======  ===  ==============  ===========  =========  ==============  ==============
-tt       coarse  0    +1.2            5.817        5.859      +0.71%          +0.50%
-tt       coarse  1    -0.3            5.908        5.949      +0.70%          +0.75%
-tt       fine    0    +1.9            25.676       26.219     +2.12%          +0.72%
-tt       fine    1    +1.7            25.811       26.060     +0.96%          -0.37%
-ss_hot   coarse  0    +1.5            5.858        5.968      +1.89%          +2.65%
-ss_hot   coarse  1    -1.2            6.058        6.157      +1.63%          +1.48%
-ss_hot   fine    0    +1.8            26.410       27.191     +2.96%          +1.05%
-ss_hot   fine    1    -4.3            26.799       26.582     -0.81%          -0.42%
-ss_cold  coarse  0    -5.6            6.586        6.600      +0.22%          +1.56%
-ss_cold  coarse  1    +2.9            7.073        6.929      -2.04%          -3.54%
-ss_cold  fine    0    -1.2            29.354       29.562     +0.71%          +0.60%
-ss_cold  fine    1    +1.5            31.067       30.118     -3.06%          -5.12%
-ff_cold  coarse  0    +2.2            5.591        5.576      -0.26%          +0.04%
-ff_cold  coarse  1    +0.5            5.578        5.608      +0.54%          +1.76%
-ff_cold  fine    0    +5.3            24.753       25.147     +1.59%          +0.60%
-ff_cold  fine    1    +3.5            24.349       24.584     +0.97%          +1.40%
-=======  ======  ===  ==============  ===========  =========  ==============  ==============
+===========  ======================  =================================  ================  ==========
+Corner       ``tot_gain_error_pct``  ``tot_gain_error_own_baseline``    ``pair_change``   CPU time
+===========  ======================  =================================  ================  ==========
+tt           3.602%                  2.279%                             1.362%            689 s
+ss_hot       3.231%                  2.587%                             1.840%            702 s
+ss_cold      4.315%                  7.137%                             1.483%            750 s
+ff_cold      4.898%                  0.695%                             1.085%            716 s
+ff_hot_low   5.999%                  3.919%                             1.806%            670 s
+ff_hot_high  4.840%                  8.845%                             1.848%            678 s
+===========  ======================  =================================  ================  ==========
 
-=======  ======================  =================================  ================  ==========
-Corner   ``tot_gain_error_pct``  ``tot_gain_error_own_baseline``    ``pair_change``   CPU time
-=======  ======================  =================================  ================  ==========
-tt       2.115%                  0.752%                             1.515%            505 s
-ss_hot   2.955%                  2.650%                             1.873%            481 s
-ss_cold  3.056%                  5.117%                             1.519%            570 s
-ff_cold  1.592%                  1.759%                             1.394%            562 s
-=======  ======================  =================================  ================  ==========
-
-``model_agreement`` (at most 5%) is met at every corner. On its own baseline the model misses it
-at ss_cold, POL 1 fine, where the channel sits 1.5 mV above VBL and the ready sequence left its
-holder far from settled. The CPU time is the sum over the bench's ngspice runs (``cpu_s``), taken
-while two other workers shared the machine. The four channel runs take 266 to 340 s of it, the two
-gain runs 150 s, the two ToT runs 58 to 71 s and the 16 model runs about 10 s.
+``model_agreement`` (at most 5%) is met at the four corners of the limits and at ff_hot_high, and
+missed at ff_hot_low, where the channel's fine baseline at the first hit is 11.6 mV above VBL
+(POL 0) and 10.8 mV below it (POL 1). On its own baseline the model misses at ss_cold and at
+ff_hot_high. Both figures compare the model with a channel whose baseline is still moving, which
+is the remaining item behind them. The CPU time is the sum over the bench's ngspice runs
+(``cpu_s``), taken while seven other runs shared the machine.
 
 Before the block runs of the OTA, the holder and gm1 were added and the lag was read from the step
 charge (commit 14c055a), the same command gave 2.081% at tt, 3.756% at ss_hot, 4.568% at ss_cold

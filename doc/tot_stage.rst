@@ -117,34 +117,29 @@ are not measured by ``fullscale``. In the ``linearity`` runs the widths at 100% 
 moved by under 3 ns with XCL. The supply gain at 1 MHz (fine, POL 0) was -2.1 dB at tt, -7.9 dB
 at ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold before the lag, and it was not run again.
 
-The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale, runs
-``build/lin3_tt_sshot_fine`` for fine and ``build/lin2_tt_coarse`` for coarse, the latter from
-commit 613b2f6, before XCL, which coarse bypasses):
+The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale, 300 us after
+power-up, so that the holder has settled; ``signoff run`` on the files of commit 3db76e6,
+schematic channel with the extracted CSA core):
 
 ==============  ==============  ===============
 Range, POL      tauc = 5 ns     tauc = 25 ns
 ==============  ==============  ===============
-coarse, 0       2.07%           no figure
-coarse, 1       2.04%           2.91%
-fine, 0         1.95%           1.52%
-fine, 1         1.55%           1.85%
+coarse, 0       1.94%           2.61%
+coarse, 1       1.99%           2.63%
+fine, 0         1.33%           1.69%
+fine, 1         1.36%           1.73%
 ==============  ==============  ===============
 
-The fine figures above are for the 12 ns lag (15 kOhm, commit e2f9cc5). With the 10 kOhm now in
-the design, ss_hot fine at 25 ns gives 2.76% in POL 0 and 3.17% in POL 1
-(``build/lin4_sshot_fine25``), so that setting misses the 3% limit by a little. The fine loop
-margin at ff_cold is then 60.6° (``build/loop4_ffcold_fine``), the lowest of the stage, and the
-other settings were not run again. The coarse POL 0 run at 25 ns stopped with 'timestep too small' at
-node vbl at 24.2 us. With the 12 ns lag every fine setting that ran met the limit at every corner,
-the highest being 2.58% at ss_hot POL 0 and 25 ns. The ss_cold POL 0 fine run at 5 ns stopped in the same way (Design failures at
-channel level, section "tot_inl: the low end of the fine range at 25 ns").
+At the four corners of the limits the 30 runs that completed give 0.82 to 2.82%, the highest at
+ff_cold coarse at 25 ns. At ff with 85 C five runs miss, four of them coarse, up to 9.91% at
+1.26 V, POL 0 and 25 ns, with the coarse widths crowded between 40 and 60% of full scale and
+TOTOUT within 0.4 mV of VBL before the hits. Four runs stop in ngspice, and their backward-Euler
+stand-ins are in ``signoff/pending``. The ToT loop margin is 60.2 to 83 deg over the six corners,
+the lowest at ff_cold fine.
 
-The whole sign-off on the 10 kOhm design (``signoff run signoff/baltot.toml`` on commit bc2a7dc,
-schematic channel with the extracted CSA core) ran all 32 linearity runs. It gave 0.57 to 3.17%,
-with ss_hot POL 1 fine at 25 ns the only miss, and a ToT loop margin of 61 to 83 deg. The lag
-has a cost in noise. It raised the fine gain to TOTOUT from about 55 to 70 mV/fC at tt, and the
-fine ENC from 693 to 734 e, so the fixed 28 mV threshold now sits at only 2.97 to 4.37 sigma
-(noise budget page).
+The lag has a cost in noise. It raised the fine gain to TOTOUT from about 55 to 70 mV/fC at tt,
+and the fine ENC from 693 to 734 e, so the fixed 28 mV threshold now sits at only 2.95 to 4.38
+sigma at the four corners of the limits (noise budget page).
 
 The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
 POL 1 and 760 e in fine POL 1. In coarse the ToT stage makes about 34% of the output noise power,

@@ -40,46 +40,45 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 ## Results
 
-The figures below come from the CI run on a fresh clone of commit 556e4e6 (`.ci/run`, 8 cores,
-80.6 min), which ran `signoff run signoff/baltot.toml` and `signoff run signoff/csa_core.toml`.
-Every channel row ran with the CSA core extracted from its layout and every other cell as a
-schematic with estimated wire loads; the model rows come from the Verilog-A model against that
-channel. baltot ended SIGNOFF OPEN and csa_core SIGNOFF PASS. Rows that miss stand in
-`signoff/pending` with their reasons, and doc/datasheet.md gives every row at every corner.
+The sign-off corners are the four of the limits (tt, ss_hot, ss_cold, ff_cold) and ff at 85 C with
+bcs passives at 1.14 V (ff_hot_low) and 1.26 V (ff_hot_high). The figures below come from
+`signoff run signoff/baltot.toml` on the files of commit 3db76e6 (8 cores, 126 min with the
+faults). Every channel row ran with the CSA core extracted from its layout and every other cell as
+a schematic with estimated wire loads; the model rows come from the Verilog-A model against that
+channel. baltot ended SIGNOFF FAIL in that run only because its pending list was not yet updated;
+every miss below now stands in `signoff/pending` with its reason. The csa_core configuration did
+not change and was not run again here.
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | function_tt | 3 pulses | 3 in all four POL and RANGE settings | met |
-| function | 3 pulses | 3 in all 16 runs | met |
-| startup | 2 pulses | 2 in 15 of 16 runs; the one that stops in ngspice gives 2 with backward Euler | open (tool) |
-| mode_change (own row) | 2 pulses | 2 in 15 of 16 runs; the one that stops gives 2 with backward Euler | open (tool) |
-| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 19.7 mV in the function runs; the stopped startup run gives 16.6 mV with backward Euler | met, open (tool) |
+| function | 3 pulses | 3 in all 24 runs | met |
+| startup | 2 pulses | 2 in all 24 runs | met |
+| mode_change (own row) | 2 pulses | 2 in all 24 runs | met |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 45.8 and 34.5 mV | met |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
-| tot_inl | at most 3% | 0.57 to 3.17%, ss_hot POL 1 fine at 25 ns misses | open |
-| width_fs | at most 400 ns | 268 to 357 ns | met |
-| enc | at most 1000 e | 663 to 958 e, an estimate from .noise | met |
-| threshold_sigma (own row) | at least 5 | coarse 5.6 to 7.4, fine 3.0 to 4.4 | open |
-| baseline_shift | at most 5 mV | 0.04 to 0.82 mV in 15 runs; ss_cold POL 1 fine, whose operating point stops in ngspice, gives 0.15 mV with backward Euler | open (tool) |
-| tot_sigma | at most 5% | 3.1% in both polarities, 30 samples each | met |
+| tot_inl | at most 3% | 0.82 to 2.82% at the four corners of the limits; up to 9.91% at ff with 85 C; four runs stop in ngspice and have backward-Euler stand-ins | open |
+| width_fs | at most 400 ns | 224 to 366 ns | met |
+| enc | at most 1000 e | 663 to 958 e; 965 to 1483 e at ff with 85 C, an estimate from .noise | open |
+| threshold_sigma (own row) | at least 5 | coarse 3.9 to 7.4, fine 1.9 to 4.4 | open |
+| baseline_shift | at most 5 mV | 0.07 to 1.00 mV | met |
+| tot_sigma | at most 5% | 2.8% in both polarities, 30 samples each | met |
 | power | at most 900 uW | 861 uW in all four runs at tt | met |
-| csa_stability | at least 60 deg | 95 to 114 deg | met |
-| tot_stability | at least 60 deg | 61 to 83 deg | met |
-| blh_stability | at least 60 deg | 87 to 91 deg | met |
-| pz_tail (own row) | at most 1% | 0.01 to 0.96% | met |
-| model_agreement | at most 5% | 1.59 to 3.06% (model against the transistors) | met |
-| pulse_pair (stretch) | at most 5% | 1.39 to 1.87% (model) | met |
+| csa_stability | at least 60 deg | 89 to 114 deg | met |
+| tot_stability | at least 60 deg | 60.2 to 83 deg | met |
+| blh_stability | at least 60 deg | 84 to 89 deg | met |
+| pz_tail (own row) | at most 1% | 0.01 to 0.96%; 2.1 to 5.8% at ff with 85 C | open |
+| model_agreement | at most 5% | 3.23 to 4.90%; 6.00% at ff_hot_low (model against the transistors) | open |
+| pulse_pair (stretch) | at most 5% | 1.09 to 1.85% (model) | met |
 | enc_25pf (stretch) | at most 1800 e | 1165 to 1374 e at tt | met |
-| pz_tail_core (csa_core) | at most 1% | met at every corner | met |
-| csa_core drc, lvs, pex | zero errors, match | zero errors, match | met |
-| fault cpz_unit (csa_core) | caught | lvs fails | met |
-| fault id_tail | caught | width_fs fails, up to 642 ns in 9 of 16 runs | met |
-| fault pol_select | caught | the POL 1 fine faulted run stops in ngspice at 5.3 us, so function_tt is an error, not a fail | open |
+| fault pol_select | caught | function_tt fails | met |
+| fault id_tail | caught | the faulted tt POL 0 coarse run stops in ngspice at 2.25 us, so width_fs is an error, not a fail; 13 of the 23 other runs are over 400 ns | open (tool) |
 
 Some findings have no row of their own and stand in `signoff/pending` under keys of the project:
-the channel is blind for 70 us after a 10 times full-scale coarse hit (overload record), its
-baseline is up to 5.6 mV off VBL at the first hit 20 us after enable at ss_cold, the fine
-range's supply gain peaks at +12.9 dB near 7 MHz, and the model matches only when it starts from
-the channel's own baseline (doc/failures.rst, doc/model.rst).
+the channel is blind for about 60 us after a 10 times full-scale coarse hit (overload record), its
+baseline 20 us after enable is up to 11.6 mV off VBL before the holder settles, the fine range's
+supply gain peaks at +12.9 dB near 7 MHz, and the model started from its own baseline misses by up
+to 8.9% (doc/failures.rst, doc/model.rst).
 
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
 sign-off corners are in doc/crossings.rst.
@@ -89,13 +88,12 @@ The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/cs
 
 ![CSA core layout](doc/csa_core_layout.png)
 
-Three open rows lose a run to ngspice, which stops about 3% of the transients with 'timestep too
-small' after a runaway Newton iterate at a logic edge (doc/failures.rst). These stops are the
-simulator's, so each stands in `signoff/pending` as a 'tool:' row, and the same run with backward
-Euler from `standin/baltot.toml` stands in for it. CI runs those stand-ins beside the sign-off and
-prints their figures (the backward-Euler figures above come from that CI run, schematic channel
-with the extracted core). The fine range's noise against its 28 mV threshold (doc/noise.rst) and
-one fine INL point at ss_hot set the rest. The bench run times are in doc/benches.rst. The design
+ngspice stops a few transients with 'timestep too small' after a runaway Newton iterate at a logic
+edge (doc/failures.rst). These stops are the simulator's. The four linearity runs that stop are
+named in `signoff/pending`, and the same runs with backward Euler from `standin/baltot.toml` stand
+in for them. CI runs those stand-ins beside the sign-off and prints their figures. The fine range's
+noise against its 28 mV threshold (doc/noise.rst) and the fast and hot corners, where ENC, INL and
+the pole-zero tail miss, set the rest. The bench run times are in doc/benches.rst. The design
 notes are in doc/: one page per cell, the review table (doc/design_review.rst), the channel-level
 failures (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst)
 and the first-order ToT sweep (doc/tot_sweep.rst).
