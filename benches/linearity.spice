@@ -32,12 +32,14 @@ Xhit10 in 0 hit charge={fullscale} tauc={tauc} t0={t_first + 36u} sign={sign}
 .save v(out) v(xdut.totout) v(vbl)
 .control
 set filetype=binary
-* The power-up runs in ngspice's transient operating point with 5 ns steps, as in the other
-* benches. The transient then steps up to 20 ns, because 5 ns over 300 us took about 13 minutes
-* a run. With 5, 10 and 20 ns the widths agreed within 0.6 ns at tt and at ff with 85 C.
-optran 0 0 0 5n 30u 0
+* The power-up runs in ngspice's transient operating point with 10 ns steps, and the transient
+* then steps up to 200 ns, which the truncation-error control shortens on every edge. With 20 to
+* 200 ns steps (tt, ff with 85 C) and a 5 or 10 ns operating point (tt, ss_cold), the widths
+* agreed within 0.2 ns (POL 0, coarse, 25 ns); 200 ns and 10 ns take about half the time of 20 ns
+* and 5 ns. With 500 ns three of four runs stopped in ngspice.
+optran 0 0 0 10n 30u 0
 let t_stop = t_first + 37u
-tran 0.5n $&t_stop 0 20n
+tran 0.5n $&t_stop 0 200n
 write linearity_out.raw v(out)
 
 * baseline before the first hit, and how far it moved in the 40 us before it

@@ -13,9 +13,11 @@ Xstrip in 0 strip cdet={cdet} leakage={leakage} sign={sign}
 Iprobe 0 in DC 0 AC 1
 Xdut in out vth vbl pol rng en vdd 0 baltot
 
-* The peak comes from the AC transfer on a uniform grid (250 kHz steps to 1 GHz), which the post
-* turns into the response to a 5 ns exponential pulse. It is the small-signal peak, as a 0.1 fC
-* hit would give, without a transient that would need the channel settled first.
+* The peak comes from the AC transfer on a uniform grid (250 kHz steps to 250 MHz), which the post
+* turns into the response to a 5 ns exponential pulse. Against a grid to 1 GHz the peak moved by at
+* most 0.09% in the 24 settings at 10 pF of a sign-off run, with a quarter of the points. It is the
+* small-signal peak, as a 0.1 fC hit would give, without a transient that would need the channel
+* settled first.
 .control
 set filetype=binary
 * ngspice's Newton and stepping methods do not converge on the enabled channel, so every
@@ -42,7 +44,7 @@ setplot noise2
 write noise_parts.raw all
 reset
 optran 0 0 0 5n 30u 0
-ac lin 4000 250k 1g
+ac lin 1000 250k 250meg
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
 let csaout_v = @n.xdut.xcore.xcsa_feedback.xpaira.nsg13_lv_nmos[vgs] + @n.xdut.xcore.xcsa_feedback.xtaila.nsg13_lv_nmos[vds]

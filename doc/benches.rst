@@ -4,12 +4,19 @@ Bench run times
 Every run is one ngspice process on one thread. The last whole sign-off (``signoff run
 signoff/baltot.toml`` on the files of commit 3db76e6, 8 cores, with four stand-in runs and one
 record beside its planted faults) took 126 min: 117 min for the spec check over the six sign-off
-corners and 9 min for its two planted faults. That is far over the 30 minutes that CI aims at. The
-sum of the spec check's run times is 931 CPU minutes, which at 8 cores is the 117 minutes it took:
-the queue stays full, so only fewer or shorter runs can shorten it. The two fast and hot corners add
-half again to every row that runs at each corner, and the settled ``linearity`` bench, whose hits
-come 300 us after power-up, takes 224 of those minutes. The csa_core check and the backward-Euler
-stand-ins were not part of that run. A CI run adds them, the stand-ins beside the spec check.
+corners and 9 min for its two planted faults. The sum of the spec check's run times was 931 CPU
+minutes, which at 8 cores is the 117 minutes it took: the queue stays full, so only fewer or
+shorter runs can shorten it. The CI run of the commit after it was stopped at CI's limit of
+7200 s (doc/failures.rst, "CI over its time limit").
+
+Since then the ``linearity`` bench takes its operating point in 10 ns steps and steps up to 200 ns
+after it, and all its runs complete, so CI has no stand-in runs left; the noise bench's AC run has
+a quarter of its points; and the csa_core check runs beside the channel's. The table below is
+still that of the 3db76e6 run. In ``build/exp/r18`` a linearity run with the present steps took
+108 s at ss_cold and 131 s at tt with 8 runs sharing the machine, against 280 s in the table, which
+would take about 130 of its 224 CPU minutes off. No whole sign-off of the present files was timed
+here; the CI run of this commit is the first. Steps that would shorten the other benches stopped
+runs in ngspice and were not kept (doc/failures.rst).
 
 The table is made by ``python3 tools/bench_times.py build/signoff/baltot/spec`` after that run.
 Each time runs from the command file that signoff writes when it starts a run to the run's last
@@ -38,5 +45,5 @@ all         316                                                  930.9
 =========  ====  ================  ===============  ==================
 
 Every small-signal operating point is a 30 us transient (60 us in the pz bench), which is most of
-the time of the noise, loop, pz and baseline runs. The linearity runs take a 30 us transient
-operating point and 300 us of transient, bounded at 20 ns steps.
+the time of the noise, loop, pz and baseline runs. In the run of the table, the linearity runs
+took a 30 us transient operating point in 5 ns steps and 300 us of transient bounded at 20 ns.

@@ -157,10 +157,11 @@ eases a limit.
        a larger gmin were tried and gave the same rate of about 3% of transient runs. A wrapper
        on the compiled models traced one stop to a runaway Newton iterate at the boost edge that
        ngspice retries from, and another to the comparator's regenerative flip. The transient
-       benches now bound the step at 5 or 10 ns, which moved the stops but kept the rate. The
-       stops that remain are the simulator's. Each is a 'tool:' row in the pending list, and the
-       same run with backward Euler stands in for it (``doc/failures.rst``).
-     - every row; the stand-ins of ``standin/baltot.toml``, which CI runs and prints
+       benches bound the step at 5 or 10 ns (the settled linearity bench at 200 ns), which moved
+       the stops but kept the rate. The stops that remain are the simulator's. Each is a 'tool:'
+       row in the pending list, and the same run with backward Euler stands in for it where it
+       can (``doc/failures.rst``).
+     - every row; every sign-off run of the channel completes, and the stops left are listed
    * - Second reading of the revised plan, V1: a holder held while TOTOUT is clipped never recovers
        after a POL flip in fine.
      - high
@@ -174,8 +175,8 @@ eases a limit.
      - ``pz_tail``; the layout fault, caught by ``lvs`` of ``signoff/csa_core.toml``
    * - V5: an optran of 100 us on every analysis would push CI past its aim.
      - medium
-     - The optran is 30 us. Only the linearity bench settles for 300 us before its hits. CI is
-       still over its aim, and ``doc/benches.rst`` gives the times of the last run.
+     - The optran is 30 us. Only the linearity bench settles for 300 us before its hits, in steps
+       of up to 200 ns. CI is still over its aim, and ``doc/benches.rst`` gives the times.
      - CI's wall time
    * - Holder settled at ff_cold and at ff with 85 C: stray currents into VI put TOTOUT 4.5 to 14 mV
        off VBL.

@@ -168,38 +168,30 @@ The stops above are the simulator's, not the circuit's: every accepted time poin
 rails, and the runaway starts inside one Newton solve that ngspice 45 then retries from. We stopped
 hunting for solver settings and keep the sign-off options. Each run that still stops is a 'tool:'
 row in ``signoff/pending``, and the same run with backward Euler (gear of order one) stands in for
-it. The stand-in configurations are ``standin/baltot.toml`` for the sign-off rows and
-``crossings/standin.toml`` for the crossing. Both sit outside ``signoff/``, so ``make check`` does
-not sign off on them. CI runs the three sign-off stand-ins beside the sign-off runs and prints their
-figures before the pending list.
+it where it can. The crossing's stand-in configuration is ``crossings/standin.toml``, outside
+``signoff/``, so ``make check`` does not sign off on it.
 
 On commit 1dc5bcf the stopped runs were startup tt POL 1 coarse (100.18 us), modes tt POL 0 fine
 (2.91 us) and one baseline operating point at ss_cold POL 1 fine. With the holder change of commit
-3db76e6 all three run through, and the stops have moved to the settled ``linearity`` bench, each
-during a hit (``signoff run`` on the files of that commit):
+3db76e6 all three run through, and four runs of the settled ``linearity`` bench stopped instead,
+each during a hit (ff_cold POL 0 fine 25 ns at 274.03 us, ff_hot_low POL 0 coarse 5 ns at
+270.12 us and POL 1 coarse 25 ns at 270.14 us, ss_hot POL 0 coarse 25 ns at 278.21 us). With that
+bench's present steps (a 10 ns operating point and steps up to 200 ns, section "CI over its time
+limit") all 48 of its runs complete, so no sign-off run of the channel needs a stand-in now
+(``build/exp/r21_lin`` and ``build/exp/r24_lin_tt``). The stops that stay:
 
 ==============================  ===========  ======================================
-Run                             Stop         Backward Euler (``make standin``)
+Run                             Stop         Stand-in
 ==============================  ===========  ======================================
-linearity ff_cold POL 0 fine,   274.03 us    1.59%
-25 ns
-linearity ff_hot_low POL 0      270.12 us    2.35%
-coarse, 5 ns
-linearity ff_hot_low POL 1      270.14 us    4.33%
-coarse, 25 ns
-linearity ss_hot POL 0 coarse,  278.21 us    3.20%
-25 ns
-function fs POL 1 coarse        65.2 us      3 pulses (crossing run, outside CI)
+function fs POL 1 coarse        65.2 us      3 pulses with backward Euler (crossing
+                                             run, outside CI)
+fullscale tt POL 0 coarse under 2.25 us      none; the fault's other 23 runs are
+the planted I_d fault                        judged
 ==============================  ===========  ======================================
 
-Three of the four linearity stops come within the first 150 ns of a hit, where the hit's own
-breakpoints hold the step under 0.25 ns, so the larger 20 ns bound elsewhere in that bench is not
-what stops them. Backward Euler damps the ToT stage and lengthens the low-end widths. The ss_hot
-run gave 2.31% with trapezoidal steps bounded at 10 ns, against 3.20% with backward Euler, so the
-stand-in reads that setting high. The planted I_d fault's faulted fullscale run at tt POL 0
-coarse stops at 2.25 us, during power-up, so that fault is judged an error and listed, as the POL
-fault was before. A hysteresis that engages a few ns after the comparator's decision is the circuit
-remedy still open.
+The faulted fullscale run stops during power-up, so that fault is judged an error and listed, as
+the POL fault was before. A hysteresis that engages a few ns after the comparator's decision is the
+circuit remedy still open.
 
 Supply ripple
 -------------
@@ -589,18 +581,53 @@ With the baseline at VBL the coarse INL at 25 ns at ff, 1.14 V, 85 C is still 4.
 and by 19 ns at the top, so that miss does not come from the threshold. It stays on the pending
 list with the front's loss of gain at that corner.
 
-The ``linearity`` bench now takes a 30 us transient operating point in 5 ns steps and runs 270 us
-more before its first hit, so its hits come 300 us after power-up. It prints TOTOUT - VBL before
-the first hit (``baseline_mv``) and how far it moved in the 40 us before (``baseline_drift_mv``).
-A single 300 us transient operating point stalled at the first time point in 4 of 24 settings with
-50 ns steps and in one of six with 20 ns steps, so the settling runs in the transient. There the
-step is bounded at 20 ns, since 5 ns made a run take about 13 minutes. With 5, 10 and 20 ns the
-widths agreed within 0.6 ns and the INL within 0.15 points (tt and ff, 1.14 V, 85 C, POL 0, both
-ranges, 25 ns, ``build/exp/r13``). The fast and hot corners at 1.14 and 1.26 V are now sign-off
-corners of ``signoff/baltot.toml``, so every row runs there.
+The ``linearity`` bench takes a 30 us transient operating point and runs 270 us more before its
+first hit, so its hits come 300 us after power-up. It prints TOTOUT - VBL before the first hit
+(``baseline_mv``) and how far it moved in the 40 us before (``baseline_drift_mv``). A single 300 us
+transient operating point stalled at the first time point in 4 of 24 settings with 50 ns steps
+and in one of six with 20 ns steps, so the settling runs in the transient. The steps of that
+bench were set again for CI's time limit (section "CI over its time limit" below). The fast and hot
+corners at 1.14 and 1.26 V are sign-off corners of ``signoff/baltot.toml``, so every row runs
+there.
 
 The baseline early on is not settled yet. 30 us after power-up TOTOUT still sits up to 6.4 mV
 below and 5.4 mV above VBL at ss_cold, and 8.2 mV below and 4.6 mV above at ff and 85 C
 (``build/exp/r12``). The ready delay ends a few us after the CSA's boost, and the front is still
 moving then, by about 4 mV at ff, 1.14 V, 85 C in the 5 us after RDY rises (``build/exp/r14``).
 The slow integrator then needs about 100 us to take it up. This stands on the pending list.
+
+CI over its time limit
+----------------------
+
+The CI run of commit 8a00476 was stopped at CI's limit of 7200 s while the channel's spec check was
+still running. The two fast and hot corners had raised that check from 499 to 931 CPU minutes (117
+min on 8 cores), and the planted faults and the csa_core check came after it. Most of the time went
+into steps held at their bound while the channel is quiet, so a run's time grows with its
+simulated time, and the settled ``linearity`` bench simulates 300 us a run.
+
+What was tried, on the schematic channel with the extracted core (``build/exp``):
+
+* ``linearity`` with steps up to 20, 50, 100, 200 and 500 ns (tt and ff, 1.14 V, 85 C, POL 0,
+  coarse, 25 ns; ``r17``, ``r18``): the widths agreed within 0.2 ns from 20 to 200 ns, 200 ns took
+  half the time of 20 ns, and with 500 ns three of four runs stopped. A 10 ns step in place of 5 ns
+  in its transient operating point took another fifth off (tt, ss_cold; ``r18``).
+* ``function``, ``startup``, ``modes``, ``fullscale`` and ``matching`` with steps up to 20 ns in
+  place of 5 or 10 ns: at tt (``r19``) the pulses were the same, the widths within 0.9 ns and the
+  levels within 0.8 mV, in a third to two thirds less time. In a whole run of those benches on the
+  working tree, 2 of 24 function, 2 of 24 fullscale, 2 of 24 startup and 5 of 60 matching runs
+  stopped in ngspice, during power-up or at an enable edge, where every run had completed before.
+  With 10 ns in place of 5 ns, the first runs stopped too: function tt POL 0 coarse, 3 of the first
+  11 fullscale runs and one of the first 4 matching runs (``r25``, ``r26``, cut short there). Those
+  benches keep their steps.
+* Operating points in 10 ns steps in place of 5 ns (noise, ``r21``): tt POL 1 coarse stalled in
+  its transient operating point. In 20 ns steps in place of 10 ns (baseline, ``r23``): 7 of 24
+  stalled. Both keep their steps.
+* The noise bench's AC grid to 250 MHz in place of 1 GHz (250 kHz steps): the linear peak moved by
+  at most 0.09% in the 24 settings at 10 pF, read from the raw files of a sign-off run.
+
+The fix: the ``linearity`` bench takes its operating point in 10 ns steps and then steps up to
+200 ns, and all 48 of its runs complete at the six corners (``r21_lin``, ``r24_lin_tt``), against
+four stops before, so its backward-Euler stand-ins are gone from CI. Against the 20 ns bench (the
+local CI run of 8a00476), the INL moved by at most 0.12 points in the 44 settings that completed
+in both. The noise bench's AC run has a quarter of its points. The csa_core sign-off now runs
+beside the channel's instead of after it.

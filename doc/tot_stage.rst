@@ -118,24 +118,24 @@ moved by under 3 ns with XCL. The supply gain at 1 MHz (fine, POL 0) was -2.1 dB
 at ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold before the lag, and it was not run again.
 
 The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale, 300 us after
-power-up, so that the holder has settled; ``signoff run`` on the files of commit 3db76e6,
-schematic channel with the extracted CSA core):
+power-up, so that the holder has settled; ``signoff sim`` at every corner on the present files of
+a copy of that bench that takes its steps as parameters, set to the bench's own, in
+``build/exp/r21_lin`` and ``build/exp/r24_lin_tt``; schematic channel with the extracted CSA core):
 
 ==============  ==============  ===============
 Range, POL      tauc = 5 ns     tauc = 25 ns
 ==============  ==============  ===============
-coarse, 0       1.94%           2.61%
-coarse, 1       1.99%           2.63%
-fine, 0         1.33%           1.69%
-fine, 1         1.36%           1.73%
+coarse, 0       1.94%           2.60%
+coarse, 1       1.98%           2.64%
+fine, 0         1.30%           1.67%
+fine, 1         1.35%           1.74%
 ==============  ==============  ===============
 
-At the four corners of the limits the 30 runs that completed give 0.82 to 2.82%, the highest at
-ff_cold coarse at 25 ns. At ff with 85 C five runs miss, four of them coarse, up to 9.91% at
-1.26 V, POL 0 and 25 ns, with the coarse widths crowded between 40 and 60% of full scale and
-TOTOUT within 0.4 mV of VBL before the hits. Four runs stop in ngspice, and their backward-Euler
-stand-ins are in ``signoff/pending``. The ToT loop margin is 60.2 to 83 deg over the six corners,
-the lowest at ff_cold fine.
+At the four corners of the limits the 32 runs give 0.81 to 2.80%, the highest at ff_cold coarse
+at 25 ns. At ff with 85 C six of 16 runs miss, five of them coarse, up to 9.79% at 1.26 V, POL 0
+and 25 ns, with the coarse widths crowded between 40 and 60% of full scale and TOTOUT within
+0.4 mV of VBL before the hits. Every run completes. The ToT loop margin is 60.2 to 83 deg over the
+six corners (``signoff run`` on the files of commit 3db76e6), the lowest at ff_cold fine.
 
 The lag has a cost in noise. It raised the fine gain to TOTOUT from about 55 to 70 mV/fC at tt,
 and the fine ENC from 693 to 734 e, so the fixed 28 mV threshold now sits at only 2.95 to 4.38

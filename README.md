@@ -43,11 +43,15 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 The sign-off corners are the four of the limits (tt, ss_hot, ss_cold, ff_cold) and ff at 85 C with
 bcs passives at 1.14 V (ff_hot_low) and 1.26 V (ff_hot_high). The figures below come from
 `signoff run signoff/baltot.toml` on the files of commit 3db76e6 (8 cores, 126 min with the
-faults). Every channel row ran with the CSA core extracted from its layout and every other cell as
-a schematic with estimated wire loads; the model rows come from the Verilog-A model against that
-channel. baltot ended SIGNOFF FAIL in that run only because its pending list was not yet updated;
-every miss below now stands in `signoff/pending` with its reason. The csa_core configuration did
-not change and was not run again here.
+faults), except tot_inl: the linearity bench has since taken new steps (doc/failures.rst, "CI over
+its time limit"), and its row comes from `signoff sim` at all six corners on the present files of
+a copy of that bench that takes its steps as parameters, set to the bench's own (build/exp/r21_lin
+and r24_lin_tt). The ENC figures used the noise bench's former
+AC grid to 1 GHz, against which the present grid moves the peak by at most 0.09%. Every channel row
+ran with the CSA core extracted from its layout and every other cell as a schematic with estimated
+wire loads; the model rows come from the Verilog-A model against that channel. Every miss below
+stands in `signoff/pending` with its reason. The csa_core configuration did not change and was not
+run again here.
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -57,7 +61,7 @@ not change and was not run again here.
 | mode_change (own row) | 2 pulses | 2 in all 24 runs | met |
 | rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 45.8 and 34.5 mV | met |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
-| tot_inl | at most 3% | 0.82 to 2.82% at the four corners of the limits; up to 9.91% at ff with 85 C; four runs stop in ngspice and have backward-Euler stand-ins | open |
+| tot_inl | at most 3% | 0.81 to 2.80% at the four corners of the limits; 1.06 to 9.79% at ff with 85 C, where six of 16 runs miss; all 48 runs complete | open |
 | width_fs | at most 400 ns | 224 to 366 ns | met |
 | enc | at most 1000 e | 663 to 958 e; 965 to 1483 e at ff with 85 C, an estimate from .noise | open |
 | threshold_sigma (own row) | at least 5 | coarse 3.9 to 7.4, fine 1.9 to 4.4 | open |
@@ -89,9 +93,9 @@ The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/cs
 ![CSA core layout](doc/csa_core_layout.png)
 
 ngspice stops a few transients with 'timestep too small' after a runaway Newton iterate at a logic
-edge (doc/failures.rst). These stops are the simulator's. The four linearity runs that stop are
-named in `signoff/pending`, and the same runs with backward Euler from `standin/baltot.toml` stand
-in for them. CI runs those stand-ins beside the sign-off and prints their figures. The fine range's
+edge (doc/failures.rst). These stops are the simulator's; every sign-off run of the channel now
+completes, and the two runs that still stop (one crossing run and one run under a planted fault)
+are named in `signoff/pending`. The fine range's
 noise against its 28 mV threshold (doc/noise.rst) and the fast and hot corners, where ENC, INL and
 the pole-zero tail miss, set the rest. The bench run times are in doc/benches.rst. The design
 notes are in doc/: one page per cell, the review table (doc/design_review.rst), the channel-level
@@ -130,8 +134,8 @@ python3 -m pip install -r requirements.txt && make check
 ```
 
 The channel runs on the extracted CSA core, so `make sim` and `make check` first draw
-`build/gds/csa_core.gds` when it is missing or older than its script. `make standin` runs the
-backward-Euler stand-ins of the stopped runs, and `make standin-crossings` the one of the crossings.
+`build/gds/csa_core.gds` when it is missing or older than its script. `make standin-crossings`
+runs the backward-Euler stand-in of the crossing run that stops.
 
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
@@ -155,7 +159,6 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 | records/ | the configuration and decks of the long records' transistor runs, outside CI |
 | benches/ | ngspice testbenches, the strip model and the pin drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| standin/ | the backward-Euler configuration of the runs that ngspice stops, outside sign-off |
 | tools/ | gm/ID tables, the ToT sweep, the measurements that the benches take from their raw files, the model bench, the records, the datasheet and the bench times |
 | tests/ | tests of the tools and the model, and the planted faults (tests/faults/) |
 | doc/ | design notes, the review table, the model, the records, the datasheet and bench run times |
