@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ff_hot_high
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep layout model sim psrr-plot datasheet test check standin-crossings clean \
+.PHONY: all gmid sweep layout model sim nodesets psrr-plot datasheet test check standin-crossings clean \
 	records record-linearity record-pair record-train record-enc record-overload
 
 all: check
@@ -37,6 +37,12 @@ sim: $(GDS)
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the .nodeset files under benches/nodesets, from transient power-ups at tt and ss_cold (run again
+# after a change of the circuit; the benches fall back on a transient operating point where Newton
+# fails from them)
+nodesets: $(GDS)
+	$(PYTHON) tools/nodesets.py
 
 # supply rejection of both ranges at tt, plotted into doc/psrr.png
 psrr-plot: $(GDS)

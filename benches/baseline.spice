@@ -5,6 +5,8 @@ baltot baseline: TOTOUT settled at 0, 5, 10 and 20 nA of leakage
 .include benches/pins.spice
 .include design/baltot.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param ns_polarity={polarity} ns_range={range}
+.include benches/nodesets/channel.spice
 
 VDD vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -13,9 +15,10 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 
 .control
 set filetype=binary
-* ngspice's Newton and stepping methods do not converge on the enabled channel, so every
-* operating point is a 30 us transient from zero, in which the channel powers up and settles.
-optran 0 0 0 10n 30u 0
+* Each operating point is Newton's, started from the nodesets of benches/nodesets, and it is the
+* settled DC state, with the baseline holder's integrators balanced. Where Newton fails, ngspice
+* falls back on a 30 us transient from zero, and signoff notes it.
+optran 1 0 0 10n 30u 0
 op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
@@ -27,7 +30,7 @@ write baseline_0n.raw v(xdut.totout) in_v amp_ua csaout_v totin_v totout_v
 alterparam current = 5n
 * reset also clears the optran setting, so it is given again
 reset
-optran 0 0 0 10n 30u 0
+optran 1 0 0 10n 30u 0
 op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
@@ -38,7 +41,7 @@ write baseline_5n.raw v(xdut.totout) in_v amp_ua csaout_v totin_v totout_v
 
 alterparam current = 10n
 reset
-optran 0 0 0 10n 30u 0
+optran 1 0 0 10n 30u 0
 op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
@@ -49,7 +52,7 @@ write baseline_10n.raw v(xdut.totout) in_v amp_ua csaout_v totin_v totout_v
 
 alterparam current = 20n
 reset
-optran 0 0 0 10n 30u 0
+optran 1 0 0 10n 30u 0
 op
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

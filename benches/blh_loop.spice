@@ -5,6 +5,8 @@ baltot blh_loop: baseline holder loop gain at its output
 .include benches/pins.spice
 .include design/baltot.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param ns_polarity={polarity} ns_range={range}
+.include benches/nodesets/core.spice
 
 VDD vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -17,9 +19,10 @@ Iprobe 0 blh DC 0 AC {iac}
 
 .control
 set filetype=binary
-* ngspice's Newton and stepping methods do not converge on the enabled channel, so every
-* operating point is a 30 us transient from zero, in which the channel powers up and settles.
-optran 0 0 0 10n 30u 0
+* Each operating point is Newton's, started from the nodesets of benches/nodesets, and it is the
+* settled DC state, with the baseline holder's integrators balanced. Where Newton fails, ngspice
+* falls back on a 30 us transient from zero, and signoff notes it.
+optran 1 0 0 10n 30u 0
 ac dec 20 0.01 1g
 let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6
@@ -32,7 +35,7 @@ alterparam vac = 0
 alterparam iac = 1
 * reset also clears the optran setting, so it is given again
 reset
-optran 0 0 0 10n 30u 0
+optran 1 0 0 10n 30u 0
 ac dec 20 0.01 1g
 let in_v = @n.xdut.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

@@ -4,6 +4,8 @@ baltot noise: ENC estimate from .noise at TOTOUT and the linear peak response to
 .include benches/pins.spice
 .include design/baltot.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param ns_polarity={polarity} ns_range={range}
+.include benches/nodesets/channel.spice
 
 * supply current sense, about 1 Ohm
 VDD vdd_src 0 {vdd}
@@ -20,15 +22,13 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 * settled first.
 .control
 set filetype=binary
-* ngspice's Newton and stepping methods do not converge on the enabled channel, so every
-* operating point is a 30 us transient from zero, in which the channel powers up and settles.
-* Its step is 5 ns, because with 10 ns the ss_cold POL 1 fine run stopped in that transient, and
-* with 20 ns two of the tt runs did, one of them where TOTOUT rises through VTH at 7.3 us.
-optran 0 0 0 5n 30u 0
-* No op runs ahead of the noise run, and reset clears the state before the AC run, because an
-* operating point started from the state of an earlier one stalled where a fresh one did not.
-* The optran setting is given again after the reset, because without it the AC run's operating
-* point came from ngspice's default stepping and landed with TOTOUT at VSS (tt, POL 1, fine).
+* Each operating point is Newton's, started from the nodesets of benches/nodesets, and it is the
+* settled DC state, with the baseline holder's integrators balanced. Where Newton fails, ngspice
+* falls back on a 30 us transient from zero (5 ns steps, as this bench needed before), and signoff
+* notes it. The levels printed after each analysis show the state that the analysis used.
+optran 1 0 0 5n 30u 0
+* reset clears the state before the AC run, and the optran setting is given again after it,
+* because reset clears that too.
 let threshold = @vvth[dc] - @vvbl[dc]
 print threshold > noise_threshold.txt
 noise v(xdut.totout) Iprobe dec 20 100 10g 1
@@ -43,7 +43,7 @@ print in_v amp_ua csaout_v totin_v totout_v supply_ua > noise_state.txt
 setplot noise2
 write noise_parts.raw all
 reset
-optran 0 0 0 5n 30u 0
+optran 1 0 0 5n 30u 0
 ac lin 1000 250k 250meg
 let in_v = @n.xdut.xcore.xcsa_feedback.xstbsw.nsg13_lv_nmos[vsb]
 let amp_ua = @n.xdut.xcore.xcsa_amp.xmc1.nsg13_lv_nmos[ids] * 1e6

@@ -1,7 +1,6 @@
-* settled start of the transient benches
-
-* Every transient starts with EN low and enables the channel at 0.5 us, so that the channel's own
-* ready sequence settles it, and a bench's first hit comes at t_start. ngspice's transient
-* operating point does not converge on the enabled channel (it stalls on the baseline holder's
-* integrator), while the standby channel converges by source stepping.
+* standby start of the function, power and ripple benches, the model bench's channel runs and the records
+* These transients start with EN low and enable the channel at 0.5 us, so that the channel's own
+* ready sequence settles it, and a bench's first hit comes at t_start. The standby channel converges
+* by source stepping. The benches that start enabled take Newton's operating point from the
+* nodesets of benches/nodesets instead (matching, fullscale, modes).
 .param t_start=20u

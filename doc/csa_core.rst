@@ -190,9 +190,10 @@ Open issues
 -----------
 
 * The whole channel's operating point still fails gmin stepping at every corner, and source stepping
-  fails in about half of the cases, which then fall back on a transient operating point that is not
-  always settled. The block alone converges by direct iteration and by gmin stepping at all four
-  corners. Source stepping alone fails for the block at ss_cold, because below VDD = 0.3 V IN is set
+  fails in about half of the cases. Newton started from the nodesets of ``benches/nodesets``
+  converges to the settled DC state, and the channel's small-signal benches take that (doc/failures.rst,
+  "Operating point of the whole channel"). The block alone converges by direct iteration and by gmin
+  stepping at all four corners. Source stepping alone fails for the block at ss_cold, because below VDD = 0.3 V IN is set
   only by the off currents of the feedback copies and the CSA has two solutions there.
 * The pole-zero tail meets 1% at every corner with less than 0.1 point to spare at ff_cold POL 0 and
   ss_hot POL 1. The spread over the corners comes from the charge the CSA leaves on IN when the

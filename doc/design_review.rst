@@ -107,11 +107,12 @@ eases a limit.
    * - R2: the AC and noise runs of the POL 1 noise deck read a dead CSA after a live ``op``.
      - high
      - The state was an operating point that ngspice's 10 us transient fallback had left
-       unsettled, with IN still climbing. Every small-signal bench now takes its operating point
-       from a 30 us transient from zero (``optran``), prints IN, M1's current, CSAOUT, TOTIN and
-       TOTOUT from the operating point of each analysis that gives a figure, and the post refuses
-       the run when one of them lies outside its window. ``reset`` also clears the ``optran``
-       setting, so every bench gives it again after each reset.
+       unsettled, with IN still climbing. Every small-signal bench of the channel now takes a
+       Newton operating point from the nodesets of ``benches/nodesets``, with a 30 us transient
+       from zero (``optran``) as the fallback, prints IN, M1's current, CSAOUT, TOTIN and TOTOUT
+       from the operating point of each analysis that gives a figure, and the post refuses the run
+       when one of them lies outside its window. ``reset`` also clears the ``optran`` setting, so
+       every bench gives it again after each reset.
      - ``enc``, ``enc_25pf``, ``threshold_sigma``, ``csa_stability``, ``tot_stability``,
        ``blh_stability``, ``baseline_shift``; ``tests/test_measure.py`` (dead levels fail)
    * - R3: ENC 898 to 1005 e with the input device at 16 to 19% of the noise power.
@@ -175,8 +176,9 @@ eases a limit.
      - ``pz_tail``; the layout fault, caught by ``lvs`` of ``signoff/csa_core.toml``
    * - V5: an optran of 100 us on every analysis would push CI past its aim.
      - medium
-     - The optran is 30 us. Only the linearity bench settles for 300 us before its hits, in steps
-       of up to 200 ns. CI is still over its aim, and ``doc/benches.rst`` gives the times.
+     - Newton operating points from nodesets (``tools/nodesets.py``) land in the settled DC state;
+       the noise, loop, baseline, matching, fullscale and modes benches start there, with the
+       30 us optran as a fallback that signoff notes. ``doc/benches.rst`` gives the times.
      - CI's wall time
    * - Holder settled at ff_cold and at ff with 85 C: stray currents into VI put TOTOUT 4.5 to 14 mV
        off VBL.

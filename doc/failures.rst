@@ -17,12 +17,23 @@ starting values. The 'Nodeset on non-existent node' warnings seen on some runs c
 without the kit's OSDI models, which drops the MOS devices and with them every node that only MOS
 devices touch. The run logs of ``signoff sim`` carry no such warning.
 
-Every small-signal bench now sets ``optran 0 0 0 10n 30u 0``, so each operating point is a 30 us
-transient from zero in which the channel powers up through its own ready sequence. Each bench then
-prints IN, the current of M1, CSAOUT, TOTIN and TOTOUT from the operating point of the very analysis
-that gives its figure, and ``tools/measure.py`` refuses the run if one of them lies outside the
-working window. With 100 ns steps that transient stalled on some corners. The transient benches still
-start with EN low and enable the channel at 0.5 us (``benches/settle.spice``).
+The small-signal benches then set ``optran 0 0 0 10n 30u 0``, so that each operating point was a
+30 us transient from zero in which the channel powered up through its own ready sequence. With
+100 ns steps that transient stalled on some corners. Each bench prints IN, the current of M1,
+CSAOUT, TOTIN and TOTOUT from the operating point of the very analysis that gives its figure, and
+``tools/measure.py`` refuses the run if one of them lies outside the working window.
+
+Newton does converge once it starts near the live state. ``tools/nodesets.py`` takes the node
+voltages at the end of that 30 us transient (``benches/nodeset.spice``, tt and ss_cold, each POL
+and RANGE) and writes them as ``.nodeset`` files under ``benches/nodesets``. From them Newton lands
+in about 20 iterations on the settled DC state, with the holder's integrators balanced. From the tt
+levels it failed at ss_cold only, where the bias cell's CTAT follower node CB ran to -0.94 V, so the
+ss corners take the ss_cold levels. The transient operating point stays as the fallback
+(``optran 1 0 0 ...``), and signoff notes a bench in which it was used. The section "CI over its
+time limit" below gives the runs. The ``function``, ``startup``, ``power`` and ``ripple`` benches
+and the model bench keep their former start (``benches/settle.spice``: EN low, the channel enabled
+at 0.5 us), the pz chain its 60 us transient, and the ``linearity`` bench its 30 us transient and
+270 us of settling, because its hits stopped in ngspice when they started from the DC state.
 
 Power-up and the baseline holder
 --------------------------------

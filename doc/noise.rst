@@ -275,7 +275,9 @@ Notes from the design
   contributor list, so poly filter resistors count.
 * Flicker noise is negligible at TOTOUT. Every large contributor is the channel thermal noise of a
   device (for example 9.6e-4 against 6e-6 for XFPO's two entries in the fine run).
-* Whether the transient operating point converges still changes with small edits anywhere in the
-  channel and with its step, because gmin and source stepping fail on the enabled channel and the
-  30 us transient decides. One of the stops was traced to the comparator's flip as TOTOUT rises
-  through VTH during power-up.
+* The noise bench's operating points are Newton's, started from the nodesets of
+  ``benches/nodesets`` (``tools/nodesets.py``), and land in the settled DC state. gmin and source
+  stepping fail on the enabled channel, and the 30 us transient from zero that the bench used
+  before is now its fallback. Whether that transient converged changed with small edits anywhere
+  in the channel and with its step; one of its stops was traced to the comparator's flip as TOTOUT
+  rises through VTH during power-up.
