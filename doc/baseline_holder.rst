@@ -119,8 +119,10 @@ the offset is 0.95 mV rms in normal mode and 0.85 mV rms in fast mode.
 
 In the channel (schematic channel with the extracted CSA core, ``signoff run`` on the files of
 commit 3db76e6) the ``baseline`` bench gives a shift of at most 1.00 mV for 0 to 20 nA in all 24
-settings of the six sign-off corners. Its operating points are 30 us transients from zero, so they
-show the shift, not where TOTOUT finally rests. The ``linearity`` bench waits 300 us, and there
+settings of the six sign-off corners. Its operating points were 30 us transients from zero, so they
+showed the shift, not where TOTOUT finally rests. The bench now takes Newton's operating points,
+the settled DC state, and in the CI run of commit b143df7 the shift is 0.015 to 0.086 mV in the 24
+settings: settled, the holder takes out the leakage's shift. The ``linearity`` bench waits 300 us, and there
 TOTOUT rests 0.81 mV below to 0.72 mV above VBL before the first hit at every corner, with at most
 0.31 mV of drift over the 40 us before it (ss_cold coarse, the slowest loop).
 

@@ -1,22 +1,21 @@
 Bench run times
 ===============
 
-Every run is one ngspice process on one thread. The last whole sign-off (``signoff run
-signoff/baltot.toml`` on the files of commit 3db76e6, 8 cores, with four stand-in runs and one
-record beside its planted faults) took 126 min: 117 min for the spec check over the six sign-off
-corners and 9 min for its two planted faults. The sum of the spec check's run times was 931 CPU
-minutes, which at 8 cores is the 117 minutes it took: the queue stays full, so only fewer or
-shorter runs can shorten it. The CI run of the commit after it was stopped at CI's limit of
-7200 s (doc/failures.rst, "CI over its time limit").
+Every run is one ngspice process on one thread. The CI run of commit b143df7 (``.ci/run`` on a
+fresh clone with an empty HOME, 8 cores) took 69 min: 61 min for the channel's spec check over the
+six sign-off corners, 3 min for its two planted faults, and the csa_core check beside them. The sum
+of the spec check's run times was 485 CPU minutes, which at 8 cores is the 61 minutes it took: the
+queue stays full, so only fewer or shorter runs can shorten it. The CI runs of the two commits
+before it were stopped at CI's limit of 7200 s; their spec checks took 840 and 931 CPU minutes
+(doc/failures.rst, "CI over its time limit").
 
-Since then the ``linearity`` bench takes its operating point in 10 ns steps and steps up to 200 ns
-after it, and all its runs complete, so CI has no stand-in runs left; the noise bench's AC run has
-a quarter of its points; and the csa_core check runs beside the channel's. The table below is
-still that of the 3db76e6 run. In ``build/exp/r18`` a linearity run with the present steps took
-108 s at ss_cold and 131 s at tt with 8 runs sharing the machine, against 280 s in the table, which
-would take about 130 of its 224 CPU minutes off. No whole sign-off of the present files was timed
-here; the CI run of this commit is the first. Steps that would shorten the other benches stopped
-runs in ngspice and were not kept (doc/failures.rst).
+Since then the noise, loop and baseline benches take Newton operating points from the nodesets of
+``benches/nodesets`` in place of 30 us transients from zero, up to four a run, and the matching,
+fullscale and modes benches start their transients from that settled DC state in place of a 20 us
+power-up in 5 ns steps. No run of the table fell back on the transient operating point. The
+``function``, ``startup``, ``power`` and ``ripple`` benches keep their enable or supply sequence,
+the ``linearity`` bench its 30 us transient and 270 us of settling, the pz chain its 60 us
+transient, and the model bench its block and channel runs; those now take most of the time.
 
 The table is made by ``python3 tools/bench_times.py build/signoff/baltot/spec`` after that run.
 Each time runs from the command file that signoff writes when it starts a run to the run's last
@@ -25,25 +24,25 @@ log, so a run's time includes its share of a machine that 8 runs share.
 =========  ====  ================  ===============  ==================
 bench      runs  mean per run (s)  longest run (s)  all runs (CPU min)
 =========  ====  ================  ===============  ==================
-baseline     24             212.9            272.8                85.2
-blh_loop     12             100.1            113.2                20.0
-csa_loop     12             100.0            110.7                20.0
-fullscale    24              92.5            115.2                37.0
-function     24             224.5            276.1                89.8
-linearity    48             280.1            345.8               224.0
-matching     60              79.7            112.0                79.7
-model         6             704.0            752.6                70.4
-modes        24             172.2            199.3                68.9
-noise        28             199.3            254.0                93.0
-power         4              65.1             82.4                 4.3
-pz           12             189.5            206.5                37.9
-ripple        2              70.2             74.3                 2.3
-startup      24             171.3            181.7                68.5
-tot_loop     12             149.1            160.3                29.8
+baseline     24               8.3             10.0                 3.3
+blh_loop     12               5.0              6.4                 1.0
+csa_loop     12               4.3              5.8                 0.9
+fullscale    24              20.3             25.3                 8.1
+function     24             268.4            400.2               107.4
+linearity    48             104.5            143.0                83.6
+matching     60               8.0             10.5                 8.0
+model         6             843.5           1002.3                84.3
+modes        24             119.3            137.8                47.7
+noise        28              36.3             47.1                17.0
+power         4              58.3             61.8                 3.9
+pz           12             218.9            247.7                43.8
+ripple        2              85.7             98.4                 2.9
+startup      24             180.4            208.2                72.2
+tot_loop     12               4.3              5.8                 0.9
 =========  ====  ================  ===============  ==================
-all         316                                                  930.9
+all         316                                                  484.8
 =========  ====  ================  ===============  ==================
 
-Every small-signal operating point is a 30 us transient (60 us in the pz bench), which is most of
-the time of the noise, loop, pz and baseline runs. In the run of the table, the linearity runs
-took a 30 us transient operating point in 5 ns steps and 300 us of transient bounded at 20 ns.
+In the run of the 95ad22f commit before (its local CI run, 840 CPU minutes), the noise bench took
+88 CPU minutes, the modes bench 84, the baseline bench 76, the matching bench 74, the three loop
+benches 73 and the fullscale bench 34.

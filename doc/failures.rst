@@ -642,3 +642,51 @@ four stops before, so its backward-Euler stand-ins are gone from CI. Against the
 local CI run of 8a00476), the INL moved by at most 0.12 points in the 44 settings that completed
 in both. The noise bench's AC run has a quarter of its points. The csa_core sign-off now runs
 beside the channel's instead of after it.
+
+The CI run of 95ad22f was stopped at the limit as well: its spec check took 6939 s there, against
+6347 s in the local CI run of that commit, and the planted faults came after it. Shorter steps were
+no way on (above), so the cure went at the operating points, as the design review's V5 asks. Up to
+four 30 us transient operating points a run had been most of the noise, loop and baseline runs, and
+the transient benches spent their first 20 us powering up in 5 ns steps.
+
+Tried first and not kept (``build/exp``, several runs sharing the machine each time):
+
+* Gear integration with 20 ns steps in the transient operating points of the small-signal benches
+  (``c1``): slower, not faster. The tt csa_loop run took 256 s against 115 s, and the first two noise
+  runs were still running after 7 min.
+* ``reltol=1e-3`` in those operating points (``c2``, ``it``): the tt csa_loop run at 10 pF took
+  7880 Newton iterations in place of 10826 (73 s against 98 s), but the tt blh_loop run in the fine
+  range took 602 s and the tt baseline run 466 s, several times their former time.
+* The modes bench started from a 25 us transient operating point, with steps of up to 20 ns in the
+  transient after it (``c1``): ff_cold POL 1 coarse stopped 3.3 us after the RANGE edge.
+
+The fix: Newton operating points from nodesets (section "Operating point of the whole channel").
+The noise, csa_loop, tot_loop, blh_loop and baseline benches take them for every analysis, and the
+matching, fullscale and modes benches start their transients from them, with their hits 0.5 us,
+0.5 and 4.5 us, and 18 us after each mode change into it. On the files of this change (``build/exp``
+``n1``, ``n2``, 8 cores shared by several runs):
+
+* none of the 36 loop runs, 24 noise runs at 10 pF, 24 baseline runs, 60 matching runs, 24
+  fullscale runs and 11 modes runs (the rest were not run there) fell back on the transient
+  operating point, and none stopped;
+* the 36 phase margins moved by at most 0.3 degree; the ENC of the four tt runs at 10 pF moved by at
+  most 0.1 e, and the 24 runs span 664.0 to 1482.2 e, against 663.1 to 1483.6 e;
+* the baseline shift from 0 to 20 nA is 0.015 to 0.086 mV in the 24 runs, against 0.07 to 1.00 mV
+  from the 30 us transients, which had not settled the holder;
+* the full-scale widths at tt and ss_hot moved by -12 to +6 ns, since the hits now come on the
+  settled baseline, and ``tot_sigma`` is 3.06% (POL 0) and 2.73% (POL 1), against 2.84 and 2.83%.
+
+The CI run of this change (``.ci/run`` on a fresh clone of b143df7) took 69 min, with 485 CPU
+minutes in the spec check against 840 (doc/benches.rst). No run fell back on the transient
+operating point or stopped, the figures of every row stayed on the same side of its limit, the
+full-scale widths span 238 to 340 ns (224 to 366 ns in the run of 3db76e6), and the id_tail fault
+is now caught: all 24 faulted fullscale runs complete, 12 of them over 400 ns.
+
+The ``linearity`` bench did not take it. Started from the DC state, with its hits 41 us later, its
+INL agreed with the 300 us bench within 0.15 points, but 4 of its first 30 runs stopped at a hit's
+comparator edge with steps of up to 200 ns, 1 of 17 with 100 ns, and 3 of the first 23 with the
+hits 1 us earlier (``n2``, ``n3_lin_a``, ``n3_lin_b``). It keeps its 30 us transient and 270 us of
+settling, with which all 48 runs complete.
+
+The fullscale bench first ended 0.5 us after its second hit; under the planted id_tail fault 8 of
+24 runs then gave no complete pulse (``n4_faults``), so it ends 1 us after it, as before.

@@ -42,16 +42,13 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 The sign-off corners are the four of the limits (tt, ss_hot, ss_cold, ff_cold) and ff at 85 C with
 bcs passives at 1.14 V (ff_hot_low) and 1.26 V (ff_hot_high). The figures below come from
-`signoff run signoff/baltot.toml` on the files of commit 3db76e6 (8 cores, 126 min with the
-faults), except tot_inl: the linearity bench has since taken new steps (doc/failures.rst, "CI over
-its time limit"), and its row comes from `signoff sim` at all six corners on the present files of
-a copy of that bench that takes its steps as parameters, set to the bench's own (build/exp/r21_lin
-and r24_lin_tt). The ENC figures used the noise bench's former
-AC grid to 1 GHz, against which the present grid moves the peak by at most 0.09%. Every channel row
-ran with the CSA core extracted from its layout and every other cell as a schematic with estimated
-wire loads; the model rows come from the Verilog-A model against that channel. Every miss below
-stands in `signoff/pending` with its reason. The csa_core configuration did not change and was not
-run again here.
+`.ci/run` on a fresh clone of commit b143df7 (`signoff run signoff/baltot.toml`, 8 cores, 69 min
+for the whole CI run with the faults and the csa_core check). Every channel row ran with the CSA
+core extracted from its layout and every other cell as a schematic with estimated wire loads; the
+model rows come from the Verilog-A model against that channel. The small-signal benches and the
+matching, fullscale and modes benches start from Newton's operating point, the settled DC state,
+from the nodesets that `tools/nodesets.py` writes (doc/failures.rst, "Operating point of the whole
+channel"). Every miss below stands in `signoff/pending` with its reason.
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -62,21 +59,21 @@ run again here.
 | rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 45.8 and 34.5 mV | met |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
 | tot_inl | at most 3% | 0.81 to 2.80% at the four corners of the limits; 1.06 to 9.79% at ff with 85 C, where six of 16 runs miss; all 48 runs complete | open |
-| width_fs | at most 400 ns | 224 to 366 ns | met |
-| enc | at most 1000 e | 663 to 958 e; 965 to 1483 e at ff with 85 C, an estimate from .noise | open |
-| threshold_sigma (own row) | at least 5 | coarse 3.9 to 7.4, fine 1.9 to 4.4 | open |
-| baseline_shift | at most 5 mV | 0.07 to 1.00 mV | met |
-| tot_sigma | at most 5% | 2.8% in both polarities, 30 samples each | met |
+| width_fs | at most 400 ns | 238 to 340 ns | met |
+| enc | at most 1000 e | 664 to 958 e; 963 to 1482 e at ff with 85 C, an estimate from .noise | open |
+| threshold_sigma (own row) | at least 5 | coarse 3.94 to 7.41, fine 1.93 to 4.35 | open |
+| baseline_shift | at most 5 mV | 0.015 to 0.086 mV, settled | met |
+| tot_sigma | at most 5% | 3.1% (POL 0) and 2.7% (POL 1), 30 samples each | met |
 | power | at most 900 uW | 861 uW in all four runs at tt | met |
-| csa_stability | at least 60 deg | 89 to 114 deg | met |
-| tot_stability | at least 60 deg | 60.2 to 83 deg | met |
+| csa_stability | at least 60 deg | 88.8 to 114 deg | met |
+| tot_stability | at least 60 deg | 60.1 to 83 deg | met |
 | blh_stability | at least 60 deg | 84 to 89 deg | met |
 | pz_tail (own row) | at most 1% | 0.01 to 0.96%; 2.1 to 5.8% at ff with 85 C | open |
 | model_agreement | at most 5% | 3.23 to 4.90%; 6.00% at ff_hot_low (model against the transistors) | open |
 | pulse_pair (stretch) | at most 5% | 1.09 to 1.85% (model) | met |
 | enc_25pf (stretch) | at most 1800 e | 1165 to 1374 e at tt | met |
 | fault pol_select | caught | function_tt fails | met |
-| fault id_tail | caught | the faulted tt POL 0 coarse run stops in ngspice at 2.25 us, so width_fs is an error, not a fail; 13 of the 23 other runs are over 400 ns | open (tool) |
+| fault id_tail | caught | width_fs fails: 12 of 24 runs over 400 ns, up to 615 ns | met |
 
 Some findings have no row of their own and stand in `signoff/pending` under keys of the project:
 the channel is blind for about 60 us after a 10 times full-scale coarse hit (overload record), its
@@ -93,9 +90,9 @@ The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/cs
 ![CSA core layout](doc/csa_core_layout.png)
 
 ngspice stops a few transients with 'timestep too small' after a runaway Newton iterate at a logic
-edge (doc/failures.rst). These stops are the simulator's; every sign-off run of the channel now
-completes, and the two runs that still stop (one crossing run and one run under a planted fault)
-are named in `signoff/pending`. The fine range's
+edge (doc/failures.rst). These stops are the simulator's; every sign-off run of the channel and
+every run under its planted faults completes, and the one crossing run that still stops is named in
+`signoff/pending`. The fine range's
 noise against its 28 mV threshold (doc/noise.rst) and the fast and hot corners, where ENC, INL and
 the pole-zero tail miss, set the rest. The bench run times are in doc/benches.rst. The design
 notes are in doc/: one page per cell, the review table (doc/design_review.rst), the channel-level
@@ -139,7 +136,8 @@ runs the backward-Euler stand-in of the crossing run that stops.
 
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
-the kit's PCells), `make model` compiles the Verilog-A model, `make psrr-plot` redraws doc/psrr.png,
+the kit's PCells), `make model` compiles the Verilog-A model, `make nodesets` writes the benches' nodesets under
+`benches/nodesets` again (after a change of the circuit), `make psrr-plot` redraws doc/psrr.png,
 `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run and the psrr run
 of `make psrr-plot` (it starts no simulation), and `make sim BENCH=<bench> CORNER=<corner>` runs one
 bench at one corner. `make records` runs the long records at tt outside CI (full linearity, pulse
@@ -157,8 +155,8 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 | model/ | the Verilog-A model of the channel |
 | crossings/ | the configuration of the crossing corners, outside CI |
 | records/ | the configuration and decks of the long records' transistor runs, outside CI |
-| benches/ | ngspice testbenches, the strip model and the pin drivers |
+| benches/ | ngspice testbenches, the strip model, the pin drivers and the generated nodesets (benches/nodesets) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | gm/ID tables, the ToT sweep, the measurements that the benches take from their raw files, the model bench, the records, the datasheet and the bench times |
+| tools/ | gm/ID tables, the ToT sweep, the measurements that the benches take from their raw files, the model bench, the records, the datasheet, the bench times and the nodesets |
 | tests/ | tests of the tools and the model, and the planted faults (tests/faults/) |
 | doc/ | design notes, the review table, the model, the records, the datasheet and bench run times |
