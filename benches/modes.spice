@@ -22,7 +22,7 @@ Rvbl vbl_src vbl 10k
 Vvth vth_src 0 PWL(0 {vbl_level + (range_final == 0 ? 28m : 11m)} 20.5u {vbl_level + (range_final == 0 ? 28m : 11m)} 20.5005u {vbl_level + threshold})
 Rvth vth_src vth 10k
 
-* POL starts opposite to the strip's charge and is set right at 20 us; RANGE likewise at 40 us
+* POL starts opposite to the strip's charge and is set right at 0.5 us; RANGE likewise at 20.5 us
 Vpol pol_src 0 PWL(0 {(1 - pol_final)*vdd} 0.5u {(1 - pol_final)*vdd} 0.5005u {pol_final*vdd})
 Rpol pol_src pol 1k
 Vrange range_src 0 PWL(0 {(1 - range_final)*vdd} 20.5u {(1 - range_final)*vdd} 20.5005u {range_final*vdd})
