@@ -1,5 +1,6 @@
 baltot nodeset: the enabled channel after a transient power-up, for the other benches' nodesets
-.param polarity=0 range=0 cdet=10p leakage=20n
+.param polarity=0 range=0 cdet=10p leakage=20n step=10n
+.csparam step={step}
 .include benches/strip.spice
 .include benches/pins.spice
 .include design/baltot.spice
@@ -16,7 +17,7 @@ Xdut in out vth vbl pol rng en vdd 0 baltot
 * from these levels and settle the holder's integrators exactly.
 .control
 set filetype=binary
-optran 0 0 0 10n 30u 0
+optran 0 0 0 $&step 30u 0
 op
 wrnodev nodes.ic
 let in_v = v(in)

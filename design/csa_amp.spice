@@ -28,13 +28,14 @@ XPCN0 BN0 BLEEDG SCN0 VDD sg13_lv_pmos w=3.5u l=4u ng=2 ; 5 uA into the nMOS bia
 
 * lower cascode regulator
 * XREG holds D1 at its own VGS and drives the gate of XMC1, so that XMC1 takes M1's signal
-* current although M1's gm/gds is only 19 at VDS = 0.15 V. Without it the loop crossover
-* halves. Its voltage noise reaches the output through M1's gds and the D1 capacitance, so
-* it runs at 40 uA, which halves its noise power against 20 uA.
-XREG VBN1 D1 VSS VSS sg13_lv_nmos w=512u l=1u ng=64 ; 40 uA, gm/ID 27, VGS 0.16 V sets D1
+* current although M1's gm/gds is only about 20. Its density is close to M1's, so D1 sits
+* within 10 mV of M1's VGS at every corner. That keeps M1's VDS at its saturation voltage at ff
+* and 85 C, and it is the level at which the replica holds IN during the boost. Its voltage noise reaches the output
+* through M1's gds and the D1 capacitance, so it runs at 40 uA.
+XREG VBN1 D1 VSS VSS sg13_lv_nmos w=128u l=1u ng=16 ; 40 uA, gm/ID 25, VGS 0.21 V sets D1
 
 * upper cascode bias
-XDREP DREP DREP VSS VSS sg13_lv_nmos w=32u l=1u ng=4 ; 2.5 uA, density of XREG, sits at the D1 level
+XDREP DREP DREP VSS VSS sg13_lv_nmos w=8u l=1u ng=1 ; 2.5 uA, density of XREG, sits at the D1 level
 XNB2 VBN2 VBN2 DREP VSS sg13_lv_nmos w=0.3u l=0.4u ; 2.5 uA, gm/ID 11, puts X1 about 0.13 V above D1
 
 * pMOS load bias

@@ -13,18 +13,30 @@ Each gate is the diode node of a replica one tenth the size (XMNR referenced to 
 XMQR referenced to SQ), and an nMOS pair (XA1, XA2) compares PZOUT with VREF and steers
 current out of those diode nodes. A fall of PZOUT takes current off XA1, so XMN conducts
 more; a rise moves current from XA2 to XA1, so XMQ conducts more. The standing current
-per side (about 5.7 uA) is set by the gate loads minus half the tail, not by the supply,
-so it stays put over the corners.
+per side (7.3 uA in XMN and 7.6 uA in XMQ at tt) is set by the gate loads minus half the
+tail, not by the supply, so it stays put over the corners.
 
 No diode VGS is stacked with a common-gate device. XMN's drain goes to a pMOS mirror
-whose input is held about 0.2 V below VDD by the follower XMTF, and XMQ's source is the
-diode node of a low-voltage cascode mirror that sits near 0.25 V. The replica currents
-also flow through PZOUT and SQ, so the top copies are about 11/10 and the bottom copies
-10/11 of their inputs, trimmed for unity gain at tt.
+whose input is held about 0.2 V below VDD by the follower XMTF, and XMQ's source is SQ,
+the diode node of a plain nMOS mirror (XMBI), 0.30 V at tt and 0.23 V at ff with 85 C.
+XMQ and its replica are 1.5 um long at gm/ID 13, so that GQ stays far enough above the
+tail for XA2 to remain saturated at ff, 1.26 V and 85 C, where VREF has risen with VDD/2.
+
+The nMOS copies are cascoded from VCN, a stack of two diodes at the cascode's and the
+mirror's current densities fed by one IBCB unit. The copies' drains then sit at the level
+of their diode inputs at every corner, and VCN follows the weak-inversion devices over
+temperature. The diode inputs have no cascode, because at ff with 85 C a diode VGS of
+0.23 V leaves no room for two saturation voltages.
+
+The replica currents also flow through PZOUT and SQ, so the top copies are about 11/10
+of their inputs and the bottom copies 10/11. The diode inputs take their own gds in their
+input conductance and the cascoded copies do not, which costs about 6% of small-signal
+gain, so the nMOS copies are drawn 5 to 9% wider. The current gain is then unity at tt.
 
 The direct output (OUTA) is the top copy minus the bottom copy. The mirrored output
 (OUTB) goes through one more fold on each side. POL = 1 puts OUTA on TOTIN and POL = 0
-puts OUTB there; the other output is parked on DUMMY, an nMOS diode that idles near 0.3 V.
+puts OUTB there. The other output is parked on DUMMY, two stacked nMOS diodes that idle
+near 0.6 V, close to TOTIN, so the parked output's cascode stays saturated.
 
 XCL keeps GN from falling onto the tail node during a large push. Without it XA1 drops
 out of saturation, XA2 keeps pulling GQ, and the sink side stops at twice its standing
@@ -36,7 +48,7 @@ Ports
 ======  ===========================================================
 Port    Use
 ======  ===========================================================
-PZOUT   input, held at VREF (0.52 V ss_cold to 0.57 V ff_cold)
+PZOUT   input, held at VREF (0.52 V at ss_cold to 0.59 V at ff, 1.26 V, 85 C)
 TOTIN   output, draws the hit current out of the ToT integrator
 POL     0 positive charge (current out of PZOUT), 1 negative charge
 IBCB    5 uA sunk by bias
@@ -45,21 +57,22 @@ IBCB    5 uA sunk by bias
 Results
 -------
 
-Schematic, ngspice, from the block testbenches of the first cut (not kept in the repository), PZOUT through 6 pF from an ideal
-CSAOUT, TOTIN held at 0.56 V.
+Channel runs, schematic cells with the extracted CSA core, Newton operating points from the
+nodesets, POL 0 coarse unless stated. The current gain is the AC current into TOTIN over the
+current into PZOUT, from probes added to a copy of the cell (``build/exp/i21/probe_trim2_ac_p0``
+and ``_p1``). The margins are the smallest VDS minus VDSAT over the six sign-off corners
+(``build/exp/i21/fin_op_*``).
 
-=========================================  ==================  ==========================================
-Figure                                     tt                  other corners
-=========================================  ==================  ==========================================
-PZOUT DC                                   0.547 V             0.521 (ss_cold), 0.571 (ff_cold)
-standing current XMN / XMQ                 5.7 / 6.3 uA        5.8 / 6.4 uA (ss_cold)
-input resistance, low frequency            1.36 kOhm           1.32 k ss_cold, 1.75 k ss_hot, 1.16 k ff_cold
-current gain at 1 MHz, POL 0 / 1           1.005 / 0.996       0.99 to 1.01
-transfer -3 dB, POL 0 / 1                  32 / 22 MHz         17 to 39 MHz
-static output offset                       < 0.12 uA           < 0.25 uA
-DC capability                              -                   +40 / -40 uA at ss_cold, PZOUT +137 / -157 mV
-supply current (IBCB included)             55 uA               55 to 56 uA
-=========================================  ==================  ==========================================
+========================================  ==============================================
+Figure                                    Value
+========================================  ==============================================
+PZOUT DC                                  0.551 V tt, 0.523 to 0.588 V over the corners
+standing current XMN / XMQ                7.3 / 7.6 uA tt
+current gain at 1 MHz, POL 0 / 1          1.001 / 1.001 tt
+smallest saturation margin                XA2 47 mV and XMTI 27 mV (ff, 1.26 V, 85 C),
+                                          XMQ 24 mV (ss_cold), XLN1 27 mV and XT1 35 mV
+                                          (ss_hot), XMTA 28 mV (ff_cold)
+========================================  ==============================================
 
 Noise
 -----
@@ -71,8 +84,7 @@ current (XA1 and XA2 at 20 um, 16 tail units, 8 gate-load units a side), which h
 noise power of the pair and the gate loads, and we filter the NB line (250 kOhm and 2 pF after the
 XNB diode), because the tail copied the noise of XNB and XPB5. The standing current is still the
 gate loads minus half the tail, now 10.4 uA against 10 uA, so it is twice as sensitive to a
-mismatch between those two as before. The results table above is from the first cut, before these
-changes.
+mismatch between those two as before.
 
 Design failures met on the way
 ------------------------------
@@ -88,3 +100,7 @@ Design failures met on the way
 * A 250 kOhm and 2 pF filter on the IBCB line, between the XPB diodes and the gate loads, made
   the channel's transient operating point stop with 'timestep too small' in both POL 0 noise runs
   at tt, while the same filter on NB alone settled. It is not used.
+* At ff with 85 C the cascodes on NB were left with 18 to 41 mV and XA2, at 1.26 V, with 75 mV
+  against a saturation voltage of 153 mV, so the buffer held PZOUT less firmly and its bias noise
+  reached TOTIN. VCN, plain diode inputs and the long XMQ fixed it (Design failures at channel
+  level, section "ENC at ff and 85 C").

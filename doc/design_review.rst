@@ -185,3 +185,8 @@ eases a limit.
      - high
      - Minimum-gate switches on VI, VF parked at VR, a narrower nA mirror and cascodes.
      - ``tot_inl`` on the settled bench, ff_hot corners
+   * - ENC at ff and 85 C reached 1482 e: D1 fell under M1's VDSAT, and XA2 and the buffer's
+       cascodes left saturation.
+     - high
+     - XREG at M1's density; buffer cascodes on VCN, long XMQ.
+     - ``enc`` at ff_hot_low and ff_hot_high

@@ -28,7 +28,10 @@ voltages at the end of that 30 us transient (``benches/nodeset.spice``, tt and s
 and RANGE) and writes them as ``.nodeset`` files under ``benches/nodesets``. From them Newton lands
 in about 20 iterations on the settled DC state, with the holder's integrators balanced. From the tt
 levels it failed at ss_cold only, where the bias cell's CTAT follower node CB ran to -0.94 V, so the
-ss corners take the ss_cold levels. The transient operating point stays as the fallback
+ss corners take the ss_cold levels. The power-up itself can stop in ngspice like any transient
+(at tt in 10 ns steps with XREG at 128/1 um, ``build/exp/i21/vC_st_*``, where 8 and 12 ns ran
+through), so the tool runs a stopped power-up again in 8 and then 12 ns steps. The transient
+operating point stays as the fallback
 (``optran 1 0 0 ...``), and signoff notes a bench in which it was used. The section "CI over its
 time limit" below gives the runs. The ``function``, ``startup``, ``power`` and ``ripple`` benches
 and the model bench keep their former start (``benches/settle.spice``: EN low, the channel enabled
@@ -690,3 +693,55 @@ settling, with which all 48 runs complete.
 
 The fullscale bench first ended 0.5 us after its second hit; under the planted id_tail fault 8 of
 24 runs then gave no complete pulse (``n4_faults``), so it ends 1 us after it, as before.
+
+ENC at ff and 85 C
+------------------
+
+With the fast and hot corners in the sign-off run, the ENC at 10 pF came to 963 to 1132 e at
+1.14 V and 1304 to 1482 e at 1.26 V (CI run of b143df7), against 1000 e. The operating points
+(``build/exp/i21/op_*``, POL 0 coarse, Newton from the nodesets, schematic cells with the extracted
+core) showed two causes.
+
+* D1 sat at XREG's VGS, 83 mV at ff, 1.14 V, 85 C, under M1's saturation voltage of 141 mV, so
+  M1's gm/gds fell to 4.9 (19.8 at tt). XREG's noise reaches the output through M1's gds, and it
+  was 12.6% of the noise power there against 2.5 to 3.6% at tt.
+* In the current buffer, XA2 ran at a VDS of 75 mV against a VDSAT of 153 mV at 1.26 V, because GQ
+  is two weak-inversion VGS above VSS while VREF follows VDD/2 up. The low-voltage cascodes on NB
+  (XMBIC, XMBAC, XFNIC) were left with 18 to 41 mV, because NB comes from a strong-inversion diode
+  that hardly moves with temperature while the mirror's VGS falls. The buffer then held PZOUT less
+  firmly. At 1.26 V its devices and the bias cell's XOCB made 49% of the noise power, and the gain
+  for a 5 ns pulse fell to 10.7 mV/fC (13.2 at tt).
+
+D1 first (old buffer, ENC at 10 pF, POL 0 coarse, ff and 85 C at 1.14 / 1.26 V):
+
+==================================  ==============================  ===========  ==================
+XREG (XDREP at its density)         D1 at tt / ff 1.14 V 85 C /     ENC (e)      result
+                                    ss_cold
+==================================  ==============================  ===========  ==================
+512/1 um, 64 fingers (as before)    164 / 83 / 222 mV               1132 / 1482
+32/1 um (``vB``)                    - / 224 / - mV                  1001 / 1406  not kept
+64/1 um (``vA``)                    242 / 180 / 290 mV              999 / 1404   dead at ss_cold
+64/1 um, XDREP as before (``vE``)   242 / - / 290 mV                -            dead at ss_cold
+128/1 um (``vC``)                   213 / 143 / 265 mV              1005 / 1406  kept
+==================================  ==============================  ===========  ==================
+
+With D1 at 290 mV at ss_cold, POL 0, the channel never became ready. The replica that holds IN
+during the boost sits at its own VDS = VGS, so it held IN above the VGS that M1 needs at the higher
+VDS, the CSA railed CSAOUT at 0.54 V, and the range detector kept the ready delay in reset, so the
+boost never ended. Keeping X1 where it was (``vE``) did not help, so it was not the cascode
+headroom. At 128/1 um XREG runs at about M1's density and D1 sits within 10 mV of M1's VGS at every
+corner, which is where the replica holds IN.
+
+The buffer was reworked by a helper from the operating points above. The nMOS cascodes take VCN, a
+stack of diodes at the cascode's and the mirror's densities, the mirror inputs became plain diodes,
+the mirror devices went to half width so that SQ rose by about 50 mV, XMQ and its replica went to
+1.5 um at gm/ID 13 so that GQ rose to 0.56 V at 1.26 V, the NB unit doubled in W/L for more tail
+headroom, and DUMMY became two diodes near 0.6 V. Every device of the buffer that should be
+saturated is (``build/exp/i21/fin_op_*``). That first cut gave 991 and 994 e at ff and 85 C, but
+its current gain at 1 MHz fell to 0.936 (POL 0) and 0.967 (POL 1) at tt, against 1.005 and 0.994
+before, and the ENC at tt rose from 864 to 893 e (``build/exp/i21/r_enc``). Current probes in a
+copy of the cell (``probe_new_ac``) put the loss in both nMOS mirrors: a diode input takes its own
+gds in its input conductance, and a cascoded copy does not, which costs about 6% at these gm/gds.
+Moving XMQ back to 0.5 um (``b0``, ``b2``) did not restore the gain, and it put the ENC at 1.26 V
+back over 1000 e. The nMOS copies are now drawn 5 to 9% wider, and the gain is 1.001 for either
+polarity at tt (``probe_trim2_ac_p0``, ``_p1``).

@@ -16,6 +16,9 @@ Newton did not converge at ss_cold, where the bias cell's CTAT follower node ran
 selection reads the kit's corner parameter sg13g2_lv_nmos_dphibo (0.99 tt, 1.21 ss, 0.81 ff) and the
 bench's ns_polarity and ns_range. A bench whose Newton solution still fails falls back on ngspice's
 transient operating point, and signoff notes it.
+
+A power-up that ngspice stops (kit notes, transient stops in ngspice 45) is run again with the next
+time step of STEPS; the levels do not depend on the step, only where the solver stops does.
 """
 import argparse
 import re
@@ -26,6 +29,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/baltot.toml"
 GROUPS = {"tt": "tt", "ss": "ss_cold"}
+SETTINGS = [(0, 0), (0, 1), (1, 0), (1, 1)]
+STEPS = ("10n", "8n", "12n")
 SS_THRESHOLD = 1.1
 # nets of the channel's baltot level that the loop benches have at their top level
 CORE_PORTS = {"xdut.csaout": "csaout", "xdut.totout": "totout", "xdut.totin": "totin"}
@@ -38,10 +43,44 @@ class NodesetError(RuntimeError):
     pass
 
 
-def run_corner(corner, out, jobs):
-    command = ["signoff", "sim", CONFIG, "nodeset", "--corner", corner, "--at", "polarity=0,1",
-               "--at", "range=0,1", "-j", str(jobs), "--out", str(out)]
+def start_run(corner, setting, step, out):
+    polarity, range_ = setting
+    command = ["signoff", "sim", CONFIG, "nodeset", "--corner", corner, "--at", f"polarity={polarity}",
+               "--at", f"range={range_}", "--at", f"step={step}", "--out", str(out)]
     return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def run_all(out, jobs):
+    """Each group's power-ups, with up to jobs at a time; returns the run folder of each."""
+    folders = {}
+    pending = [(group, setting) for group in GROUPS for setting in SETTINGS]
+    failures = []
+    for step in STEPS:
+        if not pending:
+            break
+        queue, running, failed = list(pending), [], []
+        while queue or running:
+            while queue and len(running) < jobs:
+                group, setting = queue.pop(0)
+                folder = out / GROUPS[group] / f"p{setting[0]}_r{setting[1]}_{step}"
+                running.append((group, setting, folder, start_run(GROUPS[group], setting, step, folder)))
+            group, setting, folder, process = running.pop(0)
+            log, _ = process.communicate()
+            runs = sorted((folder / "spec" / "nodeset").glob("*"))
+            try:
+                if process.returncode != 0 or len(runs) != 1:
+                    raise NodesetError(f"signoff sim gave exit {process.returncode} and {len(runs)} runs:\n{log}")
+                check_live(runs[0], read_levels(runs[0] / "nodeset_state.txt"))
+                folders[(group, setting)] = runs[0]
+            except (NodesetError, OSError, ValueError) as error:
+                failed.append((group, setting))
+                failures.append(f"{GROUPS[group]} POL {setting[0]} RANGE {setting[1]} at {step}: {error}")
+        pending = failed
+    if pending:
+        raise NodesetError("power-ups that failed at every step:\n" + "\n".join(failures))
+    for failure in failures:
+        print(f"nodesets: run again with the next step after {failure.splitlines()[0]}")
+    return folders
 
 
 def read_levels(path):
@@ -118,33 +157,18 @@ def write_selection(path, kind):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--out", default="build/nodesets", help="folder of the signoff sim runs")
-    parser.add_argument("-j", type=int, default=4, help="cores for each corner's runs")
+    parser.add_argument("-j", type=int, default=8, help="power-ups at a time")
     args = parser.parse_args(argv)
     out = ROOT / args.out
     target = ROOT / "benches" / "nodesets"
     target.mkdir(parents=True, exist_ok=True)
     try:
-        processes = {group: run_corner(corner, out / corner, args.j) for group, corner in GROUPS.items()}
-        for group, process in processes.items():
-            log, _ = process.communicate()
-            if process.returncode != 0:
-                raise NodesetError(f"signoff sim at {GROUPS[group]} failed:\n{log}")
-        for group, corner in GROUPS.items():
-            runs = sorted((out / corner / "spec" / "nodeset").glob("*"))
-            found = set()
-            for run in runs:
-                match = re.search(r"polarity_(\d)(?:\.0)?_range_(\d)(?:\.0)?$", run.name)
-                if not match:
-                    raise NodesetError(f"{run}: run folder without POL and RANGE")
-                polarity, range_ = int(match.group(1)), int(match.group(2))
-                check_live(run, read_levels(run / "nodeset_state.txt"))
-                nodes = read_nodes(run / "nodes.ic")
-                source = f"benches/nodeset.spice at {corner}, POL {polarity}, RANGE {range_}"
-                write_nodeset(target / f"channel_{group}_p{polarity}_r{range_}.spice", nodes, source)
-                write_nodeset(target / f"core_{group}_p{polarity}_r{range_}.spice", core_nodes(nodes), source)
-                found.add((polarity, range_))
-            if found != {(0, 0), (0, 1), (1, 0), (1, 1)}:
-                raise NodesetError(f"{corner}: runs for {sorted(found)} only")
+        folders = run_all(out, args.j)
+        for (group, (polarity, range_)), run in sorted(folders.items()):
+            nodes = read_nodes(run / "nodes.ic")
+            source = f"benches/nodeset.spice at {GROUPS[group]}, POL {polarity}, RANGE {range_}, step {run.name.rsplit('_', 1)[-1]}"
+            write_nodeset(target / f"channel_{group}_p{polarity}_r{range_}.spice", nodes, source)
+            write_nodeset(target / f"core_{group}_p{polarity}_r{range_}.spice", core_nodes(nodes), source)
         write_selection(target / "channel.spice", "channel")
         write_selection(target / "core.spice", "core")
     except (NodesetError, OSError, ValueError) as error:
