@@ -2,11 +2,13 @@
 .subckt csa_feedback IN CSAOUT MIRP MIRN CASN IBFB IBSTB ENIB BOOST VDD VSS
 
 * standby replica of M1
-* The replica is 4.8 um wide rather than 1/500 of M1 (2.4 um) because a single narrow finger
-* sits about 40 mV above M1's VGS. At 4.8 um it matches M1 within 8 mV at every corner.
+* The replica is 5.3 um wide rather than 1/500 of M1 (2.4 um) because a single narrow finger
+* sits about 40 mV above M1's VGS. At 5.3 um it sits 3 mV (tt) to 8 mV (ss_cold) above it.
+* The boost holds IN at this level, and 5 mV more kept CSAOUT out of range through the boost
+* at ss_cold, which delayed the ready by 2 us.
 XSTBREF IBSTB IBSTB VDD VDD sg13_lv_pmos w=2u l=4u ; 1 uA, gm/ID 9
 XSTBCOPY CASN IBSTB VDD VDD sg13_lv_pmos w=2u l=4u ; 1 uA into the replica stack
-XREPLICA REPLICA REPLICA VSS VSS sg13_lv_nmos w=4.8u l=0.6u ; 1 uA, L of M1, VGS of M1
+XREPLICA REPLICA REPLICA VSS VSS sg13_lv_nmos w=5.3u l=0.6u ; 1 uA, L of M1, VGS of M1
 XCASREF CASN CASN REPLICA VSS sg13_lv_nmos w=3u l=1u ; 1 uA, gate bias for XRXCAS
 XSTBSW REPLICA ENIB IN VSS sg13_lv_nmos w=0.5u l=0.5u ; switch, L 0.5 um for low leakage
 * The replica also holds IN during the boost, because at power-up IN starts at VSS and the
