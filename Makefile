@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ff_hot_high
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid sweep layout model sim nodesets psrr-plot datasheet test check standin-crossings clean \
+.PHONY: all gmid sweep layout model sim nodesets psrr-plot datasheet test check standin clean \
 	records record-linearity record-pair record-train record-enc record-overload
 
 all: check
@@ -60,9 +60,40 @@ datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the crossing run that stops, outside CI like the other crossings
-standin-crossings: $(GDS)
-	signoff sim crossings/standin.toml function --corner fs --at polarity=1 --at range=0 -j 1 --out build/standin/crossings
+# Runs that ngspice 45 stops with the sign-off options, again with backward Euler (the 'tool:' rows
+# of signoff/pending). Each is one run: bench, corner and the POL and RANGE setting that stopped.
+STANDIN := standin/baltot.toml
+STANDIN_RUNS := standin-function-sscold standin-linearity-ffcold standin-linearity-sscold \
+	standin-linearity-sshot-coarse25 standin-linearity-sshot-coarse5 standin-linearity-tt
+
+# tot_inl is pending for its misses too, so a stand-in that misses 3% is printed and goes on; one
+# whose run gives no INL fails
+define linearity_standin
+	-signoff sim $(STANDIN) linearity -j 1 $(1) --out build/standin/$(2)
+	@grep -qs '^inl_pct = ' build/standin/$(2)/spec/linearity/*/post.log || { echo "stand-in $(2): the run gave no INL"; exit 1; }
+endef
+
+# the function row wants exactly three pulses
+standin-function-sscold: $(GDS)
+	signoff sim $(STANDIN) function -j 1 --corner ss_cold --at polarity=1 --at range=0 --out build/standin/function_sscold
+	@grep -qs '^pulses = 3$$' build/standin/function_sscold/spec/function/*/post.log || { echo "stand-in function_sscold: not 3 pulses"; exit 1; }
+
+standin-linearity-ffcold: $(GDS)
+	$(call linearity_standin,--corner ff_cold --at polarity=0 --at range=0 --at tauc=25e-9,linearity_ffcold)
+
+standin-linearity-sscold: $(GDS)
+	$(call linearity_standin,--corner ss_cold --at polarity=1 --at range=0 --at tauc=25e-9,linearity_sscold)
+
+standin-linearity-sshot-coarse25: $(GDS)
+	$(call linearity_standin,--corner ss_hot --at polarity=0 --at range=0 --at tauc=25e-9,linearity_sshot_coarse25)
+
+standin-linearity-sshot-coarse5: $(GDS)
+	$(call linearity_standin,--corner ss_hot --at polarity=1 --at range=0 --at tauc=5e-9,linearity_sshot_coarse5)
+
+standin-linearity-tt: $(GDS)
+	$(call linearity_standin,--corner tt --at polarity=0 --at range=1 --at tauc=25e-9,linearity_tt)
+
+standin: $(STANDIN_RUNS)
 
 # one whole signoff run of each configuration
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -71,13 +102,14 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
 signoff-%: $(GDS)
 	signoff run signoff/$*.toml
 
-# The configurations' sign-offs run side by side, each printed whole when it ends. The csa_core
-# run writes only its own folder and ends within minutes, long before the channel's planted
-# faults (at the end of its run) copy the project, so nothing moves under that copy.
+# The configurations' sign-offs and the stand-ins run side by side, each printed whole when it
+# ends. The csa_core run and the stand-ins write only their own folders and end long before the
+# channel's planted faults (at the end of its run) copy the project, so nothing moves under that
+# copy.
 # signoff's verdict decides; OPEN means every miss is on signoff/pending.
 check: test layout model
 	@status=0; \
-	$(MAKE) --no-print-directory -k -j -O $(SIGNOFF_RUNS) || status=1; \
+	$(MAKE) --no-print-directory -k -j -O $(SIGNOFF_RUNS) $(STANDIN_RUNS) || status=1; \
 	echo "== signoff/pending: open items"; cat signoff/pending; \
 	exit $$status
 

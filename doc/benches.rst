@@ -1,13 +1,14 @@
 Bench run times
 ===============
 
-Every run is one ngspice process on one thread. The CI run of commit b143df7 (``.ci/run`` on a
-fresh clone with an empty HOME, 8 cores) took 69 min: 61 min for the channel's spec check over the
-six sign-off corners, 3 min for its two planted faults, and the csa_core check beside them. The sum
-of the spec check's run times was 485 CPU minutes, which at 8 cores is the 61 minutes it took: the
-queue stays full, so only fewer or shorter runs can shorten it. The CI runs of the two commits
-before it were stopped at CI's limit of 7200 s; their spec checks took 840 and 931 CPU minutes
-(doc/failures.rst, "CI over its time limit").
+Every run is one ngspice process on one thread. The sign-off run of commit 67331ac (``signoff run
+signoff/baltot.toml`` on 8 cores) took 62 min: 57 min for the channel's spec check over the six
+sign-off corners and 5 min for its two planted faults. The sum of the spec check's run times was
+452 CPU minutes, which at 8 cores is the 57 minutes it took: the queue stays full, so only fewer or
+shorter runs can shorten it. CI runs the csa_core check and the six backward-Euler stand-ins
+(``make standin``) beside it. The CI runs of 8a00476 and 95ad22f were stopped at CI's limit of
+7200 s; their spec checks took 840 and 931 CPU minutes (Design failures at channel level, "CI over
+its time limit").
 
 Since then the noise, loop and baseline benches take Newton operating points from the nodesets of
 ``benches/nodesets`` in place of 30 us transients from zero, up to four a run, and the matching,
@@ -24,23 +25,23 @@ log, so a run's time includes its share of a machine that 8 runs share.
 =========  ====  ================  ===============  ==================
 bench      runs  mean per run (s)  longest run (s)  all runs (CPU min)
 =========  ====  ================  ===============  ==================
-baseline     24               8.3             10.0                 3.3
-blh_loop     12               5.0              6.4                 1.0
-csa_loop     12               4.3              5.8                 0.9
-fullscale    24              20.3             25.3                 8.1
-function     24             268.4            400.2               107.4
-linearity    48             104.5            143.0                83.6
-matching     60               8.0             10.5                 8.0
-model         6             843.5           1002.3                84.3
-modes        24             119.3            137.8                47.7
-noise        28              36.3             47.1                17.0
-power         4              58.3             61.8                 3.9
-pz           12             218.9            247.7                43.8
-ripple        2              85.7             98.4                 2.9
-startup      24             180.4            208.2                72.2
-tot_loop     12               4.3              5.8                 0.9
+baseline     24               6.5              7.4                 2.6
+blh_loop     12               4.0              4.3                 0.8
+csa_loop     12               3.9              4.3                 0.8
+fullscale    24              21.8             30.4                 8.7
+function     24             193.6            245.4                77.5
+linearity    48             106.0            142.1                84.8
+matching     60               6.9              7.8                 6.9
+model         6             814.9            920.2                81.5
+modes        24             122.9            148.4                49.2
+noise        28              30.4             32.4                14.2
+power         4              59.3             71.1                 4.0
+pz           12             234.6            253.3                46.9
+ripple        2              76.1             81.4                 2.5
+startup      24             177.1            191.4                70.9
+tot_loop     12               3.8              3.9                 0.8
 =========  ====  ================  ===============  ==================
-all         316                                                  484.8
+all         316                                                  452.0
 =========  ====  ================  ===============  ==================
 
 In the run of the 95ad22f commit before (its local CI run, 840 CPU minutes), the noise bench took

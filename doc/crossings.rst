@@ -23,26 +23,19 @@ tt, bcs       tt       1.2 V   27 C    res and cap bcs
 Results
 -------
 
-The function bench ran once at each crossing on commit e94c97b (``signoff sim crossings/baltot.toml
-function --corner <crossing>``, schematic channel with the schematic CSA core, since this
-configuration gives the core no layout key; run folders
-``build/cross/baltot_function_<crossing>``):
+The function bench ran once at each crossing on commit 7b172fc (``signoff sim crossings/baltot.toml
+function --corner <crossing> -j 2 --out build/cross21/<crossing>``, schematic channel with the
+schematic CSA core, since this configuration gives the core no layout key):
 
 ===============  =================================================================
 Crossing         Result
 ===============  =================================================================
 sf               3 pulses in all four settings
-fs               3 pulses in three runs; POL 1 coarse stops in ngspice at 65.2 us, and gives 3
-                 pulses with backward Euler
+fs               3 pulses in all four settings
 tt, wcs          3 pulses in all four settings
 tt, bcs          3 pulses in all four settings
 ===============  =================================================================
 
-ff_hot_low was a crossing in that run too and gave 3 pulses in all four settings; it is a sign-off
-corner now. No block stopped working or missed the row at a crossing where its run completed. The run that
-stops in ngspice is one of the simulator stops described in the failure notes. It stands in
-``signoff/pending`` as a 'tool:' row, and the same run with backward Euler stands in for it:
-``make standin-crossings`` runs it from ``crossings/standin.toml``, which differs from
-``crossings/baltot.toml`` only in its integration method. On commit aa5335b it gave 3 pulses
-(run folder ``build/standin/cross_fs``). On commit 8fd6812, before the holder and ToT stage changes
-and the bounded time step, both coarse runs at sf and the POL 0 fine run at fs had stopped instead.
+Every run completed, and no block stopped working or missed the row at a crossing. Stops in
+ngspice move with any change of the circuit (Design failures at channel level, section "Stops
+that stay with the simulator"), so each change of the circuit reruns the crossings.

@@ -13,9 +13,10 @@ cascode at 33 uA takes little more than half of M1's signal current and the loop
 XREG, a 40 uA nMOS, senses D1 and drives the gate of XMC1, which sets D1 to its own VGS. XREG runs at
 about the current density of M1, so D1 sits within 10 mV of M1's own VGS at every corner (0.213 V at
 tt, 0.143 V at ff with 85 C, 0.265 V at ss_cold). That keeps M1's VDS at its saturation voltage at
-ff with 85 C, and it is the level at which the standby replica holds IN during the boost. D1 much higher than M1's VGS is not allowed: the replica then
-holds IN above what M1 needs, the CSA rails CSAOUT low and the ready delay never ends (Design failures at channel
-level, section "ENC at ff and 85 C"). The upper cascode gate comes from a replica of
+ff with 85 C. A higher D1 lowers the VGS that M1 needs, and the standby replica in csa_feedback,
+which holds IN through the boost, is sized to sit a few mV above that VGS. With D1 at 290 mV at
+ss_cold the CSA stayed out of range through the boost and the channel never became ready (Design
+failures at channel level, section "ENC at ff and 85 C"). The upper cascode gate comes from a replica of
 XREG (XDREP, which sits at the D1 level) stacked under a diode XNB2, so that X1 tracks D1 plus about
 0.13 V over the corners.
 

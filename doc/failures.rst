@@ -182,8 +182,8 @@ The stops above are the simulator's, not the circuit's: every accepted time poin
 rails, and the runaway starts inside one Newton solve that ngspice 45 then retries from. We stopped
 hunting for solver settings and keep the sign-off options. Each run that still stops is a 'tool:'
 row in ``signoff/pending``, and the same run with backward Euler (gear of order one) stands in for
-it where it can. The crossing's stand-in configuration is ``crossings/standin.toml``, outside
-``signoff/``, so ``make check`` does not sign off on it.
+it where it can. The stand-in configuration is ``standin/baltot.toml``, outside ``signoff/``, so
+the sign-off does not run it, and ``make check`` runs the stand-ins beside it.
 
 On commit 1dc5bcf the stopped runs were startup tt POL 1 coarse (100.18 us), modes tt POL 0 fine
 (2.91 us) and one baseline operating point at ss_cold POL 1 fine. With the holder change of commit
@@ -192,19 +192,25 @@ each during a hit (ff_cold POL 0 fine 25 ns at 274.03 us, ff_hot_low POL 0 coars
 270.12 us and POL 1 coarse 25 ns at 270.14 us, ss_hot POL 0 coarse 25 ns at 278.21 us). With that
 bench's present steps (a 10 ns operating point and steps up to 200 ns, section "CI over its time
 limit") all 48 of its runs complete, so no sign-off run of the channel needs a stand-in now
-(``build/exp/r21_lin`` and ``build/exp/r24_lin_tt``). The stops that stay:
+(``build/exp/r21_lin`` and ``build/exp/r24_lin_tt``). The circuit changes for the ENC at ff and
+85 C moved the stops again, and the stops that stay are:
 
 ==============================  ===========  ======================================
-Run                             Stop         Stand-in
+Run (commit 67331ac)            Stop         Stand-in (backward Euler, ``make standin``)
 ==============================  ===========  ======================================
-function fs POL 1 coarse        65.2 us      3 pulses with backward Euler (crossing
-                                             run, outside CI)
-fullscale tt POL 0 coarse under 2.25 us      none; the fault's other 23 runs are
-the planted I_d fault                        judged
+function ss_cold POL 1 coarse   30.36 us     3 pulses, overshoot 6.2 mV
+linearity ff_cold POL 0         306.21 us    INL 2.91%
+coarse 25 ns
+linearity ss_cold POL 1         298.29 us    INL 2.80%
+coarse 25 ns
+linearity ss_hot POL 0          294.28 us    INL 3.33%, a miss that stays listed
+coarse 25 ns
+linearity ss_hot POL 1          306.33 us    INL 2.26%
+coarse 5 ns
+linearity tt POL 0 fine 25 ns   306.23 us    INL 2.15%
 ==============================  ===========  ======================================
 
-The faulted fullscale run stops during power-up, so that fault is judged an error and listed, as
-the POL fault was before. A hysteresis that engages a few ns after the comparator's decision is the
+Every run under the planted faults completes in that run. A hysteresis that engages a few ns after the comparator's decision is the
 circuit remedy still open.
 
 Supply ripple
@@ -730,9 +736,20 @@ during the boost sits at its own VDS = VGS, so it held IN above the VGS that M1 
 VDS, the CSA railed CSAOUT at 0.54 V, and the range detector kept the ready delay in reset, so the
 boost never ended. Keeping X1 where it was (``vE``) did not help, so it was not the cascode
 headroom. At 128/1 um XREG runs at about M1's density and D1 sits within 10 mV of M1's VGS at every
-corner, which is where the replica holds IN.
+corner.
 
-The buffer was reworked by a helper from the operating points above. The nMOS cascodes take VCN, a
+That change still cost start-up time at ss_cold. The sign-off run of commit 7b172fc lost the
+model bench there: with the replica at 4.8 um, 12.8 mV above M1's VGS at ss_cold (10.9 mV before),
+CSAOUT sat near the range detector's limit through the boost, the ready delay kept restarting, and
+TOTOUT was released at 17.7 us in place of 15.4 us. At the bench's first hit, 19.5 us after
+enable, TOTOUT was still 13 mV under VBL, so the 10% coarse hit gave no pulse. In the start-up of
+the bench's POL 0 coarse deck at ss_cold (``build/exp/i21/su_*``), the old csa_amp with the new
+buffer released TOTOUT at 15.4 us and the new csa_amp with the old buffer at 17.8 us, so the cause
+was D1. A replica of 4.4 um never let the channel become ready, and one of 5.3 um released TOTOUT
+by 14.7 us at all six corners in both polarities (``su_w5.3_*``). The replica is now 5.3 um wide,
+3 mV (tt) to 8 mV (ss_cold) above M1's VGS.
+
+The buffer was reworked from the operating points above. The nMOS cascodes take VCN, a
 stack of diodes at the cascode's and the mirror's densities, the mirror inputs became plain diodes,
 the mirror devices went to half width so that SQ rose by about 50 mV, XMQ and its replica went to
 1.5 um at gm/ID 13 so that GQ rose to 0.56 V at 1.26 V, the NB unit doubled in W/L for more tail
@@ -745,3 +762,11 @@ gds in its input conductance, and a cascoded copy does not, which costs about 6%
 Moving XMQ back to 0.5 um (``b0``, ``b2``) did not restore the gain, and it put the ENC at 1.26 V
 back over 1000 e. The nMOS copies are now drawn 5 to 9% wider, and the gain is 1.001 for either
 polarity at tt (``probe_trim2_ac_p0``, ``_p1``).
+
+The sign-off run of commit 67331ac (schematic cells with the extracted core, 8 cores) gives an ENC
+of 670 to 959 e at the four corners of the limits and 801 to 972 e at ff with 85 C, and the coarse
+INL at ff with 85 C is now met (at most 2.77% in every linearity run that completes). The costs:
+the power at tt rose from 861 to 867 uW, ``tot_sigma`` from 3.1 and 2.7% to 3.9 and 3.3%, the
+pole-zero tail at ff_cold POL 0 from under 1% to 1.14%, and ``model_agreement`` at ff_cold from
+under 4.9% to 5.59%. The last two stand on the pending list. Six runs of that sign-off stop in
+ngspice at a hit (section "Stops that stay with the simulator").

@@ -45,16 +45,16 @@ also carries the baseline holder and ends with an AC run of the OTA.
 ==================  =========================================================  ====================
 Parameter           Block run                                                  tt value
 ==================  =========================================================  ====================
-gain (G)            gain run: charge into TOTIN over a 19 fC hit, 2.8 us       19.86 / 20.00
+gain (G)            gain run: charge into TOTIN over a 19 fC hit, 2.8 us       19.76 / 20.03
                     (POL 0 / 1); a 4.75 fC hit gives G for the fine range
 cf, rf              gain run: CSAOUT step and its decay from 0.4 to 1.6 us     315 fF, 1.84 MOhm
-gm1                 gain run: M1's drain current (an ammeter between the       11.6 mS
+gm1                 gain run: M1's drain current (an ammeter between the       11.7 mS
                     core's D1 and csa_amp) fitted to IN over 100 ns of a hit
-csa_load            gain run: the load that gives the 10-90% rise of CSAOUT    6.8 pF (53 ns rise)
+csa_load            gain run: the load that gives the 10-90% rise of CSAOUT    7.0 pF
                     with gm1 at 10 pF
-in_level,           gain run: IN and CSAOUT before the hit                     0.219 V, 0.613 V
+in_level,           gain run: IN and CSAOUT before the hit                     0.217 V, 0.613 V
 csa_level
-tau_buffer          gain run: delay of the TOTIN charge behind CSAOUT          14.8 / 12.1 ns
+tau_buffer          gain run: delay of the TOTIN charge behind CSAOUT          14.5 / 11.5 ns
 id_coarse, id_fine  ToT run: pair current at FB = VBL + 0.3 V against          2.952 / 0.738 uA
                     FB = VBL
 knee                ToT run: tanh fitted from 20 to 280 mV                     104 / 104 mV
@@ -65,19 +65,20 @@ lag_fine            less Cf,tot's share, over the pair's current step
 ota_gain, ota_gbw   ToT run, RANGE 0, AC: TOTOUT over (SENSE - VREF) with      393, 223 MHz
                     SENSE in a DC loop of 0.2 around VBL; gain at 100 Hz,
                     gain-bandwidth 10·f where the gain falls through 10
-blh_gout,           ToT run, RANGE 0: holder output held at VREF, its TOTOUT   19.6 uS, 5.0 nA,
-blh_tail,           input 10 and 200 mV above and below VBL for 4 us each.     63 mV, -0.3 mV
+blh_gout,           ToT run, RANGE 0: holder output held at VREF, its TOTOUT   19.6 uS, 4.3 nA,
+blh_tail,           input 10 and 200 mV above and below VBL for 4 us each.     63 mV, -2.0 mV
 blh_knee,           Current slope over VI slope gives blh_gout, VI's slew on
 blh_offset          the 8 pF of blh_cap gives blh_tail, the small over the
                     large steps' rate gives blh_knee, and the zero of the
                     small steps' rate gives blh_offset
-cmp_offset,         ToT run: comparator input ramped at 2 mV/us                0.20 mV, 2.05 mV
+cmp_offset,         ToT run: comparator input ramped at 2 mV/us                0.20 mV, 2.06 mV
 cmp_hysteresis
 ==================  =========================================================  ====================
 
 tau_K = Cf,tot·knee/I_d comes out at 24.0 ns (coarse) and 19.2 ns (fine) at tt. C_in, cgs, the
 CSA's DC gain, blh_cap (the 8 pF integrating capacitor), the clip levels and the comparator's delay
-keep their defaults. The tt values above come from the run on commit 88d807e named below.
+keep their defaults. The tt values above come from the sign-off run of commit 67331ac
+(``build/signoff/baltot/spec/model/tt``).
 
 Cf,tot is read on the saturated pair because there the pair's current does not move with FB, so
 the step's charge is Cf,tot's alone. At VBL the step's charge falls short of Cf,tot·20 mV by the
@@ -130,27 +131,26 @@ same in both.
 Results
 -------
 
-The figures below come from the ``model`` bench of ``signoff run signoff/baltot.toml`` on the files
-of commit 3db76e6, at each of the six sign-off corners, with the schematic channel on the extracted
-CSA core.
+The figures below come from the ``model`` bench of ``signoff run signoff/baltot.toml`` on commit
+67331ac, at each of the six sign-off corners, with the schematic channel on the extracted CSA core.
 
 ===========  ======================  =================================  ================  ==========
 Corner       ``tot_gain_error_pct``  ``tot_gain_error_own_baseline``    ``pair_change``   CPU time
 ===========  ======================  =================================  ================  ==========
-tt           3.602%                  2.279%                             1.362%            689 s
-ss_hot       3.231%                  2.587%                             1.840%            702 s
-ss_cold      4.315%                  7.137%                             1.483%            750 s
-ff_cold      4.898%                  0.695%                             1.085%            716 s
-ff_hot_low   5.999%                  3.919%                             1.806%            670 s
-ff_hot_high  4.840%                  8.845%                             1.848%            678 s
+tt           4.722%                  0.981%                             1.393%            775 s
+ss_hot       3.915%                  2.618%                             1.889%            800 s
+ss_cold      3.043%                  5.843%                             1.530%            917 s
+ff_cold      5.593%                  1.261%                             1.087%            804 s
+ff_hot_low   5.307%                  3.079%                             1.489%            764 s
+ff_hot_high  4.923%                  3.261%                             1.464%            811 s
 ===========  ======================  =================================  ================  ==========
 
-``model_agreement`` (at most 5%) is met at the four corners of the limits and at ff_hot_high, and
-missed at ff_hot_low, where the channel's fine baseline at the first hit is 11.6 mV above VBL
-(POL 0) and 10.8 mV below it (POL 1). On its own baseline the model misses at ss_cold and at
-ff_hot_high. Both figures compare the model with a channel whose baseline is still moving, which
-is the remaining item behind them. The CPU time is the sum over the bench's ngspice runs
-(``cpu_s``), taken while seven other runs shared the machine.
+``model_agreement`` (at most 5%) is met at tt, ss_hot, ss_cold and ff_hot_high, and missed at
+ff_cold and ff_hot_low. At ff_hot_low the channel's fine baseline at the first hit is 10.0 mV above
+VBL (POL 0) and 9.5 mV below it (POL 1). On its own baseline the model misses at ss_cold only. Both
+figures compare the model with a channel whose baseline is still moving, which is the remaining
+item behind them. The CPU time is the sum over the bench's ngspice runs (``cpu_s``), taken while
+seven other runs shared the machine.
 
 Before the block runs of the OTA, the holder and gm1 were added and the lag was read from the step
 charge (commit 14c055a), the same command gave 2.081% at tt, 3.756% at ss_hot, 4.568% at ss_cold

@@ -120,37 +120,47 @@ carry 8 to 12%.
 Results
 -------
 
-The current design has the lag of the ToT pair gates in the fine range (ToT stage page). It came
-from ``signoff run signoff/baltot.toml`` on commit bc2a7dc (schematic channel with the extracted
-CSA core). Every run passed the bench's check of the live state:
+The current design has the lag of the ToT pair gates in the fine range (ToT stage page), D1 at
+M1's VGS and the reworked current buffer (Design failures at channel level, section "ENC at ff and
+85 C"). The figures come from ``signoff run signoff/baltot.toml`` on commit 67331ac (schematic
+channel with the extracted CSA core). Every run passed the bench's check of the live state:
 
-==========================  =========  =========  =========  =========
-Corner, setting             vrms (uV)  mV per fC  ENC (e)    threshold
-                                                             (sigma)
-==========================  =========  =========  =========  =========
-tt, POL 0, coarse           1829       13.21      864        6.01
-tt, POL 0, fine             8279       70.37      734        3.38
-tt, POL 1, coarse           1785       13.31      837        6.16
-tt, POL 1, fine             8020       70.87      706        3.49
-ss_hot, POL 0, coarse       1793       11.68      958        6.14
-ss_hot, POL 0, fine         7682       60.57      792        3.65
-ss_hot, POL 1, coarse       1757       11.85      925        6.26
-ss_hot, POL 1, fine         7506       61.72      759        3.73
-ss_cold, POL 0, coarse      1517       11.31      838        7.25
-ss_cold, POL 0, fine        6586       59.86      687        4.25
-ss_cold, POL 1, coarse      1481       11.30      818        7.43
-ss_cold, POL 1, fine        6404       60.26      663        4.37
-ff_cold, POL 0, coarse      1978       14.94      826        5.56
-ff_cold, POL 0, fine        9420       80.87      727        2.97
-ff_cold, POL 1, coarse      1925       15.03      799        5.71
-ff_cold, POL 1, fine        9120       81.14      702        3.07
-==========================  =========  =========  =========  =========
+================================  =========  =========  =========  =========
+Corner, setting                   vrms (uV)  mV per fC  ENC (e)    threshold
+                                                                   (sigma)
+================================  =========  =========  =========  =========
+tt, POL 0, coarse                 1837       13.14      873        5.99
+tt, POL 0, fine                   8285       69.96      739        3.38
+tt, POL 1, coarse                 1795       13.31      842        6.13
+tt, POL 1, fine                   8039       70.92      708        3.48
+ss_hot, POL 0, coarse             1776       11.56      958        6.20
+ss_hot, POL 0, fine               7572       60.00      788        3.70
+ss_hot, POL 1, coarse             1745       11.81      922        6.30
+ss_hot, POL 1, fine               7406       61.46      752        3.78
+ss_cold, POL 0, coarse            1525       11.13      855        7.21
+ss_cold, POL 0, fine              6638       59.27      699        4.22
+ss_cold, POL 1, coarse            1500       11.34      826        7.33
+ss_cold, POL 1, fine              6495       60.51      670        4.31
+ff_cold, POL 0, coarse            1992       15.02      828        5.52
+ff_cold, POL 0, fine              9498       81.39      728        2.95
+ff_cold, POL 1, coarse            1937       15.09      801        5.68
+ff_cold, POL 1, fine              9159       81.68      700        3.06
+ff, 1.14 V, 85 C, POL 0, coarse   2175       14.01      969        5.06
+ff, 1.14 V, 85 C, POL 0, fine     9938       74.11      837        2.82
+ff, 1.14 V, 85 C, POL 1, coarse   2135       14.28      933        5.15
+ff, 1.14 V, 85 C, POL 1, fine     9715       75.72      801        2.88
+ff, 1.26 V, 85 C, POL 0, coarse   2237       14.36      972        4.92
+ff, 1.26 V, 85 C, POL 0, fine     10343      76.63      842        2.71
+ff, 1.26 V, 85 C, POL 1, coarse   2184       14.55      937        5.04
+ff, 1.26 V, 85 C, POL 1, fine     10038      77.73      806        2.79
+================================  =========  =========  =========  =========
 
 The lag lets a fine hit collect on Cf before the pair discharges it, so the fine gain to TOTOUT
 rose from about 55 to 70 mV/fC at tt and the fine ENC from 693 to 734 e (POL 0). The 28 mV
-threshold is now 0.40 fC instead of 0.50 fC, and ``threshold_sigma`` in the fine range fell to
-2.97 to 4.37. A fine threshold set to the same charge as before (35 mV at tt) would sit at about
-4.2 sigma. The coarse range is unchanged.
+threshold is now 0.40 fC instead of 0.50 fC, and ``threshold_sigma`` in the fine range is now
+2.95 to 4.31 at the four corners of the limits and 2.71 to 2.88 at ff with 85 C. A fine threshold set to the same charge as before (35 mV at tt) would sit at about
+4.2 sigma. In the coarse range the row is met at 5.04 to 5.15 sigma at ff with 85 C except at 1.26 V,
+POL 0, with 4.92.
 
 The table below is the same bench before the lag and before the holder changes.
 

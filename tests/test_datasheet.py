@@ -153,7 +153,9 @@ def linearity_folder(tmp_path, widths, printed):
 def test_linearity_curve_from_raw_file(tmp_path):
     widths = [60e-9 + 24e-9 * k for k in range(10)]
     run = linearity_folder(tmp_path, widths, [w * 1e9 for w in widths])
-    ((key, (_, charges, measured, _)),) = datasheet.linearity_curves([run], 1.2).items()
+    curves, stopped = datasheet.linearity_curves([run], 1.2)
+    ((key, (_, charges, measured, _)),) = curves.items()
+    assert stopped == []
     assert dict(key) == {"polarity": 0.0, "range": 1.0, "tauc": 5e-9}
     assert charges == pytest.approx(np.arange(1, 11) * 0.95)
     assert measured == pytest.approx(np.array(widths) * 1e9, abs=0.01)
@@ -164,6 +166,16 @@ def test_linearity_widths_that_differ_from_the_post_fail(tmp_path):
     run = linearity_folder(tmp_path, widths, [w * 2e9 for w in widths])
     with pytest.raises(datasheet.DatasheetError, match="differ"):
         datasheet.linearity_curves([run], 1.2)
+
+
+def test_a_stopped_linearity_run_is_named_not_plotted(tmp_path):
+    widths = [60e-9 + 24e-9 * k for k in range(10)]
+    run = linearity_folder(tmp_path, widths, [w * 1e9 for w in widths])
+    for folder in (tmp_path).rglob("post.log"):
+        folder.unlink()
+    curves, stopped = datasheet.linearity_curves([run], 1.2)
+    assert curves == {}
+    assert [dict(key) for key in stopped] == [{"polarity": 0.0, "range": 1.0, "tauc": 5e-9}]
 
 
 def test_enc_records_in_farads_or_picofarads(tmp_path):

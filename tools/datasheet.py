@@ -421,9 +421,13 @@ def linearity_curves(runs, vdd):
     The widths are measured again from the raw file as the post does, at VDD/2, and must agree with
     the ones it printed, so that a wrong hit list or raw file cannot pass.
     """
-    curves = {}
+    curves, stopped = {}, []
     for key, (run, folder) in find_points(runs, "linearity").items():
         conditions = dict(key)
+        # a run that ngspice stopped has no post; it stands in signoff/pending and is named on the plot
+        if not (folder / "post.log").exists():
+            stopped.append(key)
+            continue
         t, v = measure.read_tran(folder / "linearity_out.raw", "v(out)")
         hits = post_hits(folder)
         widths = np.array(measure.hit_widths(t, v, vdd / 2, hits)) * 1e9
@@ -434,11 +438,11 @@ def linearity_curves(runs, vdd):
             raise DatasheetError(f"{folder}: widths {np.round(widths, 3)} differ from the post's {printed}")
         charges = np.arange(1, len(hits) + 1) / len(hits) * FULL_SCALE_FC[int(conditions["range"])]
         curves[key] = (run, charges, widths, folder)
-    return curves
+    return curves, stopped
 
 
 def plot_linearity(runs, out, vdd):
-    curves = linearity_curves(runs, vdd)
+    curves, stopped = linearity_curves(runs, vdd)
     if not curves:
         return None
     paths = []
@@ -463,7 +467,12 @@ def plot_linearity(runs, out, vdd):
         for axes in (top, bottom):
             axes.grid(True, lw=0.3)
         path = out / f"datasheet_linearity_{RANGE_NAMES[range_value]}.png"
-        save_figure(figure, path, made_by(curve[0] for curve in chosen.values()))
+        made = made_by(curve[0] for curve in chosen.values())
+        left_out = [label_of([pair for pair in key if pair[0] != "range"]) for key in stopped
+                    if dict(key).get("range") == range_value]
+        if left_out:
+            made += f"; not plotted, stopped in ngspice: {', '.join(left_out)}"
+        save_figure(figure, path, made)
         paths.append(path)
     return paths
 

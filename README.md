@@ -42,44 +42,45 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 The sign-off corners are the four of the limits (tt, ss_hot, ss_cold, ff_cold) and ff at 85 C with
 bcs passives at 1.14 V (ff_hot_low) and 1.26 V (ff_hot_high). The figures below come from
-`.ci/run` on a fresh clone of commit b143df7 (`signoff run signoff/baltot.toml`, 8 cores, 69 min
-for the whole CI run with the faults and the csa_core check). Every channel row ran with the CSA
-core extracted from its layout and every other cell as a schematic with estimated wire loads; the
-model rows come from the Verilog-A model against that channel. The small-signal benches and the
-matching, fullscale and modes benches start from Newton's operating point, the settled DC state,
-from the nodesets that `tools/nodesets.py` writes (doc/failures.rst, "Operating point of the whole
-channel"). Every miss below stands in `signoff/pending` with its reason.
+`signoff run signoff/baltot.toml` on commit 67331ac (8 cores, 61 min for the channel's check with
+its faults). Every channel row ran with the CSA core extracted from its layout and every other
+cell as a schematic with estimated wire loads; the model rows come from the Verilog-A model against
+that channel. The small-signal benches and the matching, fullscale and modes benches start from
+Newton's operating point, the settled DC state, from the nodesets that `tools/nodesets.py` writes
+(Design failures at channel level, "Operating point of the whole channel"). Every miss below
+stands in `signoff/pending` with its reason, and each run that ngspice stops has a backward-Euler
+stand-in (`make standin`, which CI runs).
 
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | function_tt | 3 pulses | 3 in all four POL and RANGE settings | met |
-| function | 3 pulses | 3 in all 24 runs | met |
+| function | 3 pulses | 3 in 23 runs; ngspice stops ss_cold POL 1 coarse, 3 with backward Euler | open (tool) |
 | startup | 2 pulses | 2 in all 24 runs | met |
 | mode_change (own row) | 2 pulses | 2 in all 24 runs | met |
-| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 45.8 and 34.5 mV | met |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 25.5 mV in the 23 function runs that complete (6.2 mV in the stand-in) and 66.5 mV in the 24 startup runs | open (tool) |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
-| tot_inl | at most 3% | 0.81 to 2.80% at the four corners of the limits; 1.06 to 9.79% at ff with 85 C, where six of 16 runs miss; all 48 runs complete | open |
-| width_fs | at most 400 ns | 238 to 340 ns | met |
-| enc | at most 1000 e | 664 to 958 e; 963 to 1482 e at ff with 85 C, an estimate from .noise | open |
-| threshold_sigma (own row) | at least 5 | coarse 3.94 to 7.41, fine 1.93 to 4.35 | open |
-| baseline_shift | at most 5 mV | 0.015 to 0.086 mV, settled | met |
-| tot_sigma | at most 5% | 3.1% (POL 0) and 2.7% (POL 1), 30 samples each | met |
-| power | at most 900 uW | 861 uW in all four runs at tt | met |
-| csa_stability | at least 60 deg | 88.8 to 114 deg | met |
-| tot_stability | at least 60 deg | 60.1 to 83 deg | met |
+| tot_inl | at most 3% | 0.96 to 2.77% in the 43 runs that complete, ff with 85 C included; ngspice stops 5 runs at a hit, whose backward-Euler stand-ins give 2.15 to 2.91% and 3.33% (ss_hot POL 0 coarse 25 ns) | open |
+| width_fs | at most 400 ns | 238 to 338 ns | met |
+| enc | at most 1000 e | 670 to 959 e at the four corners, 801 to 972 e at ff with 85 C, an estimate from .noise | met |
+| threshold_sigma (own row) | at least 5 | coarse 4.92 to 7.33, fine 2.71 to 4.31 | open |
+| baseline_shift | at most 5 mV | 0.015 to 0.094 mV, settled | met |
+| tot_sigma | at most 5% | 3.9% (POL 0) and 3.3% (POL 1), 30 samples each | met |
+| power | at most 900 uW | 867 uW in all four runs at tt | met |
+| csa_stability | at least 60 deg | 94 to 121 deg | met |
+| tot_stability | at least 60 deg | 60.4 to 83 deg | met |
 | blh_stability | at least 60 deg | 84 to 89 deg | met |
-| pz_tail (own row) | at most 1% | 0.01 to 0.96%; 2.1 to 5.8% at ff with 85 C | open |
-| model_agreement | at most 5% | 3.23 to 4.90%; 6.00% at ff_hot_low (model against the transistors) | open |
-| pulse_pair (stretch) | at most 5% | 1.09 to 1.85% (model) | met |
-| enc_25pf (stretch) | at most 1800 e | 1165 to 1374 e at tt | met |
+| pz_tail (own row) | at most 1% | 0.07 to 0.71%; 1.14% at ff_cold POL 0, 2.4 to 6.2% at ff with 85 C | open |
+| model_agreement | at most 5% | 3.04 to 4.92%; 5.59% at ff_cold and 5.31% at ff_hot_low (model against the transistors) | open |
+| pulse_pair (stretch) | at most 5% | 1.09 to 1.89% (model) | met |
+| enc_25pf (stretch) | at most 1800 e | 1169 to 1386 e at tt | met |
 | fault pol_select | caught | function_tt fails | met |
-| fault id_tail | caught | width_fs fails: 12 of 24 runs over 400 ns, up to 615 ns | met |
+| fault id_tail | caught | width_fs fails | met |
 
 Some findings have no row of their own and stand in `signoff/pending` under keys of the project:
 the channel is blind for about 60 us after a 10 times full-scale coarse hit (overload record), its
-baseline 20 us after enable is up to 11.6 mV off VBL before the holder settles, the fine range's
-supply gain peaks at +12.9 dB near 7 MHz, and the model started from its own baseline misses by up
-to 8.9% (doc/failures.rst, doc/model.rst).
+baseline 20 us after enable is up to 10 mV off VBL before the holder settles, the fine range's
+supply gain peaks at +13.2 dB near 7 MHz, and the model started from its own baseline misses by up
+to 5.8% (Design failures at channel level; Model).
 
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
 sign-off corners are in doc/crossings.rst.
@@ -90,11 +91,11 @@ The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/cs
 ![CSA core layout](doc/csa_core_layout.png)
 
 ngspice stops a few transients with 'timestep too small' after a runaway Newton iterate at a logic
-edge (doc/failures.rst). These stops are the simulator's; every sign-off run of the channel and
-every run under its planted faults completes, and the one crossing run that still stops is named in
-`signoff/pending`. The fine range's
-noise against its 28 mV threshold (doc/noise.rst) and the fast and hot corners, where ENC, INL and
-the pole-zero tail miss, set the rest. The bench run times are in doc/benches.rst. The design
+edge (doc/failures.rst). These stops are the simulator's. Six sign-off runs of the channel stop
+this way, each named in `signoff/pending` with its backward-Euler stand-in, and every crossing run
+completes. The fine range's
+noise against its 28 mV threshold (doc/noise.rst), the pole-zero tail at ff, and the model's
+agreement at ff_cold and ff_hot_low set the rest. The bench run times are in doc/benches.rst. The design
 notes are in doc/: one page per cell, the review table (doc/design_review.rst), the channel-level
 failures (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst)
 and the first-order ToT sweep (doc/tot_sweep.rst).
@@ -131,8 +132,7 @@ python3 -m pip install -r requirements.txt && make check
 ```
 
 The channel runs on the extracted CSA core, so `make sim` and `make check` first draw
-`build/gds/csa_core.gds` when it is missing or older than its script. `make standin-crossings`
-runs the backward-Euler stand-in of the crossing run that stops.
+`build/gds/csa_core.gds` when it is missing or older than its script.
 
 Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make sweep` prints the
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
