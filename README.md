@@ -154,6 +154,7 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 | layout/ | the KLayout script that draws the CSA core |
 | model/ | the Verilog-A model of the channel |
 | crossings/ | the configuration of the crossing corners, outside CI |
+| standin/ | the backward-Euler configuration of the runs that ngspice stops, which `make standin` and CI run |
 | records/ | the configuration and decks of the long records' transistor runs, outside CI |
 | benches/ | ngspice testbenches, the strip model, the pin drivers and the generated nodesets (benches/nodesets) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
