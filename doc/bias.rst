@@ -99,6 +99,16 @@ ramp, and IBID reaches 90% of its value between 6.2 and 9.2 us.
 The ready delay starts when the core starts, part way up the ramp, so measured from the end
 of a 10 us ramp it is shorter than after EN (3.0 us at ff_cold).
 
+Start-up with EN held high is shown for a supply ramp of 10 us (the startup bench, every corner,
+both polarities and ranges). A 200 us ramp fails in the fine range. In diagnostic runs of the
+startup sequence with a 200 us ramp (schematic channel with the extracted CSA core, fine range,
+10 pF, 20 nA, a 10% hit 60 us after the ramp; not kept), POL 1 gives a false pulse while the supply
+is still coming up: 0.5 us long near 144 us (VDD 0.86 V) at tt and 8.2 us long from 127 us at
+ff_cold. At ss_hot, POL 1, TOTOUT still sits 78 mV under VBL 60 us after the ramp and the 10% hit
+gives no pulse. POL 0 gave no false pulse and answered the hit at tt, ss_hot and ff_cold. With a
+supply slower than 10 us, EN has to come up after the supply; start-up from EN on a settled supply
+is what the function bench runs.
+
 Design notes
 ------------
 

@@ -13,7 +13,18 @@ The CSA is M1's transconductance gm1 into an output node loaded by ``csa_load``,
 that node and the Rf copy returning (V_csa - V_rest)/Rf into IN. The pole-zero output is G times the
 Cf and Rf currents, G·(Cf dV_csa/dt + (V_csa - V_rest)/Rf), which is exactly -G times the strip
 current when IN holds still. It passes one pole (``tau_buffer``) and POL then picks the sign that
-makes TOTOUT rise, so a hit of the wrong sign drives TOTOUT down and gives no pulse.
+makes TOTOUT rise. A hit of the wrong sign drives TOTOUT down, and only its return can cross VTH.
+
+Both the model and the transistors overshoot on that return, the transistors from smaller hits. In
+diagnostic runs of the function sequence with wrong-sign hits 24.5 and 44.5 us after enable
+(schematic channel with the extracted CSA core, 10 pF, 20 nA, tauc = 10 ns; not kept), a fifth of
+the fine full scale (1.9 fC) gave a false pulse of 22 to 35 ns, 0.12 to 0.15 us after the hit, at
+tt and ff_cold in both polarities, and so did half of it. In the coarse range a fifth (7.6 fC) gave
+none; half (19 fC) gave one at ff_cold in both polarities and none at tt. The model, in diagnostic
+runs of the model bench's model deck with its tt cards (wrong-sign hits of a fifth, half and all of
+full scale 25, 45 and 65 us after the start, then a hit of the right sign; not kept), gave no pulse
+for a fifth in any POL and RANGE setting, nor for half or all of the coarse full scale, and one for
+half and for all of the fine full scale, 0.19 and 0.32 us after the hit.
 
 The ToT stage is an OTA with one pole (DC gain ``ota_gain``, gain-bandwidth ``ota_gbw``) holding
 TOTIN, Cf,tot from TOTOUT to TOTIN and C_in from TOTIN to ground. The Krummenacher pair returns
@@ -77,7 +88,12 @@ cmp_hysteresis
 
 tau_K = Cf,tot·knee/I_d comes out at 24.0 ns (coarse) and 19.2 ns (fine) at tt. C_in, cgs, the
 CSA's DC gain, blh_cap (the 8 pF integrating capacitor), the clip levels and the comparator's delay
-keep their defaults. The tt values above come from the sign-off run of commit 67331ac
+keep their defaults.
+
+The defaults of the fitted parameters in ``model/baltot.va`` are not the fit at any corner, tt
+included, so they are no corner of the model. A run of the model takes the card of its corner, POL
+and RANGE from the model bench's ``model_parameters.txt`` at that corner, as the comparison below
+and the records do. The tt values above come from the sign-off run of commit 67331ac
 (``build/signoff/baltot/spec/model/tt``).
 
 Cf,tot is read on the saturated pair because there the pair's current does not move with FB, so

@@ -2,8 +2,9 @@ Noise budget
 ============
 
 The channel's noise is judged at TOTOUT, the comparator input. The noise bench integrates the
-.noise output from 100 Hz to 10 GHz and divides it by the linear peak response to 1 fC, so the
-ENC it prints is an estimate. Every figure on this page comes from ``signoff sim`` on
+.noise output from 100 Hz to 10 GHz and divides it by the linear peak response to 1 fC in a 5 ns
+pulse (tauc = 5 ns), so the ENC it prints is an estimate, and it is the ENC for that pulse: the peak
+falls with a longer collection time (table below), and the ENC rises with it. Every figure on this page comes from ``signoff sim`` on
 ``signoff/baltot.toml`` with the ``noise`` bench at 10 pF and 20 nA of leakage. That is the
 schematic channel with the extracted CSA core. A figure from anything else is called a diagnostic
 run. The block shares are the bench's own "by block" list, which sums the device contributors in

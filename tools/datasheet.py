@@ -682,7 +682,25 @@ def section_conditions(config):
         if corner.get("cap", passives) != passives:
             passives = f"{passives}, {corner['cap']}"
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
+    lines += ["", STARTUP_AND_SIGN]
     return "\n".join(lines) + "\n"
+
+
+# diagnostic runs of the startup and function sequences, described in the bias cell's design note
+# (Results) and the Verilog-A model's (Equations)
+STARTUP_AND_SIGN = """Start-up with EN held high is shown for a supply ramp of 10 us, at every corner (startup bench). A
+200 us ramp fails in the fine range in diagnostic runs (schematic channel with the extracted CSA core,
+not kept; the bias cell's design note, Results): in POL 1, OUT goes high while the supply is still
+coming up (tt, ff_cold), and at ss_hot a 10% hit 60 us after the ramp gives no pulse. For a supply
+slower than 10 us, raise EN after the supply has settled, as the function bench does.
+
+A hit of the sign that POL does not select is not rejected. TOTOUT swings under VBL, and its return
+overshoots VTH. On the transistors, in diagnostic runs (schematic channel with the extracted CSA core,
+not kept; the Verilog-A model's design note, Equations), a fifth of the fine full scale (1.9 fC) of
+the wrong sign gave a false pulse of 22 to 35 ns, 0.12 to 0.15 us after the hit, at tt and ff_cold
+in both polarities. In the coarse range a fifth gave none, and half (19 fC) gave one at ff_cold and
+none at tt. The Verilog-A model gives no pulse for a wrong-sign fifth of full scale, but one for half
+of the fine full scale."""
 
 
 def section_power(config, values):
@@ -722,7 +740,9 @@ def section_results(config, values, runs, partial):
              "signoff's values.csv and table.md call such a run \"schematic\" (\"met on the schematic\"),",
              "because signoff marks a figure so whenever one cell of the bench has no layout. Those figures are",
              "marked extracted here when the run's netlist (cells.spice in its folder) holds an extracted cell.",
-             "ENC is an estimate from .noise.", "",
+             "ENC is an estimate from .noise, for 1 fC in a 5 ns pulse (tauc = 5 ns) as the noise bench takes it:",
+             "the rms noise at TOTOUT over the linear peak of that pulse. A longer pulse peaks lower, so its ENC",
+             "is higher.", "",
              "| Row | Measured | Limit | Corners |", "|---|---|---|---|"]
     for row in config.rows:
         corners = ", ".join(row.corners) if row.corners else typical if row.samples else "every corner"
@@ -813,7 +833,7 @@ def section_curves(config, runs, out, records, partial):
     elif noise:
         lines += ["### Noise", "", "Output noise density at TOTOUT from .noise in the noise bench (10 pF, 20 nA).",
                   "The ENC in the results is this noise integrated and divided by the linear peak response to",
-                  "1 fC, an estimate from .noise.", "", f"![noise]({noise.name})", ""]
+                  "1 fC in a 5 ns pulse, an estimate from .noise.", "", f"![noise]({noise.name})", ""]
     else:
         absent("the noise spectrum", "noise")
 

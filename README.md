@@ -42,8 +42,9 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 The sign-off corners are the four of the limits (tt, ss_hot, ss_cold, ff_cold) and ff at 85 C with
 bcs passives at 1.14 V (ff_hot_low) and 1.26 V (ff_hot_high). The figures below come from
-`signoff run signoff/baltot.toml` on commit 67331ac (8 cores, 61 min for the channel's check with
-its faults). Every channel row ran with the CSA core extracted from its layout and every other
+`signoff run signoff/baltot.toml` on commit 2ac00fb (8 cores, 75 min for the channel's check with
+its faults, beside other runs). Its circuit is that of commit 67331ac, whose run gave the same
+figures. Every channel row ran with the CSA core extracted from its layout and every other
 cell as a schematic with estimated wire loads; the model rows come from the Verilog-A model against
 that channel. The small-signal benches and the matching, fullscale and modes benches start from
 Newton's operating point, the settled DC state, from the nodesets that `tools/nodesets.py` writes
@@ -67,7 +68,7 @@ stand-in (`make standin`, which CI runs).
 | tot_sigma | at most 5% | 3.9% (POL 0) and 3.3% (POL 1), 30 samples each | met |
 | power | at most 900 uW | 867 uW in all four runs at tt | met |
 | csa_stability | at least 60 deg | 94 to 121 deg | met |
-| tot_stability | at least 60 deg | 60.4 to 83 deg | met |
+| tot_stability | at least 60 deg | 59.92 to 83.13 deg in both polarities; 59.92 at ff_cold POL 1 fine | open |
 | blh_stability | at least 60 deg | 84 to 89 deg | met |
 | pz_tail (own row) | at most 1% | 0.07 to 0.71%; 1.14% at ff_cold POL 0, 2.4 to 6.2% at ff with 85 C | open |
 | model_agreement | at most 5% | 3.04 to 4.92%; 5.59% at ff_cold and 5.31% at ff_hot_low (model against the transistors) | open |
@@ -94,8 +95,8 @@ ngspice stops a few transients with 'timestep too small' after a runaway Newton 
 edge (doc/failures.rst). These stops are the simulator's. Six sign-off runs of the channel stop
 this way, each named in `signoff/pending` with its backward-Euler stand-in, and every crossing run
 completes. The fine range's
-noise against its 28 mV threshold (doc/noise.rst), the pole-zero tail at ff, and the model's
-agreement at ff_cold and ff_hot_low set the rest. The bench run times are in doc/benches.rst. The design
+noise against its 28 mV threshold (doc/noise.rst), the pole-zero tail at ff, the model's
+agreement at ff_cold and ff_hot_low, and the ToT loop's fine-range margin at ff_cold set the rest. The bench run times are in doc/benches.rst. The design
 notes are in doc/: one page per cell, the review table (doc/design_review.rst), the channel-level
 failures (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst)
 and the first-order ToT sweep (doc/tot_sweep.rst).
