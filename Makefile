@@ -61,10 +61,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Runs that ngspice 45 stops with the sign-off options, again with backward Euler (the 'tool:' rows
-# of signoff/pending). Each is one run: bench, corner and the POL and RANGE setting that stopped.
+# of signoff/pending). Each is one run: bench, corner and the POL and RANGE setting that stopped;
+# the model bench runs whole at its corner.
 STANDIN := standin/baltot.toml
-STANDIN_RUNS := standin-function-sscold standin-linearity-ffcold standin-linearity-sscold \
-	standin-linearity-sshot-coarse25 standin-linearity-sshot-coarse5 standin-linearity-tt
+STANDIN_RUNS := standin-function-ffhothigh standin-startup-ffcold \
+	standin-linearity-ffcold-coarse25 standin-linearity-ffcold-fine5-p0 standin-linearity-ffcold-fine5-p1 \
+	standin-linearity-sscold-coarse25 standin-linearity-sscold-fine25 standin-linearity-sscold-fine5 \
+	standin-linearity-tt-fine5-p0 standin-linearity-tt-fine5-p1 standin-model-tt standin-model-ffhotlow
 
 # tot_inl is pending for its misses too, so a stand-in that misses 3% is printed and goes on; one
 # whose run gives no INL fails
@@ -73,25 +76,53 @@ define linearity_standin
 	@grep -qs '^inl_pct = ' build/standin/$(2)/spec/linearity/*/post.log || { echo "stand-in $(2): the run gave no INL"; exit 1; }
 endef
 
-# the function row wants exactly three pulses
-standin-function-sscold: $(GDS)
-	signoff sim $(STANDIN) function -j 1 --corner ss_cold --at polarity=1 --at range=0 --out build/standin/function_sscold
-	@grep -qs '^pulses = 3$$' build/standin/function_sscold/spec/function/*/post.log || { echo "stand-in function_sscold: not 3 pulses"; exit 1; }
+# model_agreement is pending for its misses too; a stand-in whose run gives no agreement fails.
+# Gear of order two stands in for the model bench (standin/baltot_gear2.toml).
+STANDIN_GEAR2 := standin/baltot_gear2.toml
 
-standin-linearity-ffcold: $(GDS)
-	$(call linearity_standin,--corner ff_cold --at polarity=0 --at range=0 --at tauc=25e-9,linearity_ffcold)
+define model_standin
+	-signoff sim $(2) model -j 1 --corner $(1) --out build/standin/model_$(1)
+	@grep -qs '^tot_gain_error_pct = ' build/standin/model_$(1)/spec/model/*/command.log || { echo "stand-in model_$(1): the run gave no agreement"; exit 1; }
+endef
 
-standin-linearity-sscold: $(GDS)
-	$(call linearity_standin,--corner ss_cold --at polarity=1 --at range=0 --at tauc=25e-9,linearity_sscold)
+# the function row wants exactly three pulses, the startup row two
+standin-function-ffhothigh: $(GDS)
+	signoff sim $(STANDIN) function -j 1 --corner ff_hot_high --at polarity=1 --at range=0 --out build/standin/function_ffhothigh
+	@grep -qs '^pulses = 3$$' build/standin/function_ffhothigh/spec/function/*/post.log || { echo "stand-in function_ffhothigh: not 3 pulses"; exit 1; }
 
-standin-linearity-sshot-coarse25: $(GDS)
-	$(call linearity_standin,--corner ss_hot --at polarity=0 --at range=0 --at tauc=25e-9,linearity_sshot_coarse25)
+standin-startup-ffcold: $(GDS)
+	signoff sim $(STANDIN) startup -j 1 --corner ff_cold --at polarity=1 --at range=0 --out build/standin/startup_ffcold
+	@grep -qs '^pulses = 2$$' build/standin/startup_ffcold/spec/startup/*/post.log || { echo "stand-in startup_ffcold: not 2 pulses"; exit 1; }
 
-standin-linearity-sshot-coarse5: $(GDS)
-	$(call linearity_standin,--corner ss_hot --at polarity=1 --at range=0 --at tauc=5e-9,linearity_sshot_coarse5)
+standin-linearity-ffcold-coarse25: $(GDS)
+	$(call linearity_standin,--corner ff_cold --at polarity=0 --at range=0 --at tauc=25e-9,linearity_ffcold_coarse25)
 
-standin-linearity-tt: $(GDS)
-	$(call linearity_standin,--corner tt --at polarity=0 --at range=1 --at tauc=25e-9,linearity_tt)
+standin-linearity-ffcold-fine5-p0: $(GDS)
+	$(call linearity_standin,--corner ff_cold --at polarity=0 --at range=1 --at tauc=5e-9,linearity_ffcold_fine5_p0)
+
+standin-linearity-ffcold-fine5-p1: $(GDS)
+	$(call linearity_standin,--corner ff_cold --at polarity=1 --at range=1 --at tauc=5e-9,linearity_ffcold_fine5_p1)
+
+standin-linearity-sscold-coarse25: $(GDS)
+	$(call linearity_standin,--corner ss_cold --at polarity=0 --at range=0 --at tauc=25e-9,linearity_sscold_coarse25)
+
+standin-linearity-sscold-fine25: $(GDS)
+	$(call linearity_standin,--corner ss_cold --at polarity=0 --at range=1 --at tauc=25e-9,linearity_sscold_fine25)
+
+standin-linearity-sscold-fine5: $(GDS)
+	$(call linearity_standin,--corner ss_cold --at polarity=1 --at range=1 --at tauc=5e-9,linearity_sscold_fine5)
+
+standin-linearity-tt-fine5-p0: $(GDS)
+	$(call linearity_standin,--corner tt --at polarity=0 --at range=1 --at tauc=5e-9,linearity_tt_fine5_p0)
+
+standin-linearity-tt-fine5-p1: $(GDS)
+	$(call linearity_standin,--corner tt --at polarity=1 --at range=1 --at tauc=5e-9,linearity_tt_fine5_p1)
+
+standin-model-tt: $(GDS)
+	$(call model_standin,tt,$(STANDIN_GEAR2))
+
+standin-model-ffhotlow: $(GDS)
+	$(call model_standin,ff_hot_low,$(STANDIN_GEAR2))
 
 standin: $(STANDIN_RUNS)
 

@@ -43,7 +43,7 @@ XCB N1 NB2 cap_cmim w=18.3u l=18.3u $ 0.5 pF
 XCC TOTOUT NZ cap_cmim w=7u l=7u $ 75 fF
 XRZ NZ NZF VSS rppd w=0.5u l=154u b=0 $ 80 kOhm, puts the zero near the output pole in coarse
 XRZF NZF N1 VSS rppd w=0.5u l=77u b=0 $ 40 kOhm more in fine, where the crossover sits lower
-XZP NZF RANGE N1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ shorts XRZF in coarse; N1 sits 0.45 to 0.6 V under VDD, so a pMOS alone passes it, and a wider or paired switch loads N1 and costs margin
+XZP NZF RANGE N1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ shorts XRZF in coarse; N1 sits at 0.66 to 0.90 V, so a pMOS alone passes it; a wider switch loads N1
 
 * I_d, units of I_d/4 at gm/ID 8
 XPD1 IBID IBID VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ I_d/4 unit, 16 um2 for matching

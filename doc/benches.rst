@@ -5,7 +5,7 @@ Every run is one ngspice process on one thread. The sign-off run of commit 67331
 signoff/baltot.toml`` on 8 cores) took 62 min: 57 min for the channel's spec check over the six
 sign-off corners and 5 min for its two planted faults. The sum of the spec check's run times was
 452 CPU minutes, which at 8 cores is the 57 minutes it took: the queue stays full, so only fewer or
-shorter runs can shorten it. CI runs the csa_core check and the six backward-Euler stand-ins
+shorter runs can shorten it. CI runs the csa_core check and the stand-ins of the stopped runs
 (``make standin``) beside it. The CI runs of 8a00476 and 95ad22f were stopped at CI's limit of
 7200 s; their spec checks took 840 and 931 CPU minutes (Design failures at channel level, "CI over
 its time limit").

@@ -190,3 +190,8 @@ eases a limit.
      - high
      - XREG at M1's density; buffer cascodes on VCN, long XMQ.
      - ``enc`` at ff_hot_low and ff_hot_high
+   * - Fine ToT loop: 59.9 deg at ff_cold POL 1, 58.5 at tt with bcs passives; the Miller zero sat
+       far above the fine crossover.
+     - low
+     - 40 kOhm more zero resistance in fine only.
+     - ``tot_stability``, both polarities; its crossings row at tt, bcs

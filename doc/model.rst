@@ -73,7 +73,7 @@ cftot               ToT run: charge of a 20 mV FB step on the saturated        6
                     pair, up and down, 150 ns each
 lag_coarse,         ToT run: charge of a 20 mV FB step at VBL over 200 ns,     6.9 / 15.3 ns
 lag_fine            less Cf,tot's share, over the pair's current step
-ota_gain, ota_gbw   ToT run, RANGE 0, AC: TOTOUT over (SENSE - VREF) with      393, 223 MHz
+ota_gain, ota_gbw   ToT run, RANGE 0, AC: TOTOUT over (SENSE - VREF) with      393, 231 MHz
                     SENSE in a DC loop of 0.2 around VBL; gain at 100 Hz,
                     gain-bandwidth 10·f where the gain falls through 10
 blh_gout,           ToT run, RANGE 0: holder output held at VREF, its TOTOUT   19.6 uS, 4.3 nA,
@@ -93,7 +93,7 @@ keep their defaults.
 The defaults of the fitted parameters in ``model/baltot.va`` are not the fit at any corner, tt
 included, so they are no corner of the model. A run of the model takes the card of its corner, POL
 and RANGE from the model bench's ``model_parameters.txt`` at that corner, as the comparison below
-and the records do. The tt values above come from the sign-off run of commit 67331ac
+and the records do. The tt values above come from the sign-off run of commit 35f0129
 (``build/signoff/baltot/spec/model/tt``).
 
 Cf,tot is read on the saturated pair because there the pair's current does not move with FB, so
@@ -148,25 +148,29 @@ Results
 -------
 
 The figures below come from the ``model`` bench of ``signoff run signoff/baltot.toml`` on commit
-67331ac, at each of the six sign-off corners, with the schematic channel on the extracted CSA core.
+35f0129, at each of the six sign-off corners, with the schematic channel on the extracted CSA core.
+ngspice stopped the bench at tt (in the transistor channel run of POL 0 coarse, at 20.13 us) and
+at ff_hot_low (in the fine ToT block run, at 7.79 us). Their rows come from the stand-ins, the
+same bench with gear of order two (``make standin``); at tt its block runs read Cf,tot 3.5% under
+the trapezoidal ones, so those two rows are not the sign-off's figures.
 
-===========  ======================  =================================  ================  ==========
-Corner       ``tot_gain_error_pct``  ``tot_gain_error_own_baseline``    ``pair_change``   CPU time
-===========  ======================  =================================  ================  ==========
-tt           4.722%                  0.981%                             1.393%            775 s
-ss_hot       3.915%                  2.618%                             1.889%            800 s
-ss_cold      3.043%                  5.843%                             1.530%            917 s
-ff_cold      5.593%                  1.261%                             1.087%            804 s
-ff_hot_low   5.307%                  3.079%                             1.489%            764 s
-ff_hot_high  4.923%                  3.261%                             1.464%            811 s
-===========  ======================  =================================  ================  ==========
+====================  ======================  =================================  ================  ==========
+Corner                ``tot_gain_error_pct``  ``tot_gain_error_own_baseline``    ``pair_change``   CPU time
+====================  ======================  =================================  ================  ==========
+tt (gear 2)           5.744%                  1.498%                             1.436%            962 s
+ss_hot                4.100%                  3.097%                             1.893%            1012 s
+ss_cold               3.296%                  5.983%                             1.555%            1133 s
+ff_cold               5.749%                  1.173%                             1.100%            988 s
+ff_hot_low (gear 2)   4.603%                  2.358%                             1.474%            846 s
+ff_hot_high           4.974%                  3.333%                             1.435%            942 s
+====================  ======================  =================================  ================  ==========
 
-``model_agreement`` (at most 5%) is met at tt, ss_hot, ss_cold and ff_hot_high, and missed at
-ff_cold and ff_hot_low. At ff_hot_low the channel's fine baseline at the first hit is 10.0 mV above
-VBL (POL 0) and 9.5 mV below it (POL 1). On its own baseline the model misses at ss_cold only. Both
-figures compare the model with a channel whose baseline is still moving, which is the remaining
-item behind them. The CPU time is the sum over the bench's ngspice runs (``cpu_s``), taken while
-seven other runs shared the machine.
+``model_agreement`` (at most 5%) is met at ss_hot, ss_cold and ff_hot_high and in the stand-in at
+ff_hot_low, and missed at ff_cold and in the stand-in at tt. At ff_hot_low the channel's fine
+baseline at the first hit is 10.0 mV above VBL (POL 0) and 9.5 mV below it (POL 1). On its own
+baseline the model misses at ss_cold only. Both figures compare the model with a channel whose
+baseline is still moving, which is the remaining item behind them. The CPU time is the sum over
+the bench's ngspice runs (``cpu_s``), taken while other runs shared the machine.
 
 Before the block runs of the OTA, the holder and gm1 were added and the lag was read from the step
 charge (commit 14c055a), the same command gave 2.081% at tt, 3.756% at ss_hot, 4.568% at ss_cold

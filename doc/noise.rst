@@ -121,47 +121,48 @@ carry 8 to 12%.
 Results
 -------
 
-The current design has the lag of the ToT pair gates in the fine range (ToT stage page), D1 at
-M1's VGS and the reworked current buffer (Design failures at channel level, section "ENC at ff and
-85 C"). The figures come from ``signoff run signoff/baltot.toml`` on commit 67331ac (schematic
-channel with the extracted CSA core). Every run passed the bench's check of the live state:
+The current design has the lag of the ToT pair gates in the fine range (ToT stage page), D1 at M1's
+VGS, the reworked current buffer and the fine range's extra Miller zero resistance (ToT stage page;
+Design failures at channel level, section "ENC at ff and 85 C"). The figures come from ``signoff run
+signoff/baltot.toml`` on commit 35f0129 (schematic channel with the extracted CSA core). Every run
+passed the bench's check of the live state:
 
 ================================  =========  =========  =========  =========
 Corner, setting                   vrms (uV)  mV per fC  ENC (e)    threshold
                                                                    (sigma)
 ================================  =========  =========  =========  =========
-tt, POL 0, coarse                 1837       13.14      873        5.99
-tt, POL 0, fine                   8285       69.96      739        3.38
-tt, POL 1, coarse                 1795       13.31      842        6.13
-tt, POL 1, fine                   8039       70.92      708        3.48
-ss_hot, POL 0, coarse             1776       11.56      958        6.20
-ss_hot, POL 0, fine               7572       60.00      788        3.70
-ss_hot, POL 1, coarse             1745       11.81      922        6.30
-ss_hot, POL 1, fine               7406       61.46      752        3.78
-ss_cold, POL 0, coarse            1525       11.13      855        7.21
-ss_cold, POL 0, fine              6638       59.27      699        4.22
-ss_cold, POL 1, coarse            1500       11.34      826        7.33
-ss_cold, POL 1, fine              6495       60.51      670        4.31
-ff_cold, POL 0, coarse            1992       15.02      828        5.52
-ff_cold, POL 0, fine              9498       81.39      728        2.95
-ff_cold, POL 1, coarse            1937       15.09      801        5.68
-ff_cold, POL 1, fine              9159       81.68      700        3.06
-ff, 1.14 V, 85 C, POL 0, coarse   2175       14.01      969        5.06
-ff, 1.14 V, 85 C, POL 0, fine     9938       74.11      837        2.82
-ff, 1.14 V, 85 C, POL 1, coarse   2135       14.28      933        5.15
-ff, 1.14 V, 85 C, POL 1, fine     9715       75.72      801        2.88
-ff, 1.26 V, 85 C, POL 0, coarse   2237       14.36      972        4.92
-ff, 1.26 V, 85 C, POL 0, fine     10343      76.63      842        2.71
-ff, 1.26 V, 85 C, POL 1, coarse   2184       14.55      937        5.04
-ff, 1.26 V, 85 C, POL 1, fine     10038      77.73      806        2.79
+tt, POL 0, coarse                 1847       13.11      879        5.95
+tt, POL 0, fine                   8079       68.11      740        3.47
+tt, POL 1, coarse                 1806       13.28      849        6.09
+tt, POL 1, fine                   7835       68.99      709        3.57
+ss_hot, POL 0, coarse             1786       11.52      968        6.16
+ss_hot, POL 0, fine               7430       58.44      794        3.77
+ss_hot, POL 1, coarse             1756       11.76      931        6.27
+ss_hot, POL 1, fine               7265       59.87      757        3.85
+ss_cold, POL 0, coarse            1541       11.04      871        7.14
+ss_cold, POL 0, fine              6542       57.74      707        4.28
+ss_cold, POL 1, coarse            1516       11.25      841        7.25
+ss_cold, POL 1, fine              6400       58.93      678        4.38
+ff_cold, POL 0, coarse            2003       15.03      832        5.49
+ff_cold, POL 0, fine              9197       79.26      724        3.04
+ff_cold, POL 1, coarse            1948       15.09      806        5.65
+ff_cold, POL 1, fine              8864       79.58      695        3.16
+ff, 1.14 V, 85 C, POL 0, coarse   2185       14.00      974        5.04
+ff, 1.14 V, 85 C, POL 0, fine     9684       72.20      837        2.89
+ff, 1.14 V, 85 C, POL 1, coarse   2145       14.28      937        5.13
+ff, 1.14 V, 85 C, POL 1, fine     9459       73.77      800        2.96
+ff, 1.26 V, 85 C, POL 0, coarse   2246       14.36      976        4.90
+ff, 1.26 V, 85 C, POL 0, fine     10065      74.68      841        2.78
+ff, 1.26 V, 85 C, POL 1, coarse   2194       14.56      941        5.01
+ff, 1.26 V, 85 C, POL 1, fine     9762       75.79      804        2.87
 ================================  =========  =========  =========  =========
 
 The lag lets a fine hit collect on Cf before the pair discharges it, so the fine gain to TOTOUT
 rose from about 55 to 70 mV/fC at tt and the fine ENC from 693 to 734 e (POL 0). The 28 mV
-threshold is now 0.40 fC instead of 0.50 fC, and ``threshold_sigma`` in the fine range is now
-2.95 to 4.31 at the four corners of the limits and 2.71 to 2.88 at ff with 85 C. A fine threshold set to the same charge as before (35 mV at tt) would sit at about
-4.2 sigma. In the coarse range the row is met at 5.04 to 5.15 sigma at ff with 85 C except at 1.26 V,
-POL 0, with 4.92.
+threshold is now 0.41 fC at tt instead of 0.50 fC, and ``threshold_sigma`` in the fine range is
+3.04 to 4.38 at the four corners of the limits and 2.78 to 2.96 at ff with 85 C. A fine threshold
+set to the same charge as before (35 mV at tt) would sit at about 4.3 sigma. In the coarse range
+the row is met at 5.01 to 5.13 sigma at ff with 85 C except at 1.26 V, POL 0, with 4.90.
 
 The table below is the same bench before the lag and before the holder changes.
 

@@ -10,8 +10,9 @@ holder source and buffer), whose currents move with VDD.
 
 The plot shows the gain from a small signal on VDD to TOTOUT at tt, POL 0, from the ``psrr`` bench
 (AC analysis after a 30 us transient operating point), on the schematic channel with the extracted
-CSA core, commit 8fd6812. At 1 MHz it is -16.1 dB in coarse and -3.9 dB in fine. The fine range
-peaks at about +8 dB near 8 MHz.
+CSA core, commit 35f0129 (``make psrr-plot``). At 1 MHz it is -17.9 dB in coarse and -5.3 dB in
+fine. The coarse range peaks at -3.6 dB near 11 MHz and the fine range at +12.5 dB near 7 MHz, which
+stands on the pending list against the plan's -20 dB up to 30 MHz.
 
 The ``ripple`` row holds the case that matters for the threshold: 10 mV peak at 1 MHz on VDD in the
 fine range gives exactly the two expected pulses in both polarities at tt. The plot is a generated

@@ -15,6 +15,18 @@ a replica sets its standing current of 28 uA. The Miller zero resistor XRZ is 80
 puts the zero near the output pole, and with 175 fF in every slice the loop gained 21 degrees
 at tt over the 2 kOhm that only moved the zero into the left half plane.
 
+In the fine range XRZF adds 40 kOhm in series. The fine loop crosses over near 11 MHz, about half
+the coarse crossover, because one slice's Cf over its C_in and the parasitics at TOTIN is a smaller
+feedback factor; POL 1 loads TOTIN with the current buffer's mirrored output as well, which costs it
+about half a degree. The zero of 80 kOhm alone, near 26 MHz at tt and higher with bcs passives,
+gives little lead there: 58.5 degrees at tt with bcs passives in POL 1 and 59.9 at ff_cold. With 120
+kOhm the zero sits near 18 MHz. A 1 um pMOS (XZP) shorts XRZF in coarse; N1 sits at 0.66 to 0.90 V
+over the six sign-off corners, so the pMOS alone passes it. A transmission gate or a wider pMOS adds
+capacitance at N1 and costs the coarse loop 1 to 3 degrees. One 120 kOhm resistor in both ranges
+gives the same fine margin, but it raises the coarse crossover from 20 to 26 MHz at tt and the
+coarse ENC there from 873 to 919 e (``tot_loop`` and ``noise`` with ``signoff sim``, schematic
+channel with the extracted CSA core).
+
 VREF is an nMOS diode (XRFN, 0.3/4 um) fed with 1.6 uA from a copy of an IBOTA unit and
 filtered by 2 pF. It is 0.58 V at tt and does not follow VDD. The earlier pMOS/nMOS diode stack
 put VREF near VDD/2, and every millivolt of supply on TOTIN came out at TOTOUT multiplied by
@@ -91,61 +103,50 @@ IBID    I_d = 2.94 uA at tt, sunk by bias
 Results
 -------
 
-Every figure below is from ``signoff sim signoff/baltot.toml`` on the schematic channel with the
-extracted CSA core. The loop margin is read at SENSE, with TOTIN as the driver side, from an
-operating point that is a 30 us transient from zero in 5 ns steps, and the run is refused when
-the levels it prints show a dead channel. The fine margins are from commit e2f9cc5 with the
-12 ns lag (``build/loop3_fine``) and were not run again with 10 kOhm, the coarse ones and all widths from commit 613b2f6, before XCL
-(``build/loop2_tt_ffcold``, ``build/loop2_ss``, ``build/fs2_all``). Coarse bypasses the lag, so
-XCL does not act there.
+Every figure below is from ``signoff run signoff/baltot.toml`` on commit 35f0129 (8 cores), on the
+schematic channel with the extracted CSA core. The loop margin is read at SENSE, with TOTIN as the
+driver side, from Newton's operating point started from the nodesets, and the run is refused when
+the levels it prints show a dead channel. Margins are the lower of the two polarities; widths are
+in ns, the longer of the hits at tauc = 5 and 25 ns (``fullscale``).
 
-=====================================  ===========  ===========  ===========  ===========
-Figure                                 tt           ss_hot       ss_cold      ff_cold
-=====================================  ===========  ===========  ===========  ===========
-loop phase margin, coarse              77.2°        83.1°        86.1°        72.4°
-loop phase margin, fine                68.7°        75.6°        78.7°        62.4°
-crossover, coarse / fine (MHz)         21.6 / 9.3   17.6 / 8.0   22.5 / 9.1   25.4 / 10.5
-full-scale width coarse, POL 0 / 1     301 / 297    334 / 324    313 / 357    277 / 272
-full-scale width fine, POL 0 / 1       288 / 286    309 / 295    314 / 328    272 / 269
-=====================================  ===========  ===========  ===========  ===========
+=================================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure                             tt           ss_hot       ss_cold      ff_cold      ff_hot_low   ff_hot_high
+=================================  ===========  ===========  ===========  ===========  ===========  ===========
+loop phase margin, coarse          74.5°        81.0°        83.7°        69.5°        73.0°        72.8°
+loop phase margin, fine            77.4°        84.1°        89.9°        70.2°        71.6°        73.2°
+crossover, coarse / fine (MHz)     20.8 / 10.9  17.1 / 9.4   22.8 / 11.1  24.3 / 12.2  20.9 / 11.1  22.1 / 11.5
+full-scale width coarse, POL 0/1   296 / 297    325 / 329    333 / 338    272 / 271    261 / 264    254 / 256
+full-scale width fine, POL 0/1     280 / 281    302 / 306    315 / 319    261 / 260    243 / 246    238 / 239
+=================================  ===========  ===========  ===========  ===========  ===========  ===========
 
-Widths are in ns, the longer of the hits at tauc = 5 and 25 ns. The lag lowered the fine
-crossover from 15.6 to 9.3 MHz at tt and cost 1.3 degrees of fine margin at ff_cold (63.7
-degrees before). With the holder settled at ss_cold the coarse widths there are 313 and 357 ns,
-where they were 272 and 381 ns with TOTOUT resting off VBL. The fine full-scale widths with XCL
-are not measured by ``fullscale``. In the ``linearity`` runs the widths at 100% of full scale
-moved by under 3 ns with XCL. The supply gain at 1 MHz (fine, POL 0) was -2.1 dB at tt, -7.9 dB
-at ss_hot, -2.5 dB at ss_cold and -2.3 dB at ff_cold before the lag, and it was not run again.
+The crossings (sf, fs, tt with wcs and with bcs passives) give 70.5 to 77.9 deg coarse and 67.9
+to 86.8 deg fine, the lowest at tt with bcs passives (Crossings).
 
 The INL at tt, from the ``linearity`` bench (ten hits from 10% to 100% of full scale, 300 us after
-power-up, so that the holder has settled; ``signoff sim`` at every corner on the present files of
-a copy of that bench that takes its steps as parameters, set to the bench's own, in
-``build/exp/r21_lin`` and ``build/exp/r24_lin_tt``; schematic channel with the extracted CSA core):
+power-up, so that the holder has settled), in the same run:
 
 ==============  ==============  ===============
 Range, POL      tauc = 5 ns     tauc = 25 ns
 ==============  ==============  ===============
-coarse, 0       1.94%           2.60%
-coarse, 1       1.98%           2.64%
-fine, 0         1.30%           1.67%
-fine, 1         1.35%           1.74%
+coarse, 0       1.87%           2.62%
+coarse, 1       2.01%           2.60%
+fine, 0         stopped         1.92%
+fine, 1         stopped         1.88%
 ==============  ==============  ===============
 
-At the four corners of the limits the 32 runs give 0.81 to 2.80%, the highest at ff_cold coarse
-at 25 ns. At ff with 85 C six of 16 runs miss, five of them coarse, up to 9.79% at 1.26 V, POL 0
-and 25 ns, with the coarse widths crowded between 40 and 60% of full scale and TOTOUT within
-0.4 mV of VBL before the hits. Every run completes. The ToT loop margin is 60.2 to 83 deg over the
-six corners (``signoff run`` on the files of commit 3db76e6), the lowest at ff_cold fine.
+The two fine runs at 5 ns stop in ngspice at a hit, like six more of the 48 runs; their
+backward-Euler stand-ins are on the pending list (Design failures at channel level, "Stops that
+stay with the simulator"). The 40 runs that complete give 0.99 to 2.78%, ff with 85 C included,
+the highest at ff_cold coarse POL 1 at 25 ns.
 
 The lag has a cost in noise. It raised the fine gain to TOTOUT from about 55 to 70 mV/fC at tt,
-and the fine ENC from 693 to 734 e, so the fixed 28 mV threshold now sits at only 2.95 to 4.38
-sigma at the four corners of the limits (noise budget page).
+and the fixed 28 mV threshold sits at only 3.04 to 4.38 sigma at the four corners of the limits and
+2.78 to 2.96 at ff with 85 C (noise budget page).
 
-The ``noise`` bench at tt (10 pF, 20 nA) gives an ENC of 965 e in coarse POL 0, 908 e in coarse
-POL 1 and 760 e in fine POL 1. In coarse the ToT stage makes about 34% of the output noise power,
-most of it in the OTA's first stage (XL2, XM1, XM2 and XL1 at 6 to 8% each), and VREF is not among
-the top contributors. The fine POL 0 run stops in its transient operating point with 'timestep too
-small' at node vbl and gives no figure.
+The ``noise`` bench at tt (10 pF, 20 nA), in the same run, gives an ENC of 879 e in coarse POL 0,
+849 e in coarse POL 1, 740 e in fine POL 0 and 709 e in fine POL 1. In coarse POL 0 the ToT stage
+makes 32% of the output noise power, most of it in the OTA's first stage (XL2, XM1, XM2 and XL1 at
+5.8 to 7.5% each), and VREF is not among the top contributors.
 
 Design failures met on the way
 ------------------------------

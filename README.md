@@ -42,9 +42,8 @@ holder cancels the strip's leakage, and a comparator with hysteresis makes OUT.
 
 The sign-off corners are the four of the limits (tt, ss_hot, ss_cold, ff_cold) and ff at 85 C with
 bcs passives at 1.14 V (ff_hot_low) and 1.26 V (ff_hot_high). The figures below come from
-`signoff run signoff/baltot.toml` on commit 2ac00fb (8 cores, 75 min for the channel's check with
-its faults, beside other runs). Its circuit is that of commit 67331ac, whose run gave the same
-figures. Every channel row ran with the CSA core extracted from its layout and every other
+`signoff run signoff/baltot.toml` on commit 35f0129 (8 cores, 77 min for the channel's check with
+its faults, beside other runs). Every channel row ran with the CSA core extracted from its layout and every other
 cell as a schematic with estimated wire loads; the model rows come from the Verilog-A model against
 that channel. The small-signal benches and the matching, fullscale and modes benches start from
 Newton's operating point, the settled DC state, from the nodesets that `tools/nodesets.py` writes
@@ -55,32 +54,32 @@ stand-in (`make standin`, which CI runs).
 | Row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | function_tt | 3 pulses | 3 in all four POL and RANGE settings | met |
-| function | 3 pulses | 3 in 23 runs; ngspice stops ss_cold POL 1 coarse, 3 with backward Euler | open (tool) |
-| startup | 2 pulses | 2 in all 24 runs | met |
+| function | 3 pulses | 3 in 23 runs; ngspice stops ff_hot_high POL 1 coarse, 3 with backward Euler | open (tool) |
+| startup | 2 pulses | 2 in 23 runs; ngspice stops ff_cold POL 1 coarse, 2 with backward Euler | open (tool) |
 | mode_change (own row) | 2 pulses | 2 in all 24 runs | met |
-| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 25.5 mV in the 23 function runs that complete (6.2 mV in the stand-in) and 66.5 mV in the 24 startup runs | open (tool) |
+| rail_overshoot, rail_overshoot_startup (own rows) | at most 200 mV | at most 22.1 mV in the 23 function runs that complete (4.2 mV in the stand-in) and 67.7 mV in the 23 startup runs (17.3 mV in the stand-in) | open (tool) |
 | ripple (own row) | 2 pulses | 2 in both polarities, fine range, tt | met |
-| tot_inl | at most 3% | 0.96 to 2.77% in the 43 runs that complete, ff with 85 C included; ngspice stops 5 runs at a hit, whose backward-Euler stand-ins give 2.15 to 2.91% and 3.33% (ss_hot POL 0 coarse 25 ns) | open |
+| tot_inl | at most 3% | 0.99 to 2.78% in the 40 runs that complete, ff with 85 C included; ngspice stops 8 runs at a hit, whose backward-Euler stand-ins give 1.44 to 2.89% | open (tool) |
 | width_fs | at most 400 ns | 238 to 338 ns | met |
-| enc | at most 1000 e | 670 to 959 e at the four corners, 801 to 972 e at ff with 85 C, an estimate from .noise | met |
-| threshold_sigma (own row) | at least 5 | coarse 4.92 to 7.33, fine 2.71 to 4.31 | open |
+| enc | at most 1000 e | 678 to 968 e at the four corners, 800 to 976 e at ff with 85 C, an estimate from .noise | met |
+| threshold_sigma (own row) | at least 5 | coarse 4.90 to 7.25, fine 2.78 to 4.38 | open |
 | baseline_shift | at most 5 mV | 0.015 to 0.094 mV, settled | met |
-| tot_sigma | at most 5% | 3.9% (POL 0) and 3.3% (POL 1), 30 samples each | met |
+| tot_sigma | at most 5% | 2.7% (POL 0) and 2.5% (POL 1), 30 samples each | met |
 | power | at most 900 uW | 867 uW in all four runs at tt | met |
 | csa_stability | at least 60 deg | 94 to 121 deg | met |
-| tot_stability | at least 60 deg | 59.92 to 83.13 deg in both polarities; 59.92 at ff_cold POL 1 fine | open |
+| tot_stability | at least 60 deg | 69.5 to 90.5 deg in both polarities and ranges, the lowest at ff_cold coarse; 67.9 deg at the crossing tt with bcs passives | met |
 | blh_stability | at least 60 deg | 84 to 89 deg | met |
 | pz_tail (own row) | at most 1% | 0.07 to 0.71%; 1.14% at ff_cold POL 0, 2.4 to 6.2% at ff with 85 C | open |
-| model_agreement | at most 5% | 3.04 to 4.92%; 5.59% at ff_cold and 5.31% at ff_hot_low (model against the transistors) | open |
-| pulse_pair (stretch) | at most 5% | 1.09 to 1.89% (model) | met |
-| enc_25pf (stretch) | at most 1800 e | 1169 to 1386 e at tt | met |
+| model_agreement | at most 5% | 3.30 to 4.97%; 5.75% at ff_cold (model against the transistors); ngspice stops the bench at tt and ff_hot_low, whose gear-2 stand-ins give 5.74% and 4.60% | open |
+| pulse_pair (stretch) | at most 5% | 1.10 to 1.89% (model) at four corners, 1.44 and 1.47% in the stand-ins at tt and ff_hot_low | met |
+| enc_25pf (stretch) | at most 1800 e | 1171 to 1395 e at tt | met |
 | fault pol_select | caught | function_tt fails | met |
 | fault id_tail | caught | width_fs fails | met |
 
 Some findings have no row of their own and stand in `signoff/pending` under keys of the project:
 the channel is blind for about 60 us after a 10 times full-scale coarse hit (overload record), its
 baseline 20 us after enable is up to 10 mV off VBL before the holder settles, the fine range's
-supply gain peaks at +13.2 dB near 7 MHz, and the model started from its own baseline misses by up
+supply gain peaks at +12.5 dB near 7 MHz, and the model started from its own baseline misses by up
 to 5.8% (Design failures at channel level; Model).
 
 The supply rejection of both ranges is plotted in doc/supply.rst, and the crossings beyond the four
@@ -91,12 +90,12 @@ The CSA core (M1, Cf, Cpz and the Rf and Rx mirror units) is drawn by `layout/cs
 
 ![CSA core layout](doc/csa_core_layout.png)
 
-ngspice stops a few transients with 'timestep too small' after a runaway Newton iterate at a logic
-edge (doc/failures.rst). These stops are the simulator's. Six sign-off runs of the channel stop
-this way, each named in `signoff/pending` with its backward-Euler stand-in, and every crossing run
-completes. The fine range's
-noise against its 28 mV threshold (doc/noise.rst), the pole-zero tail at ff, the model's
-agreement at ff_cold and ff_hot_low, and the ToT loop's fine-range margin at ff_cold set the rest. The bench run times are in doc/benches.rst. The design
+ngspice stops a few transients with 'timestep too small'; those that were traced stopped after a
+runaway Newton iterate at a logic edge (doc/failures.rst). Twelve runs of the sign-off run stop this way, the model bench at tt and
+at ff_hot_low among them; each is named in `signoff/pending` with its stand-in (backward Euler, or
+gear of order two for the model bench), and every crossing run completes. The fine range's noise
+against its 28 mV threshold (doc/noise.rst), the pole-zero tail at ff and the model's agreement at
+ff_cold set the rest. The bench run times are in doc/benches.rst. The design
 notes are in doc/: one page per cell, the review table (doc/design_review.rst), the channel-level
 failures (doc/failures.rst), the noise budget (doc/noise.rst), the crossings (doc/crossings.rst)
 and the first-order ToT sweep (doc/tot_sweep.rst).
@@ -144,8 +143,8 @@ of `make psrr-plot` (it starts no simulation), and `make sim BENCH=<bench> CORNE
 bench at one corner. `make records` runs the long records at tt outside CI (full linearity, pulse
 pair, hit trains, ENC against Cdet and overload, doc/records.rst), most of them on the Verilog-A
 model, and `make record-<name>` runs one of them. The
-crossings beyond the four sign-off corners run with `signoff sim crossings/baltot.toml function
---corner <crossing>` (see doc/crossings.rst).
+crossings beyond the sign-off corners run the function bench and the three loop benches, one bench
+at a time, with `signoff sim crossings/baltot.toml <bench>` (see doc/crossings.rst).
 
 ## Layout of the repository
 
@@ -155,7 +154,7 @@ crossings beyond the four sign-off corners run with `signoff sim crossings/balto
 | layout/ | the KLayout script that draws the CSA core |
 | model/ | the Verilog-A model of the channel |
 | crossings/ | the configuration of the crossing corners, outside CI |
-| standin/ | the backward-Euler configuration of the runs that ngspice stops, which `make standin` and CI run |
+| standin/ | the backward-Euler and gear-2 configurations of the runs that ngspice stops, which `make standin` and CI run |
 | records/ | the configuration and decks of the long records' transistor runs, outside CI |
 | benches/ | ngspice testbenches, the strip model, the pin drivers and the generated nodesets (benches/nodesets) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
