@@ -51,11 +51,12 @@ psrr-plot: $(GDS)
 	  coarse=build/psrr/spec/psrr/tt_range_0.0 fine=build/psrr/spec/psrr/tt_range_1.0
 
 # doc/datasheet.md and its plots from the last sign-off run, with the psrr run of psrr-plot, which
-# no sign-off row runs; it starts no simulation
+# no sign-off row runs, and the stand-ins of make standin; it starts no simulation
 DATASHEET_RUNS ?= build/signoff/baltot build/psrr
+DATASHEET_STANDINS ?= $(sort $(wildcard build/standin/*))
 
 datasheet:
-	$(PYTHON) tools/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS))
+	$(PYTHON) tools/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS)) $(addprefix --standin ,$(DATASHEET_STANDINS))
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -210,20 +210,118 @@ def test_whole_run_names_its_commit_and_what_differs(tmp_path):
     config = datasheet.load_config(datasheet.ROOT / "signoff" / "baltot.toml")
     items = [{"name": "power", "status": "pass", "text": "861.2 uW"},
              {"name": "startup", "status": "error", "text": "1 of 16 runs gave no value", "pending": "tool: a stop"}]
-    report = {"verdict": "OPEN", "checks": {"spec": {"items": items}},
+    report = {"name": "baltot", "verdict": "OPEN", "checks": {"spec": {"items": items}},
               "inputs": {"Makefile": hashlib.sha256(committed).hexdigest(), "build/gds/csa_core.gds": "0" * 64}}
     (run / "report.json").write_text(json.dumps(report))
     (opened,), _ = datasheet.open_runs([run], config)
     assert opened.command == "signoff run signoff/baltot.toml"
     assert "inputs are those of commit" in opened.provenance
-    text = datasheet.section_verdict([opened])
-    assert "- startup (error): 1 of 16 runs gave no value. Open on the pending list: tool: a stop" in text
-    assert "power (pass)" not in text
+    pending = tmp_path / "pending"
+    pending.write_text("baltot:spec:startup  tool: a stop, as the list reads now\nown_item  not built yet\n")
+    text = datasheet.section_verdict([opened], pending)
+    assert "- startup (error): 1 of 16 runs gave no value.\n  Pending, `baltot:spec:startup`: tool: a stop, as the list reads now" in text
+    assert "tool: a stop\n" not in text and "power (pass)" not in text
+    assert "- `own_item`: not built yet" in text
 
     report["inputs"]["Makefile"] = "1" * 64
     (run / "report.json").write_text(json.dumps(report))
     (opened,), _ = datasheet.open_runs([run], config)
     assert opened.provenance.endswith("differ from commit " + opened.commit + " in Makefile")
+
+
+def test_verdict_quotes_the_present_pending_list(tmp_path):
+    items = [{"name": "tot_inl", "status": "error", "text": "2 of 48 runs gave no value", "pending": "an older text"},
+             {"name": "pz_tail", "status": "fail", "text": "6.2 % (at most 1)"},
+             {"name": "enc", "status": "fail", "text": "1010 e- (at most 1000)"}]
+    run = datasheet.Run(tmp_path, label="R1", report={"name": "baltot", "verdict": "FAIL", "checks": {"spec": {"items": items}}})
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nbaltot:spec:tot_*   the present text\n\ncsa_core:spec:pz_tail_core  another design\n"
+                       "b*:spec:pz_tail  the tail\n")
+    text = datasheet.section_verdict([run], pending)
+    assert "Pending, `baltot:spec:tot_*`: the present text" in text and "an older text" not in text
+    assert "Pending, `b*:spec:pz_tail`: the tail" in text
+    assert "- enc (fail): 1010 e- (at most 1000).\n  No row of the pending list covers it." in text
+    assert "had no row for pz_tail and enc" in text
+    assert "- `csa_core:spec:pz_tail_core`: another design" in text
+
+    pending.write_text("baltot:spec:tot_inl\n")
+    with pytest.raises(datasheet.DatasheetError, match="unparsed"):
+        datasheet.section_verdict([run], pending)
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.section_verdict([run], tmp_path / "absent")
+
+
+def stopped_linearity_run(tmp_path, report_count=None):
+    """A whole run whose values.csv lacks tot_inl: two linearity runs at tt completed, one stopped."""
+    import json
+
+    run = fake_run(tmp_path / "run", ["power,tt polarity=0 range=0,861.2,uW,schematic"])
+    base = run / "spec" / "linearity"
+    for name, inl in (("tt_polarity_0_range_0_tauc_5e-09", 1.2), ("tt_polarity_1_range_0_tauc_5e-09", 2.4)):
+        (base / name).mkdir(parents=True)
+        (base / name / "cells.spice").write_text("* csa_core, extracted by Magic\n")
+        (base / name / "run.log").write_text("baseline_drift_mv = 0.0001\n")
+        (base / name / "post.log").write_text(f"inl_pct = {inl}\n")
+    folder = base / "tt_polarity_0_range_1_tauc_5e-09"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* csa_core, extracted by Magic\n")
+    # the deck's control block goes on after the stop and prints what it finds; the run is void
+    (folder / "run.log").write_text('doAnalyses: TRAN:  Timestep too small; time = 0.000286166, timestep = 2.5e-19: trouble with node "vbl"\n'
+                                    "tran simulation(s) aborted\ninl_pct = 0.5\n")
+    items = [{"name": "tot_inl", "status": "error", "text": f"{report_count or 1} of 8 runs gave no value: at tt ..."}]
+    (run / "report.json").write_text(json.dumps({"name": "baltot", "verdict": "OPEN", "checks": {"spec": {"items": items}},
+                                                 "inputs": {"build/gds/csa_core.gds": "0" * 64}}))
+    return run
+
+
+def standin_folder(path, point, method_line, printed):
+    folder = path / "spec" / "linearity" / point
+    folder.mkdir(parents=True)
+    (path / ".signoff").write_text("")
+    (folder / "run.sp").write_text(f"* stand-in\n{method_line}\n.end\n")
+    (folder / "post.log").write_text(printed)
+    return path
+
+
+def test_rows_without_values_come_from_the_logs_with_their_stopped_runs(tmp_path):
+    run = stopped_linearity_run(tmp_path)
+    config = datasheet.load_config(datasheet.ROOT / "signoff" / "baltot.toml")
+    runs, values = datasheet.open_runs([run], config)
+    standin = standin_folder(tmp_path / "standin", "tt_polarity_0.0_range_1.0_tauc_5e-09",
+                             ".option seed=1 method=gear maxord=1 reltol=1e-4", "inl_pct = 3.4\n")
+    standins = datasheet.open_standins([standin], config)
+    assert standins[0].method == "backward Euler" and standins[0].conditions == {"polarity": 0.0, "range": 1.0, "tauc": 5e-9}
+    text = datasheet.section_results(config, values, runs, partial=True, standins=standins)
+    line = next(line for line in text.splitlines() if line.startswith("| tot_inl | at most 3 % | 2.4"))
+    assert "| 1.2 to 2.4 in 2 | met in the 2 that completed; ngspice stopped 1 of 3: POL 0, fine, tauc 5 ns stopped at 286.17 us" in line
+    assert "stand-in S1 (backward Euler) gives 3.4 %, a miss | extracted | R1, logs |" in line
+    assert standins[0].used
+
+    # without its stand-in the stopped run is named all the same
+    text = datasheet.section_results(config, values, runs, partial=True)
+    assert "stopped at 286.17 us (timestep too small), no stand-in given" in text
+
+
+def test_stopped_runs_must_agree_with_the_report(tmp_path):
+    run = stopped_linearity_run(tmp_path, report_count=2)
+    config = datasheet.load_config(datasheet.ROOT / "signoff" / "baltot.toml")
+    runs, values = datasheet.open_runs([run], config)
+    with pytest.raises(datasheet.DatasheetError, match="1 stopped runs of tot_inl, signoff's report 2"):
+        datasheet.section_results(config, values, runs, partial=True)
+
+
+def test_a_standin_for_no_stopped_run_fails(tmp_path):
+    run = stopped_linearity_run(tmp_path)
+    standin = standin_folder(tmp_path / "standin", "tt_polarity_1.0_range_1.0_tauc_5e-09",
+                             ".option method=gear maxord=2", "inl_pct = 1.0\n")
+    out = tmp_path / "doc" / "datasheet.md"
+    out.parent.mkdir()
+    pending = tmp_path / "pending"
+    pending.write_text("baltot:spec:tot_inl  tool: a stop\n")
+    with pytest.raises(datasheet.DatasheetError, match="stand-ins for no run that ngspice stopped"):
+        datasheet.write_datasheet([run], out, datasheet.ROOT / "signoff" / "baltot.toml", tmp_path / "records",
+                                  partial=True, standin_folders=[standin], pending=pending)
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("printed, ok", [(31622.7, True), (2 * 31622.7, False), (31622.7 / 2, False)])

@@ -4,7 +4,9 @@ import argparse
 import csv
 import dataclasses
 import datetime
+import fnmatch
 import hashlib
+import itertools
 import json
 import math
 import re
@@ -44,10 +46,22 @@ class Row:
     corners: list = None
     samples: int = 0
     statistic: str = "worst"
+    at: dict = None
 
     @property
     def bench(self):
         return self.figure.split(".")[0]
+
+    @property
+    def printed_name(self):
+        return self.figure.split(".", 1)[1]
+
+    def points(self):
+        """The conditions of each run that the row takes at one corner, from its at table."""
+        table = self.at or {}
+        names = sorted(table)
+        choices = [table[name] if isinstance(table[name], list) else [table[name]] for name in names]
+        return [dict(zip(names, map(float, combination))) for combination in itertools.product(*choices)]
 
     def margin(self, value):
         bars = [(1, self.minimum), (-1, self.maximum)]
@@ -93,7 +107,8 @@ def load_config(path):
         for entry in table.get("spec", []):
             rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                             entry.get("unit", ""), entry.get("about", ""), entry.get("stretch", False),
-                            entry.get("corners"), entry.get("samples", 0), entry.get("statistic", "worst")))
+                            entry.get("corners"), entry.get("samples", 0), entry.get("statistic", "worst"),
+                            entry.get("at")))
         corners += table.get("corner", [])
     if not rows or not corners:
         raise DatasheetError(f"{path}: no [[spec]] rows or no [[corner]] entries")
@@ -110,6 +125,8 @@ class Value:
     unit: str
     netlist: str
     run: "Run" = None
+    # set for a figure read from a run's logs, where values.csv holds none
+    source: str = None
 
     @property
     def corner(self):
@@ -355,6 +372,181 @@ def post_hits(folder):
     if not match:
         raise DatasheetError(f"{command}: no --hits")
     return [float(word) for word in match.group(1).split(",")]
+
+
+# runs that ngspice stopped
+
+# the logs in which a run prints its figures: the deck's, its post's, or a command bench's
+FIGURE_LOGS = ("run.log", "post.log", "command.log")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def printed_figures(folder):
+    """{name: [numbers]} of the 'name = number' lines in the logs of one run folder."""
+    found = {}
+    for name in FIGURE_LOGS:
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = PRINTED.match(line)
+                if match:
+                    found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def folder_conditions(name, corner):
+    """The conditions in a run folder's name at one corner, or None for another corner or a sample."""
+    if name != corner and not name.startswith(corner + "_"):
+        return None
+    words = name[len(corner) + 1:].split("_") if name != corner else []
+    if len(words) % 2 or "sample" in words:
+        return None
+    try:
+        return {words[k]: float(words[k + 1]) for k in range(0, len(words), 2)}
+    except ValueError:
+        return None
+
+
+# the words by which ngspice's log says that it stopped a transient, as tools/model_bench.py reads them
+STOPS = ("timestep too small", "simulation interrupted", "aborted", "doanalyses:", "no convergence")
+
+
+def stopped(folder):
+    """Whether ngspice's log of a deck run says that it stopped; the deck may print figures after it."""
+    log = folder / "run.log"
+    return log.exists() and any(word in log.read_text(errors="replace").lower() for word in STOPS)
+
+
+def stop_words(folder):
+    """Where ngspice stopped a run, from its log."""
+    texts = [(folder / name).read_text(errors="replace") for name in FIGURE_LOGS if (folder / name).exists()]
+    text = "\n".join(texts)
+    words = []
+    part = re.search(r"(?m)^model_bench: (\w+): ngspice failed", text)
+    if part:
+        words.append(f"in its {part.group(1)} deck")
+    when = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
+    if when:
+        words.append(f"at {float(when.group(1)) * 1e6:.2f} us (timestep too small)")
+    return "stopped " + " ".join(words) if words else "gave no figure, for a cause that its logs do not name"
+
+
+@dataclasses.dataclass
+class Stop:
+    bench: str
+    corner: str
+    conditions: dict
+    folder: Path
+    words: str
+    standin: "StandIn" = None
+
+
+def log_results(row, runs, corner):
+    """A row's figures at one corner from the logs of its runs, and the runs that gave none.
+
+    signoff's values.csv holds no figure of a row of which one run gave none, at any corner.
+    """
+    values, stops = [], []
+    points = row.points()
+    for run in runs:
+        base = run.folder / "spec" / row.bench
+        if not base.is_dir():
+            continue
+        for folder in sorted(base.iterdir()):
+            conditions = folder_conditions(folder.name, corner) if folder.is_dir() else None
+            if conditions is None or conditions not in points:
+                continue
+            numbers = printed_figures(folder).get(row.printed_name)
+            if not numbers or stopped(folder):
+                stops.append(Stop(row.bench, corner, conditions, folder, stop_words(folder)))
+                continue
+            where = " ".join([corner] + [f"{name}={value:g}" for name, value in conditions.items()])
+            source = figure_source(row.bench, "schematic", extracted_cells(folder / "cells.spice"))
+            values += [Value(row.name, where, number, row.unit, "logs", run, source) for number in numbers]
+    return values, stops
+
+
+@dataclasses.dataclass
+class StandIn:
+    label: str
+    folder: Path
+    bench: str
+    corner: str
+    conditions: dict
+    figures: dict
+    method: str
+    commit: str
+    used: bool = False
+
+
+def integration_method(folder):
+    """The integration method of the .option lines in a run folder's decks."""
+    found = set()
+    for path in sorted(folder.iterdir()):
+        if path.suffix in (".sp", ".spice"):
+            for line in path.read_text(errors="replace").splitlines():
+                if line.lower().startswith(".option"):
+                    method = re.search(r"method=(\w+)", line, re.I)
+                    order = re.search(r"maxord=(\d+)", line, re.I)
+                    found.add((method.group(1).lower() if method else "trap", order.group(1) if order else ""))
+    if len(found) != 1:
+        raise DatasheetError(f"{folder}: {'no .option line' if not found else 'decks with different methods'}")
+    ((method, order),) = found
+    if method == "gear" and order == "1":
+        return "backward Euler"
+    return f"{method}, order {order}" if order else method
+
+
+def open_standins(folders, config):
+    """Sim folders of one run each that stand in for runs that ngspice stopped."""
+    standins = []
+    for number, folder in enumerate(folders, 1):
+        folder = Path(folder)
+        mark = folder / ".signoff"
+        if not mark.exists():
+            raise DatasheetError(f"{mark}: no such file; is {folder} a stand-in's signoff sim folder?")
+        points = [path for path in sorted(folder.glob("spec/*/*")) if path.is_dir()]
+        if len(points) != 1:
+            raise DatasheetError(f"{folder}: {len(points)} run folders where a stand-in has one")
+        (point,) = points
+        corner = next((name for name in corner_names(config) if folder_conditions(point.name, name) is not None), None)
+        if corner is None:
+            raise DatasheetError(f"{point}: no corner of {shown_path(config.path)}")
+        started = datetime.datetime.fromtimestamp(mark.stat().st_mtime)
+        commit = git("rev-list", "-1", f"--before={started.isoformat()}", "HEAD")
+        # a stand-in that ngspice stopped as well gives no figure, whatever its deck printed after the stop
+        figures = {} if stopped(point) else printed_figures(point)
+        standins.append(StandIn(f"S{number}", folder, point.parent.name, corner, folder_conditions(point.name, corner),
+                                figures, integration_method(point), commit[:7] or "none"))
+    return standins
+
+
+def attach_standins(stops, standins):
+    for stop in stops:
+        found = [item for item in standins
+                 if (item.bench, item.corner, item.conditions) == (stop.bench, stop.corner, stop.conditions)]
+        if len(found) > 1:
+            raise DatasheetError(f"{stop.folder}: stood in for by {', '.join(str(item.folder) for item in found)}")
+        if found:
+            stop.standin = found[0]
+            found[0].used = True
+
+
+def stop_text(stop, row):
+    """One stopped run: its conditions, where it stopped and its stand-in's figure."""
+    where = label_of(sorted(stop.conditions.items()))
+    text = f"{where + ' ' if where else 'the run '}{stop.words}"
+    if stop.standin is None:
+        return text + ", no stand-in given"
+    numbers = stop.standin.figures.get(row.printed_name)
+    unit = f" {row.unit}" if row.unit else ""
+    figure = "gives " + ", ".join(f"{number:.4g}{unit}" + ", a miss" * (row.margin(number) < 0) for number in numbers) if numbers else f"gives no {row.printed_name}"
+    return text + f", stand-in {stop.standin.label} ({stop.standin.method}) {figure}"
+
+
+def listed(words):
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
 
 
 # plots
@@ -725,7 +917,7 @@ def describe_where(item):
     return ", ".join(word for word in (text, statistic) if word)
 
 
-def section_results(config, values, runs, partial):
+def section_results(config, values, runs, partial, standins=()):
     ran = {bench for run in runs for bench in run.benches()}
     sources = {}
     # signoff runs a samples row without corners at the typical one alone
@@ -743,12 +935,20 @@ def section_results(config, values, runs, partial):
              "ENC is an estimate from .noise, for 1 fC in a 5 ns pulse (tauc = 5 ns) as the noise bench takes it:",
              "the rms noise at TOTOUT over the linear peak of that pulse. A longer pulse peaks lower, so its ENC",
              "is higher.", "",
+             "Where ngspice stopped a run of a row, signoff's values.csv holds no figure of that row at any",
+             "corner, and its report gives the row as an error. For such a row the table takes the figures that",
+             "the runs which completed printed in their logs (the \"name = number\" lines of run.log, post.log",
+             "or command.log in the run's folder), compares them with the limit here, and says \"logs\" in the",
+             "Run column; signoff judged none of them. The status names each stopped run with where ngspice",
+             "stopped it and with the figure of its stand-in, the same run again with another integration",
+             "method (listed under Runs). A stand-in's figure is not a sign-off figure either.", "",
              "| Row | Measured | Limit | Corners |", "|---|---|---|---|"]
     for row in config.rows:
         corners = ", ".join(row.corners) if row.corners else typical if row.samples else "every corner"
         about = row.about + f", {row.samples} samples" * bool(row.samples)
         lines.append(f"| {row.name}{' (stretch)' * row.stretch} | {about} | {row.limit()} | {corners} |")
     lines.append("")
+    counted = {}
     for corner in [corner["name"] for corner in config.corners]:
         lines += [f"### {corner}", "", "| Row | Limit | Worst | Spread | Status | From | Run |", "|---|---|---|---|---|---|---|"]
         for result in corner_results(config.rows, values, corner):
@@ -757,11 +957,20 @@ def section_results(config, values, runs, partial):
             if row.corners is not None and corner not in row.corners or row.samples and row.corners is None and corner != typical:
                 lines.append(f"| {name} | {row.limit()} | | | not held at {corner} | | |")
                 continue
+            stops = []
+            if not result.values and not row.samples:
+                logged, stops = log_results(row, runs, corner)
+                attach_standins(stops, standins)
+                counted[row.name] = counted.get(row.name, 0) + len(stops)
+                result = CornerResult(row, corner, logged)
             if not result.values:
                 if row.bench not in ran and not partial:
                     raise DatasheetError(f"no run of bench {row.bench} for row {row.name}; give its run folder, or --partial")
                 measured = any(run.ran_at(row.bench, corner) for run in runs)
-                lines.append(f"| {name} | {row.limit()} | | | {'not measured' if measured else 'not run'} | | |")
+                status = "not measured" if measured else "not run"
+                if stops:
+                    status = "no run completed: " + "; ".join(stop_text(stop, row) for stop in stops)
+                lines.append(f"| {name} | {row.limit()} | | | {status} | | |")
                 continue
             worst = result.worst
             source = item_source(worst, row.bench, sources)
@@ -771,14 +980,35 @@ def section_results(config, values, runs, partial):
             if len(numbers) > 1:
                 spread = f"{min(numbers):.4g} to {max(numbers):.4g} in {len(numbers)}" if len(set(numbers)) > 1 else f"{numbers[0]:.4g} in " + ("both" if len(numbers) == 2 else f"all {len(numbers)}")
             status = "met" if not result.missed else f"missed in {result.missed} of {len(numbers)}" if len(numbers) > 1 else "missed"
+            label = worst.run.label
+            if worst.netlist == "logs":
+                label += ", logs"
+                if stops:
+                    status += f" in the {len(numbers)} that completed" if len(numbers) > 1 else " in the one that completed"
+                    status += f"; ngspice stopped {len(stops)} of {len(numbers) + len(stops)}: " + "; ".join(stop_text(stop, row) for stop in stops)
             where = describe_where(worst)
             lines.append(f"| {name} | {row.limit()} | {worst.value:.4g}{unit}" + f" ({where})" * bool(where)
-                         + f" | {spread} | {status} | {source} | {worst.run.label} |")
+                         + f" | {spread} | {status} | {source} | {label} |")
         lines.append("")
+    check_stop_counts(runs, counted)
     return "\n".join(lines)
 
 
+def check_stop_counts(runs, counted):
+    """The stopped runs read from the logs must be as many as signoff's report counts for each row."""
+    for run in runs:
+        items = (run.report or {}).get("checks", {}).get("spec", {}).get("items", [])
+        for item in items:
+            match = re.match(r"(\d+) of \d+ runs gave no value", item.get("text", ""))
+            reported = int(match.group(1)) if match else 0
+            if item.get("name") in counted and counted[item["name"]] != reported:
+                raise DatasheetError(f"{run.folder}: the logs show {counted[item['name']]} stopped runs of {item['name']}, "
+                                     f"signoff's report {reported}")
+
+
 def item_source(item, bench, cache):
+    if item.source:
+        return item.source
     key = (id(item.run), bench, item.point)
     if key not in cache:
         folders = item.run.point_folders(bench, item.point)
@@ -788,22 +1018,74 @@ def item_source(item, bench, cache):
     return cache[key]
 
 
-def section_verdict(runs):
-    """What signoff said of the rows that did not pass, from the report of a whole run."""
-    lines = []
+def read_pending(path):
+    """[(key, reason)] of a pending list: a row a line, its key, then white space and its reason."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(\S+)\s+(\S.*)", line.rstrip())
+        if not match:
+            raise DatasheetError(f"{path}:{number}: unparsed row {line!r}")
+        rows.append((match.group(1), match.group(2)))
+    return rows
+
+
+def pending_row(rows, design, item):
+    """The reason of the pending row whose key, NAME:spec:ITEM with * in NAME and ITEM, covers an item."""
+    for key, reason in rows:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(design, parts[0]) and fnmatch.fnmatchcase(item, parts[2]):
+            return key, reason
+    return None
+
+
+def section_verdict(runs, pending_path):
+    """What signoff said of the rows that did not pass, each with its row on the present pending list."""
+    rows = read_pending(pending_path)
+    shown, head = shown_path(pending_path), git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--", str(pending_path)) if Path(pending_path).resolve().is_relative_to(ROOT) else "changed"
+    state = f"as it stands in commit {head}" if not changed else f"as it stands in the working tree, which differs from commit {head}"
+    lines, quoted = [], set()
     for run in runs:
         if run.report is None:
             continue
         items = run.report.get("checks", {}).get("spec", {}).get("items")
         if items is None:
             raise DatasheetError(f"{run.folder}/report.json: no items of the spec check")
+        design = run.report.get("name")
+        if not design:
+            raise DatasheetError(f"{run.folder}/report.json: no design name")
         missed = [item for item in items if item.get("status") != "pass"]
         lines += [f"### Rows that did not pass in {run.label}", "",
                   f"signoff's report of {run.label} ends in SIGNOFF {run.report.get('verdict')}. "
-                  + (f"{len(missed)} of {len(items)} items of its spec check did not pass:" if missed else "Every item of its spec check passed."), ""]
+                  + (f"{len(missed)} of {len(items)} items of its spec check did not pass." if missed else "Every item of its spec check passed."),
+                  ""]
+        if not missed:
+            continue
+        unlisted = [item["name"] for item in missed if "pending" not in item]
+        if unlisted:
+            lines += [f"The pending list that the run read at its start had no row for {listed(unlisted)}; signoff",
+                      "signs a run OPEN only when all that failed is on that list.", ""]
+        lines += [f"Under each item stands its row on the pending list ({shown}) {state}.", ""]
         for item in missed:
-            pending = f" Open on the pending list: {item['pending']}" if "pending" in item else ""
-            lines.append(f"- {item['name']} ({item['status']}): {item['text']}.{pending}")
+            lines.append(f"- {item['name']} ({item['status']}): {item['text']}.")
+            found = pending_row(rows, design, item["name"])
+            if found:
+                quoted.add(found[0])
+                lines.append(f"  Pending, `{found[0]}`: {found[1]}")
+            else:
+                lines.append(f"  No row of the pending list covers it.")
+        lines.append("")
+    others = [(key, reason) for key, reason in rows if key not in quoted]
+    if others:
+        lines += ["### Other rows of the pending list", "",
+                  f"The other rows of the pending list ({shown}) {state}: items of other designs, and the",
+                  "project's own open items (a key with no colon).", ""]
+        lines += [f"- `{key}`: {reason}" for key, reason in others]
         lines.append("")
     return "\n".join(lines)
 
@@ -887,7 +1169,7 @@ def run_extracted(runs):
     return sorted({cell for run in runs for path in run.folder.glob("spec/*/*/cells.spice") for cell in extracted_cells(path)})
 
 
-def section_runs(runs):
+def section_runs(runs, standins=()):
     lines = ["## Runs", ""]
     if any(run.report is None for run in runs):
         lines += ["A sim folder does not record the --at and -j options of its command, so the command below",
@@ -896,22 +1178,36 @@ def section_runs(runs):
     for run in runs:
         cells = run_extracted([run])
         lines.append(f"| {run.label} | `{run.command}` | {run.commit}, {run.provenance} | {run.finished} | {shown_path(run.folder)} | {', '.join(cells) or 'none'} |")
+    if standins:
+        lines += ["", "The stand-ins are runs of `make standin` (which CI runs), each the one run that ngspice stopped,",
+                  "with the integration method of its decks' .option line. Their commit is the last one before",
+                  "the run started.", "",
+                  "| Stand-in | Bench | Corner | Conditions | Method | Commit | Folder |", "|---|---|---|---|---|---|---|"]
+        for item in standins:
+            lines.append(f"| {item.label} | {item.bench} | {item.corner} | {label_of(sorted(item.conditions.items())) or 'all'} "
+                         f"| {item.method} | {item.commit} | {shown_path(item.folder)} |")
     return "\n".join(lines) + "\n"
 
 
-def write_datasheet(folders, out, config_path, records, partial=False):
+def write_datasheet(folders, out, config_path, records, partial=False, standin_folders=(), pending=None):
     config = load_config(config_path)
     runs, values = open_runs(folders, config)
+    standins = open_standins(standin_folders, config)
     out = Path(out)
     plots = out.parent
     head = git("rev-parse", "--short", "HEAD")
+    results = section_results(config, values, runs, partial, standins)
+    unused = [item for item in standins if not item.used]
+    if unused:
+        raise DatasheetError("stand-ins for no run that ngspice stopped: " + ", ".join(str(item.folder) for item in unused))
     parts = ["# baltot datasheet", "",
              f"Generated by {GENERATOR} on commit {head} from the runs " + ", ".join(f"{run.label} ({run.command})" for run in runs)
+             + (f", with the stand-ins {standins[0].label} to {standins[-1].label}" if len(standins) > 1 else f", with the stand-in {standins[0].label}" if standins else "")
              + ", listed at the end."
              + " Rows and curves whose bench is in none of these runs are marked as not run (--partial)." * partial, "",
              section_design(), section_pins(), section_conditions(config), section_power(config, values),
-             section_results(config, values, runs, partial), section_verdict(runs), section_curves(config, runs, plots, records, partial),
-             section_layout(), section_runs(runs)]
+             results, section_verdict(runs, pending or ROOT / "signoff" / "pending"),
+             section_curves(config, runs, plots, records, partial), section_layout(), section_runs(runs, standins)]
     out.write_text("\n".join(parts))
     return out
 
@@ -923,9 +1219,12 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "signoff" / "baltot.toml"))
     parser.add_argument("--records", default=str(ROOT / "build" / "records"))
     parser.add_argument("--partial", action="store_true", help="write rows and plots whose bench no run holds as not run")
+    parser.add_argument("--standin", action="append", default=[], help="a signoff sim folder of one run that stands in for a stopped one")
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"), help="the pending list that the datasheet quotes")
     args = parser.parse_args(argv)
     try:
-        path = write_datasheet(args.run or [str(ROOT / "build" / "signoff" / "baltot")], args.out, args.config, args.records, args.partial)
+        path = write_datasheet(args.run or [str(ROOT / "build" / "signoff" / "baltot")], args.out, args.config, args.records, args.partial,
+                               args.standin, args.pending)
     except (DatasheetError, OSError, measure.RawFileError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 2

@@ -110,7 +110,8 @@ transistor channel and the model on the same hits and prints `model_agreement`, 
 difference of their ToT gains (doc/model.rst). The long records (`make records`, outside CI) run
 mostly on that model: full linearity, the pulse pair, Poisson hit trains, ENC against Cdet and an
 overload, with their results and failures in doc/records.rst. `make datasheet` writes
-doc/datasheet.md and its plots from the last sign-off run.
+doc/datasheet.md and its plots from the last sign-off run and the stand-ins of `make standin`;
+it quotes signoff/pending as it stands.
 
 ## Getting started
 
@@ -138,8 +139,8 @@ Other targets: `make gmid` writes the gm/ID tables under `build/gmid`, `make swe
 first-order ToT sweep, `make layout` draws the CSA core into `build/gds/csa_core.gds` (KLayout with
 the kit's PCells), `make model` compiles the Verilog-A model, `make nodesets` writes the benches' nodesets under
 `benches/nodesets` again (after a change of the circuit), `make psrr-plot` redraws doc/psrr.png,
-`make datasheet` writes doc/datasheet.md and its plots from the last sign-off run and the psrr run
-of `make psrr-plot` (it starts no simulation), and `make sim BENCH=<bench> CORNER=<corner>` runs one
+`make datasheet` writes doc/datasheet.md and its plots from the last sign-off run, the psrr run
+of `make psrr-plot` and the stand-ins of `make standin` (it starts no simulation), and `make sim BENCH=<bench> CORNER=<corner>` runs one
 bench at one corner. `make records` runs the long records at tt outside CI (full linearity, pulse
 pair, hit trains, ENC against Cdet and overload, doc/records.rst), most of them on the Verilog-A
 model, and `make record-<name>` runs one of them. The
